@@ -1,0 +1,41 @@
+# bobgrad build and run targets
+
+SHELL := /bin/bash
+BENCH ?= frame
+CORNER ?= tt_1v80_27C
+CONFIG := signoff/bobgrad.toml
+
+LEAVES := photoreceptor bias difference sample_hold saliency drivers
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
+SEQUENCER := build/rtl/bobgrad_sequencer.vvp
+
+.PHONY: all netlists rtl sim signoff test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem runs started together can exit with no netlist unless undo is kept in memory
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit, see build/xschem/$*.log"; rm -f $@; exit 1; }
+
+rtl: $(SEQUENCER)
+
+$(SEQUENCER): rtl/bobgrad_sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+sim: all
+	tclsh scripts/run_bench.tcl $(BENCH) $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
