@@ -9,7 +9,7 @@ LEAVES := photoreceptor bias difference sample_hold saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 
-.PHONY: all netlists rtl sim signoff test clean
+.PHONY: all netlists rtl sim signoff unit test clean
 
 all: netlists rtl
 
@@ -24,17 +24,24 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 rtl: $(SEQUENCER)
 
-$(SEQUENCER): rtl/bobgrad_sequencer.sv
+build/rtl/bobgrad_sequencer.vvp: rtl/bobgrad_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
 sim: all
-	tclsh scripts/run_bench.tcl $(BENCH) $(CORNER)
+	tclsh scripts/run_bench.tcl $(BENCH) $(CORNER) $(ARGS)
 
 signoff: all
 	signoff run $(CONFIG)
 
-test:
+unit:
+	tclsh tests/all.tcl
+
+# the whole check: sign-off, the open items, then the script tests
+test: all
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	tclsh tests/all.tcl
 
 clean:

@@ -1,0 +1,78 @@
+Saliency failures
+=================
+
+Decisions that depend on the previous frame
+-------------------------------------------
+
+The first comparator gave each input device its own long tail, so that the
+degeneration would linearise the two-pair sum. The weak tails let the source
+nodes float up to about Vg - Vt during the reset and pull them down only
+slowly, so the input devices started every evaluation at nearly equal Vgs and
+the output nodes collapsed before any signal had built up. A staircase of GRAD
+in 10 mV steps gave decisions that changed with the previous step. We went to
+one strong tail per pair and reset the pair sources to VDD with a PMOS.
+
+Latch state loading the comparator outputs
+------------------------------------------
+
+The NAND SR latch loaded OM and OP by an amount that depends on the stored
+state, which pulled each decision towards the previous one. Inverters now sit
+between the comparator outputs and a NOR latch. With GRAD driven stiffly the
+trip points came to 1.21 V for the upper edge and about 0.99 V for the lower
+edge at the typical corner, but a few decisions in a 30-step staircase were
+still wrong, some of them on both comparators of an axis at the same strobe.
+
+Kickback on GRAD (open)
+-----------------------
+
+The input devices (4 by 1 um) dump their channel and source charge onto their
+gates when the tails turn on. With GRAD fed through 10 kOhm and 100 fF, a held
+1.4 V dropped to 1.03 V during the evaluation at the typical corner, and the
+saliency bench reported 14 decision errors at the typical and slow corners.
+VMID and VTH are driven stiffly in the bench, so the kick is not common to
+both sides of a pair. This is not fixed. The candidates are input sampling
+switches that open before the tails turn on (the kick then lands on equal
+floating gates and cancels within each pair), or smaller input devices with a
+slower evaluation, at the cost of offset.
+
+Kickback fixed by sampling the inputs on capacitors
+---------------------------------------------------
+
+The StrongARMs now look at GRAD only through sampling capacitors. Between
+strobes the top plate of each capacitor sits on VMID and the bottom plate on
+GRAD (or on VTH or VMID for the reference side). STROBE first floats the top
+plates, then moves the bottom plates to VMID, then floats them again, and only
+then fires the latches. No switch to GRAD, VMID or VTH is closed while a latch
+fires, so GRAD moves by about 5 mV at the strobe edge and not at all during
+the decision. The same capacitors give the lower comparator its threshold
+without two input pairs at different common modes.
+
+Lower comparator off by the line kick
+-------------------------------------
+
+In the first cut of the sampled comparator the bottom plates stayed on VMID
+and VTH while the latches fired. The kick of all four latches came back
+through 1 kOhm as 25 mV on VMID but only 11 mV on VTH, and the lower
+comparators, whose two plates sit on different lines, decided 12 mV late at
+the typical corner (wrong at 10 mV outside the window). The bottom plates now
+float during the decision, with a small capacitor to VSS that divides the
+charge the opening switches leave on them.
+
+Latches held at their midpoint by long time steps
+-------------------------------------------------
+
+With a 50 ns maximum step ngspice stepped over the regeneration of a StrongARM
+whose inputs were a few millivolts apart and left both outputs at about 0.95 V
+for the rest of the strobe (with Gear integration) or ringing around it (with
+the trapezoidal rule). The same frames decided correctly with a 2 ns maximum
+step. The saliency bench now puts breakpoints every 0.5 ns over 400 ns after
+each STROBE rise. Any bench that looks at SAL needs the same, or a maximum
+step of about 1 ns around the strobe. A slow FIRE edge (about 5 ns) helps the
+step control but does not replace this.
+
+Delay chain inverted
+--------------------
+
+The first delay chain had three inverters per stage, so D1 fell when STROBE
+rose and the plates never moved to VMID. Each stage is now one slow inverter
+into its capacitor and one inverter that squares the edge.

@@ -1,0 +1,33 @@
+#!/usr/bin/env tclsh
+# counts wrong salient bits in the frame bench's log
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "frame_post: $name is not set"
+        exit 1
+    }
+}
+set log [file join $env(SIGNOFF_DIR) run.log]
+if {![file readable $log]} {
+    puts stderr "frame_post: missing $log"
+    exit 1
+}
+set handle [open $log]
+set text [read $handle]
+close $handle
+
+if {[catch {
+    set frames [measure::read_frames $text]
+    set errors [measure::decision_errors $frames $env(SIGNOFF_VDD)]
+} message]} {
+    puts stderr "frame_post: $message"
+    exit 1
+}
+foreach frame $frames {
+    lassign $frame index expected level
+    puts [format "frame %2d  expected %d  SAL %.3f V" $index $expected $level]
+}
+puts "frames = [llength $frames]"
+puts "decision_errors = $errors"

@@ -1,0 +1,126 @@
+# bobgrad project settings read from the sign-off configuration
+
+namespace eval project {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# tables of [[name]] blocks
+proc project::toml_blocks {path section} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set blocks {}
+    set current {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[([\w.]+)\]$} $line -> name]} {
+            if {$inside} {
+                lappend blocks $current
+            }
+            set inside [expr {$name eq $section}]
+            set current {}
+            continue
+        }
+        if {!$inside || $line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "unparsed line in $path: $line"
+        }
+        regsub {\s+#.*$} $value {} value
+        if {[regexp {^"(.*)"$} $value -> inner]} {
+            set value $inner
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend blocks $current
+    }
+    return $blocks
+}
+
+proc project::corners {} {
+    variable root
+    set corners [dict create]
+    foreach block [toml_blocks [file join $root signoff bobgrad.limits.toml] corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $block $key]} {
+                error "corner without $key in the limits file"
+            }
+        }
+        dict set corners [dict get $block name] $block
+    }
+    if {[dict size $corners] == 0} {
+        error "no corner in the limits file"
+    }
+    return $corners
+}
+
+proc project::benches {} {
+    variable root
+    set benches [dict create]
+    foreach block [toml_blocks [file join $root signoff bobgrad.toml] bench] {
+        dict set benches [dict get $block name] $block
+    }
+    return $benches
+}
+
+proc project::leaves {} {
+    variable root
+    foreach block [toml_blocks [file join $root signoff bobgrad.toml] library] {
+        if {[dict exists $block cells] && [regexp {^\[(.*)\]$} [dict get $block cells] -> list]} {
+            return [lmap cell [split $list ,] {string trim $cell {" }}]
+        }
+    }
+    error "no library cells in signoff/bobgrad.toml"
+}
+
+# kit model files of one corner
+proc project::model_lines {corner} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $corner process]
+    set res nom
+    set cap nom
+    set rescap typical
+    if {[dict exists $corner res]} {
+        set res [dict get $corner res]
+        set cap [dict get $corner cap]
+        set rescap ${res}
+    }
+    set lines [list \
+        ".param mc_mm_switch=0 mc_pr_switch=0" \
+        ".include $kit/continuous/parameters_fet_$process.spice" \
+        ".include $kit/continuous/parameters_res_$res.spice" \
+        ".include $kit/continuous/parameters_cap_$cap.spice"]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend lines ".include $kit/continuous/models_$part.spice"
+    }
+    lappend lines ".include $kit/corners/$process.spice"
+    lappend lines ".include $kit/corners/$process/specialized_cells.spice"
+    if {$rescap eq "typical"} {
+        lappend lines ".include $kit/rescap/res_typical__cap_typical.spice"
+        lappend lines ".include $kit/rescap/res_typical__cap_typical__lin.spice"
+    } else {
+        lappend lines ".include $kit/rescap/res_${res}__cap_${cap}.spice"
+        lappend lines ".include $kit/rescap/res_${res}__cap_${cap}__lin.spice"
+    }
+    return $lines
+}
+
+# figures printed as "name = number"
+proc project::figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[string is double -strict $value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    return $figures
+}

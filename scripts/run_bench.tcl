@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# tclsh scripts/run_bench.tcl BENCH CORNER ?NAME=VALUE ...?
+
+source [file join [file dirname [file normalize [info script]]] project.tcl]
+
+proc fail {message} {
+    puts stderr "run_bench: $message"
+    exit 1
+}
+
+# project includes inlined, with $ROOT set, as signoff does
+proc expand {text root {depth 0}} {
+    if {$depth > 8} {
+        fail "includes nested too deep"
+    }
+    set text [string map [list {$ROOT} $root] $text]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+            && [string match $root/* $path]} {
+            if {![file readable $path]} {
+                fail "missing include $path"
+            }
+            set handle [open $path]
+            set inner [read $handle]
+            close $handle
+            lappend lines "* from $path" [expand $inner $root [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc run_bench {bench_name corner_name overrides} {
+    set root $project::root
+    set benches [project::benches]
+    set corners [project::corners]
+
+    if {![dict exists $benches $bench_name]} {
+        fail "unknown bench '$bench_name' (benches: [lsort [dict keys $benches]])"
+    }
+    if {![dict exists $corners $corner_name]} {
+        fail "unknown corner '$corner_name' (corners: [dict keys $corners])"
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+        fail "PDK_ROOT does not hold sky130A"
+    }
+    set bench [dict get $benches $bench_name]
+    set corner [dict get $corners $corner_name]
+    if {![dict exists $bench deck]} {
+        fail "bench '$bench_name' is a command bench; run it through signoff"
+    }
+    set deck [file join $root [dict get $bench deck]]
+    if {![file readable $deck]} {
+        fail "missing deck [dict get $bench deck]"
+    }
+
+    # netlists
+    set includes {}
+    foreach leaf [project::leaves] {
+        set netlist [file join $root build xschem $leaf.spice]
+        if {![file readable $netlist]} {
+            fail "missing netlist build/xschem/$leaf.spice (run make netlists)"
+        }
+        lappend includes ".include $netlist"
+    }
+
+    # run folder
+    set folder [file join $root build sim $bench_name $corner_name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ngbehavior=hsa"
+    close $handle
+
+    set handle [open $deck]
+    set body [split [read $handle] \n]
+    close $handle
+    set title [lindex $body 0]
+    set body [expand [join [lrange $body 1 end] \n] $root]
+
+    # ngspice folds the case of a co-simulation path, so each one gets a plain link
+    set count 0
+    while {[regexp {sim_args=\["([^"]*/[^"]*)"\]} $body -> target]} {
+        if {![file readable $target]} {
+            fail "missing co-simulation file $target (run make rtl)"
+        }
+        incr count
+        file link -symbolic [file join $folder cosim$count] $target
+        set body [string map [list "\"$target\"" "\"./cosim$count\""] $body]
+    }
+
+    set lines [list "$title, $corner_name"]
+    lappend lines {*}[project::model_lines $corner]
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines {*}$includes
+    lappend lines $body
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    foreach {name value} $overrides {
+        if {$name eq "temp"} {
+            lappend lines ".temp $value"
+        } else {
+            lappend lines ".param $name=$value"
+        }
+    }
+    set handle [open [file join $folder run.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    # simulation
+    set log [file join $folder run.log]
+    set status [catch {exec -ignorestderr ngspice -b run.sp >& $log} result options]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    cd $folder
+    if {$status} {
+        fail "ngspice failed for $bench_name at $corner_name, see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|no such vector|simulation interrupted|measure.*failed} $line]} {
+            fail "ngspice reported '$line' for $bench_name at $corner_name, see $log"
+        }
+    }
+    set figures [project::figures $text]
+
+    # post script
+    if {[dict exists $bench post]} {
+        set ::env(SIGNOFF_DIR) $folder
+        set ::env(SIGNOFF_CORNER) $corner_name
+        set ::env(SIGNOFF_VDD) [dict get $corner vdd]
+        set ::env(SIGNOFF_TEMP) [dict get $corner temp]
+        cd $root
+        if {[catch {exec -ignorestderr {*}[dict get $bench post] 2>@ stderr} output]} {
+            fail "post script of $bench_name failed: $output"
+        }
+        puts $output
+        set figures [dict merge $figures [project::figures $output]]
+    }
+    if {[dict size $figures] == 0} {
+        fail "$bench_name printed no figure at $corner_name, see $log"
+    }
+    dict for {name value} $figures {
+        puts "$bench_name.$name = $value"
+    }
+}
+
+if {[llength $argv] < 2} {
+    fail "usage: tclsh scripts/run_bench.tcl BENCH CORNER ?NAME=VALUE ...?"
+}
+set overrides {}
+foreach pair [lrange $argv 2 end] {
+    if {![regexp {^(\w+)=(\S+)$} $pair -> name value]} {
+        fail "bad override '$pair', expected NAME=VALUE"
+    }
+    lappend overrides $name $value
+}
+run_bench [lindex $argv 0] [lindex $argv 1] $overrides

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
+T {@symname} -60 -50 0 0 0.3 0.3 {}
+T {@name} 60 -50 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=IN dir=in}
+T {IN} -95 -6 0 0 0.15 0.15 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=GRAD dir=out}
+T {GRAD} 95 -6 0 1 0.15 0.15 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=SENSE dir=in}
+T {SENSE} -95 14 0 0 0.15 0.15 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=SAMPLE_T dir=in}
+T {SAMPLE_T} -95 34 0 0 0.15 0.15 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=SAMPLE_B dir=in}
+T {SAMPLE_B} -95 54 0 0 0.15 0.15 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=NBIAS dir=in}
+T {NBIAS} -95 74 0 0 0.15 0.15 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=PBIAS dir=in}
+T {PBIAS} -95 94 0 0 0.15 0.15 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VDD dir=inout}
+T {VDD} -95 114 0 0 0.15 0.15 {}
+L 4 -120 140 -100 140 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VSS dir=inout}
+T {VSS} -95 134 0 0 0.15 0.15 {}
