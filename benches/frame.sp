@@ -71,7 +71,7 @@ idown pd_down 0 pwl(0 0 5u {iph} {c5} {iph} {c5+e} {bright*iph} {c7} {bright*iph
 
 .control
 save v(sal) v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-+ v(pd) v(pr) v(xcell.xcore.int)
++ v(pd) v(pr) v(xcell.xcore.int) v(reset) v(integrate)
 
 * gain from frames 0 and 1, then the threshold, then the patterns
 stop when time > $&calibrated

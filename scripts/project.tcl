@@ -94,6 +94,7 @@ proc project::model_lines {corner} {
     }
     set lines [list \
         ".param mc_mm_switch=0 mc_pr_switch=0" \
+        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1" \
         ".include $kit/continuous/parameters_fet_$process.spice" \
         ".include $kit/continuous/parameters_res_$res.spice" \
         ".include $kit/continuous/parameters_cap_$cap.spice"]

@@ -111,11 +111,11 @@ proc run_bench {bench_name corner_name overrides} {
 
     # simulation
     set log [file join $folder run.log]
+    cd $folder
     set status [catch {exec -ignorestderr ngspice -b run.sp >& $log} result options]
     set handle [open $log]
     set text [read $handle]
     close $handle
-    cd $folder
     if {$status} {
         fail "ngspice failed for $bench_name at $corner_name, see $log"
     }

@@ -76,3 +76,26 @@ Delay chain inverted
 The first delay chain had three inverters per stage, so D1 fell when STROBE
 rose and the plates never moved to VMID. Each stage is now one slow inverter
 into its capacitor and one inverter that squares the edge.
+
+Precharge still on while the tails turned on
+--------------------------------------------
+
+To help the step control the first sampled version drove the tails and the
+precharge devices from one slow FIRE edge. While FIRE rose the precharge
+devices were still on with the tails already conducting, and at w = 150 mV
+the lower comparators (inputs near 1.3 V) decided against a 44 mV input.
+The precharge now ends on its own phase (PRE, from D2) a few nanoseconds
+before the tails start (FIRE, from D3).
+
+Outputs too light for the floating inputs
+-----------------------------------------
+
+With separate phases the lower comparators at w = 100 mV still erred at 10 mV
+from the edge, one way in one frame and the other way in the next. The
+falling drain of the faster input device pulls the opposite output down
+through the gate of its latch NMOS, and with floating inputs and outputs
+loaded by one minimum inverter this coupling was comparable with the signal.
+Larger output inverters (W 1.5 um NMOS, 3 um PMOS) gave no wrong decision
+in the saliency bench at the typical corner. The margin against this effect
+has not been measured, and a mismatch run on the final sizes has not been
+made.
