@@ -83,7 +83,7 @@ proc run_bench {bench_name corner_name overrides} {
 
     # ngspice folds the case of a co-simulation path, so each one gets a plain link
     set count 0
-    while {[regexp {sim_args=\["([^"]*/[^"]*)"\]} $body -> target]} {
+    while {[regexp {sim_args=\["(/[^"]*)"\]} $body -> target]} {
         if {![file readable $target]} {
             fail "missing co-simulation file $target (run make rtl)"
         }

@@ -99,3 +99,25 @@ Larger output inverters (W 1.5 um NMOS, 3 um PMOS) gave no wrong decision
 in the saliency bench at the typical corner. The margin against this effect
 has not been measured, and a mismatch run on the final sizes has not been
 made.
+
+Sampling capacitors load GRAD too much for the hold loop (open)
+---------------------------------------------------------------
+
+With sampling capacitors of 5 by 5 um and plate hold capacitors of 4 by 4 um
+left on GRAD while STROBE is low, each GRAD carried about 165 fF against about
+70 fF for the old input gates. The comparators then decided correctly at 10 mV
+outside the window at every corner, but the hold loop phase margin fell to 39.7
+degrees at the typical corner, 41.5 at the slow and 37.6 at the fast corner
+(limit 45). With a plain 70 fF load in place of the block the margin is 50.2
+degrees at the slow corner, and 47.8 with 100 fF.
+
+The schematic now has sampling capacitors of 3.5 by 3.5 um, and the hold
+capacitors join the plates only from the first internal strobe phase. The hold
+loop margin is back to 48.2, 50.7 and 45.5 degrees at the typical, slow and
+fast corners, and the frame patterns decide correctly at every corner and
+photocurrent. The lower comparators, however, trip about 22 mV beyond their
+edge at the typical corner, and the saliency bench made 6 wrong decisions at
+10 mV outside the window at the typical and slow corners. That is about 4.6 mV
+referred to the photoreceptor difference, more than the 3 mV that the plan
+gives the comparators. The load on GRAD and the accuracy of the lower
+comparator still have to be traded, or the hold loop given more margin.

@@ -28,11 +28,42 @@ raw frame never has to leave the die.
 The held gradient follows the tanh law of a weak-inversion pair,
 GRAD = VMID + V_0 + (I_tail T_int / C_int) tanh(kappa dPR / 2 U_T), with
 T_int exactly four periods of the 1 MHz clock. A 4:1 photocurrent ratio moves
-GRAD by about 210 mV at typical.
+GRAD by about 210 mV at typical, and the threshold VTH is set to VMID plus 20 mV
+times the gain G that the same run measures.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/bobgrad.toml` of commit
+1aba18d in a clean clone (`.ci/run`, 44 minutes on 8 cores), on the schematic
+netlists. The mismatch rows use 30 fixed seeds at typical.
+
+| row | limit | tt, 1.80 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C |
+|---|---|---|---|---|
+| wrong salient bits, 100 pA / 1 nA / 2.5 nA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| held shift under 20 mV ripple, referred | 1 mV | 0.35 mV | 0.31 mV | 0.40 mV |
+| held shift under 100 mV ripple (stretch) | 1 mV | 1.12 mV | 1.02 mV | 1.27 mV |
+| gradient offset sigma before trim, H / V | 4 mV | 2.80 / 2.48 mV | | |
+| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.36 / 0.35 mV | | |
+| settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.1 us |
+| droop over 1 ms at 70 C | 2 mV | 0.15 mV | 0.13 mV | 0.17 mV |
+| cell supply current, 1 nA, 1 kHz frames | 2.2 uA | 1.07 uA | | |
+| photoreceptor phase margin, 100 pA / 10 nA | 45 deg | 89.6 / 60.9 deg | 89.8 / 62.1 deg | 89.2 / 60.0 deg |
+| sample-and-hold phase margin | 45 deg | 48.2 deg | 50.7 deg | 45.5 deg |
+| model agreement | 1 | not built | | |
+| sequencer bench failures, flow violations and slack | 0 | not built | | |
+
+Other figures of the same run:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain G at 1 nA, from a 1.12:1 step | 4.76 | 4.81 | 4.57 |
+| GRAD at 4:1 on the bright-right side, 1 nA | 1.310 V | 1.282 V | 1.339 V |
+| zero-gradient offset V_0 at GRAD, 1 nA | +1.7 mV | -9.4 mV | +11.2 mV |
+| PR at 100 pA / 10 nA (receptor_loop bench) | 0.80 / 0.96 V | 0.91 / 1.06 V | 0.64 / 0.83 V |
+| PD at 1 nA | 0.45 V | 0.49 V | 0.39 V |
+| integration time, RESET fall to INTEGRATE fall | 4.00 us | 4.00 us | 4.00 us |
+| hold pedestal at GRAD (hold bench, 70 C) | 2.7 mV | 0.9 mV | 3.5 mV |
+| VDD to GRAD at 1 MHz, sampling / holding | -31.0 / -37.6 dB | -32.1 / -38.3 dB | -29.9 / -36.9 dB |
 
 Every figure above comes from the schematic netlists (xschem leaves with kit
 junction areas, hand-written `spice/bobgrad_cell.spice` and `spice/core.spice`
