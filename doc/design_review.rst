@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and
-worked only from the requirements and the plan. They worked concrete cases by hand
-from the kit's model cards; nothing was simulated in the review. The table keeps
-each finding, the fix that went into the plan, and the bench or run that covers it.
+Before design work the plan was checked against concrete failing cases, worked
+by hand from the requirements, the plan and the kit's model cards. Nothing was
+simulated in that check. The table keeps each finding, the fix that went into the
+plan, and the bench or run that covers it.
 The last column names where the case is exercised now; a bench that does not exist
 yet is listed in ``signoff/pending``.
 
