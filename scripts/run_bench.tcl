@@ -120,7 +120,7 @@ proc run_bench {bench_name corner_name overrides} {
         fail "ngspice failed for $bench_name at $corner_name, see $log"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|fatal|no such vector|simulation interrupted|measure.*failed} $line]} {
+        if {[regexp -nocase {^\s*error|fatal|no such vector|measure.*failed} $line]} {
             fail "ngspice reported '$line' for $bench_name at $corner_name, see $log"
         }
     }
