@@ -28,3 +28,37 @@ With the photocurrent present from time zero and VDD ramping from 0 V, the
 photodiode node went 0.27 V below ground while the feedback device was still
 off, and at 2.5 nA the time step collapsed near VDD = 0.22 V, so the run never
 finished. The bench photocurrents now rise with the supply over the first 5 us.
+
+A second transient could not restart Icarus
+-------------------------------------------
+
+The first ripple bench ran the rippled and the quiet case as two transients
+with a reset between them. The co-simulated sequencer cannot be started twice
+in one ngspice session, so the second run had no control lines and no gain.
+The ripple bench now runs one transient whose sine starts after a quiet
+reference frame, and the trim bench changes its code at stops of a single
+transient.
+
+Ripple windows took in the comparator kick
+------------------------------------------
+
+The first ripple windows ran to the fall of STROBE and so counted the kick of
+the comparators on GRAD, which gave 74 mV referred whatever the ripple
+amplitude. The windows now end at the rise of STROBE, where the decision is
+taken, and the figure is 0.3 to 0.4 mV.
+
+Comparisons in let were read as file redirection
+------------------------------------------------
+
+In the trim bench, `let sign_h = code_h < 0` wrote a file named 0 and left the
+vector undefined, so the trim code never reached the pins. Comparisons in
+`let` now use `lt`, `gt`, `le` and `ge`.
+
+Run script faults
+-----------------
+
+The run script first started ngspice outside the run folder, left out the kit's
+corner parameters (corner_factor and its kind), matched its own co-simulation
+link as a path a second time, and read the deliberate stop of the frame
+transient as an error. Each was mended, and `make sim BENCH=frame
+CORNER=tt_1v80_27C` now prints the same figures as the sign-off run.
