@@ -29,7 +29,7 @@ build/rtl/bobgrad_sequencer.vvp: rtl/bobgrad_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 sim: all
-	tclsh scripts/run_bench.tcl $(BENCH) $(CORNER) $(ARGS)
+	tclsh scripts/run_bench.tcl $(if $(OUT),-out $(OUT)) $(BENCH) $(CORNER) $(ARGS)
 
 signoff: all
 	signoff run $(CONFIG)

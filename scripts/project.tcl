@@ -80,6 +80,28 @@ proc project::leaves {} {
     error "no library cells in signoff/bobgrad.toml"
 }
 
+# a locked corner, or a crossing of the ranges named PROCESS_1V62_70C with an
+# optional _rclow or _rchigh for the passives, e.g. fs_1v62_0C or ss_1v62_70C_rclow
+proc project::corner {name} {
+    set corners [corners]
+    if {[dict exists $corners $name]} {
+        return [dict get $corners $name]
+    }
+    if {![regexp {^(tt|ss|ff|sf|fs)_(\d)v(\d\d)_(-?\d+)C(?:_rc(low|high))?$} $name -> process volts hundredths temp rc]} {
+        error "unknown corner '$name' (corners: [dict keys $corners], or a crossing such as fs_1v62_0C)"
+    }
+    set vdd [expr {$volts + $hundredths / 100.0}]
+    if {$vdd < 1.62 || $vdd > 1.98 || $temp < 0 || $temp > 70} {
+        error "corner '$name' lies outside 1.62 to 1.98 V and 0 to 70 C"
+    }
+    set corner [dict create name $name process $process vdd $vdd temp $temp]
+    if {$rc ne ""} {
+        dict set corner res $rc
+        dict set corner cap $rc
+    }
+    return $corner
+}
+
 # kit model files of one corner
 proc project::model_lines {corner} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]

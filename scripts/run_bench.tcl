@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh scripts/run_bench.tcl BENCH CORNER ?NAME=VALUE ...?
+# tclsh scripts/run_bench.tcl ?-out FOLDER? BENCH CORNER ?NAME=VALUE ...?
 
 source [file join [file dirname [file normalize [info script]]] project.tcl]
 
@@ -32,22 +32,20 @@ proc expand {text root {depth 0}} {
     return [join $lines \n]
 }
 
-proc run_bench {bench_name corner_name overrides} {
+proc run_bench {bench_name corner_name overrides folder} {
     set root $project::root
     set benches [project::benches]
-    set corners [project::corners]
 
     if {![dict exists $benches $bench_name]} {
         fail "unknown bench '$bench_name' (benches: [lsort [dict keys $benches]])"
     }
-    if {![dict exists $corners $corner_name]} {
-        fail "unknown corner '$corner_name' (corners: [dict keys $corners])"
+    if {[catch {project::corner $corner_name} corner]} {
+        fail $corner
     }
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
         fail "PDK_ROOT does not hold sky130A"
     }
     set bench [dict get $benches $bench_name]
-    set corner [dict get $corners $corner_name]
     if {![dict exists $bench deck]} {
         fail "bench '$bench_name' is a command bench; run it through signoff"
     }
@@ -67,7 +65,10 @@ proc run_bench {bench_name corner_name overrides} {
     }
 
     # run folder
-    set folder [file join $root build sim $bench_name $corner_name]
+    if {$folder eq ""} {
+        set folder [file join $root build sim $bench_name $corner_name]
+    }
+    set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
@@ -147,8 +148,17 @@ proc run_bench {bench_name corner_name overrides} {
     }
 }
 
+# a run folder of its own lets two runs of one bench and corner go side by side
+set folder ""
+if {[lindex $argv 0] eq "-out"} {
+    set folder [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+    if {$folder eq ""} {
+        fail "-out needs a folder"
+    }
+}
 if {[llength $argv] < 2} {
-    fail "usage: tclsh scripts/run_bench.tcl BENCH CORNER ?NAME=VALUE ...?"
+    fail "usage: tclsh scripts/run_bench.tcl ?-out FOLDER? BENCH CORNER ?NAME=VALUE ...?"
 }
 set overrides {}
 foreach pair [lrange $argv 2 end] {
@@ -157,4 +167,4 @@ foreach pair [lrange $argv 2 end] {
     }
     lappend overrides $name $value
 }
-run_bench [lindex $argv 0] [lindex $argv 1] $overrides
+run_bench [lindex $argv 0] [lindex $argv 1] $overrides $folder

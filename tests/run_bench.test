@@ -30,4 +30,42 @@ test missing-netlist "a copy without netlists stops before ngspice" -body {
     run [file join $copy scripts run_bench.tcl] frame tt_1v80_27C
 } -match glob -result {1 *missing netlist build/xschem/*}
 
+source [file join $root scripts project.tcl]
+
+test crossed-corner "a crossing of the ranges reads its process, supply and temperature" -body {
+    set corner [project::corner fs_1v62_0C]
+    list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [dict exists $corner res]
+} -result {fs 1.62 0 0}
+
+test crossed-passives "the passives suffix sets res and cap together" -body {
+    set corner [project::corner ss_1v98_70C_rchigh]
+    list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]
+} -result {ss 1.98 70 high high}
+
+test locked-corner-first "a locked corner keeps its own res and cap" -body {
+    set corner [project::corner ss_1v62_0C]
+    list [dict get $corner res] [dict get $corner cap]
+} -result {high high}
+
+test crossed-garbled "a garbled crossing is refused" -body {
+    project::corner fs_1v6_0C
+} -returnCodes error -match glob -result {unknown corner 'fs_1v6_0C'*}
+
+test crossed-no-kit "a process the kit does not have is refused" -body {
+    project::corner nokit_1v62_0C
+} -returnCodes error -match glob -result {unknown corner*}
+
+test crossed-outside "a crossing outside the supply range is refused" -body {
+    project::corner ff_1v50_27C
+} -returnCodes error -match glob -result {*outside 1.62 to 1.98 V*}
+
+test crossed-model-lines "a crossing loads its own process cards" -body {
+    set lines [project::model_lines [project::corner sf_1v98_0C_rclow]]
+    list [llength [lsearch -all $lines *parameters_fet_sf.spice]] [llength [lsearch -all $lines *res_low__cap_low.spice]]
+} -result {1 1}
+
+test out-needs-folder "-out without a folder stops" -body {
+    run $runner -out
+} -match glob -result {1 *}
+
 cleanupTests
