@@ -71,7 +71,7 @@ idown pd_down 0 pwl(0 0 5u {iph} {c5} {iph} {c5+e} {bright*iph} {c7} {bright*iph
 
 .control
 save v(sal) v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-+ v(pd) v(pr) v(xcell.xcore.int) v(reset) v(integrate)
++ v(pd) v(pr) v(xcell.int) v(reset) v(integrate)
 
 * gain from frames 0 and 1, then the threshold, then the patterns
 stop when time > $&calibrated
@@ -130,7 +130,7 @@ let quiet_at = strobe_at - 0.5u
 let at_h = strobe_at - 10.5u
 meas tran op_pd_v find v(pd) at=$&at_h
 meas tran op_pr_v find v(pr) at=$&at_h
-meas tran op_int_v find v(xcell.xcore.int) at=$&at_h
+meas tran op_int_v find v(xcell.int) at=$&at_h
 meas tran op_grad_h_v find v(grad_h) at=$&quiet_at
 meas tran op_grad_v_v find v(grad_v) at=$&quiet_at
 

@@ -64,7 +64,7 @@ xdrivers axis integrate reset sample_h sample_v low low
 + axis_t axis_b integrate_t integrate_b reset_t reset_b
 + sample_h_t sample_h_b sample_v_t sample_v_b strobe_t strobe_b clear_t clear_b vdd 0 drivers
 
-xcore pr_left pr_right pr_up pr_down vmid grad_h grad_v
+xcore pr_left pr_right pr_up pr_down vmid int grad_h grad_v grad_h grad_v
 + axis_t axis_b integrate_t integrate_b reset_t reset_b
 + sample_h_t sample_h_b sample_v_t sample_v_b
 + low low low low low low low low low low nbias pbias vdd 0 core

@@ -24,12 +24,32 @@ proc expand {text root {depth 0}} {
             set handle [open $path]
             set inner [read $handle]
             close $handle
+            if {$path eq "$root/spice/core.spice"} {
+                set inner [core_wires $inner $root]
+            }
             lappend lines "* from $path" [expand $inner $root [expr {$depth + 1}]]
         } else {
             lappend lines $line
         }
     }
     return [join $lines \n]
+}
+
+# the schematic of the core carries its estimated wire loads, which the drawn
+# core gets from extraction instead
+proc core_wires {text root} {
+    set path [file join $root spice core_wires.inc]
+    if {![file readable $path]} {
+        fail "missing $path"
+    }
+    set handle [open $path]
+    set wires [read $handle]
+    close $handle
+    set count [regsub -line {^\.ends core\s*$} $text "$wires\n.ends core" text]
+    if {$count != 1} {
+        fail "spice/core.spice has no single '.ends core'"
+    }
+    return $text
 }
 
 proc run_bench {bench_name corner_name overrides folder} {

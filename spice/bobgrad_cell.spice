@@ -14,7 +14,8 @@ xdrivers AXIS INTEGRATE RESET SAMPLE_H SAMPLE_V STROBE CLEAR
 + sample_h_t sample_h_b sample_v_t sample_v_b strobe_t strobe_b clear_t clear_b
 + VDD VSS drivers
 
-xcore PR_LEFT PR_RIGHT PR_UP PR_DOWN VMID GRAD_H GRAD_V
+* each hold loop is closed here
+xcore PR_LEFT PR_RIGHT PR_UP PR_DOWN VMID int GRAD_H GRAD_V GRAD_H GRAD_V
 + axis_t axis_b integrate_t integrate_b reset_t reset_b
 + sample_h_t sample_h_b sample_v_t sample_v_b
 + TRIM_H4 TRIM_H3 TRIM_H2 TRIM_H1 TRIM_H0 TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0
