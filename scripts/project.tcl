@@ -103,7 +103,7 @@ proc project::corner {name} {
 }
 
 # kit model files of one corner
-proc project::model_lines {corner} {
+proc project::model_lines {corner {seed ""}} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set process [dict get $corner process]
     set res nom
@@ -114,8 +114,16 @@ proc project::model_lines {corner} {
         set cap [dict get $corner cap]
         set rescap ${res}
     }
+    # a seed turns on the kit's mismatch, drawn afresh for each device
+    set mismatch 0
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "seed '$seed' is not a positive integer"
+        }
+        set mismatch 1
+    }
     set lines [list \
-        ".param mc_mm_switch=0 mc_pr_switch=0" \
+        ".param mc_mm_switch=$mismatch mc_pr_switch=0" \
         ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1" \
         ".include $kit/continuous/parameters_fet_$process.spice" \
         ".include $kit/continuous/parameters_res_$res.spice" \
@@ -131,6 +139,9 @@ proc project::model_lines {corner} {
     } else {
         lappend lines ".include $kit/rescap/res_${res}__cap_${cap}.spice"
         lappend lines ".include $kit/rescap/res_${res}__cap_${cap}__lin.spice"
+    }
+    if {$mismatch} {
+        lappend lines ".option seed=$seed"
     }
     return $lines
 }

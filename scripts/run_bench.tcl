@@ -114,7 +114,15 @@ proc run_bench {bench_name corner_name overrides folder} {
     }
 
     set lines [list "$title, $corner_name"]
-    lappend lines {*}[project::model_lines $corner]
+    set seed ""
+    if {[dict exists $overrides seed]} {
+        set seed [dict get $overrides seed]
+        dict unset overrides seed
+    }
+    if {[catch {project::model_lines $corner $seed} models]} {
+        fail $models
+    }
+    lappend lines {*}$models
     lappend lines ".temp [dict get $corner temp]"
     lappend lines {*}$includes
     lappend lines $body

@@ -64,6 +64,20 @@ test crossed-model-lines "a crossing loads its own process cards" -body {
     list [llength [lsearch -all $lines *parameters_fet_sf.spice]] [llength [lsearch -all $lines *res_low__cap_low.spice]]
 } -result {1 1}
 
+test seed-turns-on-mismatch "a seed switches the kit's mismatch on and seeds it" -body {
+    set lines [project::model_lines [project::corner tt_1v80_27C] 7]
+    list [lsearch -inline $lines {.param mc_mm_switch=*}] [lsearch -inline $lines {.option seed=*}]
+} -result {{.param mc_mm_switch=1 mc_pr_switch=0} {.option seed=7}}
+
+test no-seed-no-mismatch "without a seed the devices are nominal" -body {
+    set lines [project::model_lines [project::corner tt_1v80_27C]]
+    list [lsearch -inline $lines {.param mc_mm_switch=*}] [lsearch -inline $lines {.option seed=*}]
+} -result {{.param mc_mm_switch=0 mc_pr_switch=0} {}}
+
+test seed-garbled "a seed that is not a positive integer is refused" -body {
+    project::model_lines [project::corner tt_1v80_27C] 1x
+} -returnCodes error -result {seed '1x' is not a positive integer}
+
 test out-needs-folder "-out without a folder stops" -body {
     run $runner -out
 } -match glob -result {1 *}
