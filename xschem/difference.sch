@@ -120,7 +120,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -1230 0 0 {name=l17 lab=MIRROR}
+C {lab_pin.sym} 1820 -1230 0 0 {name=l17 lab=DRAIN_A}
 C {lab_pin.sym} 1780 -1200 0 0 {name=l18 lab=PR_RIGHT}
 C {lab_pin.sym} 1820 -1170 0 0 {name=l19 lab=SOURCE_H}
 C {lab_pin.sym} 1820 -1200 0 0 {name=l20 lab=VSS}
@@ -139,7 +139,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -1230 0 0 {name=l21 lab=INT}
+C {lab_pin.sym} 2220 -1230 0 0 {name=l21 lab=DRAIN_B}
 C {lab_pin.sym} 2180 -1200 0 0 {name=l22 lab=PR_LEFT}
 C {lab_pin.sym} 2220 -1170 0 0 {name=l23 lab=SOURCE_H}
 C {lab_pin.sym} 2220 -1200 0 0 {name=l24 lab=VSS}
@@ -158,7 +158,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -1230 0 0 {name=l25 lab=MIRROR}
+C {lab_pin.sym} 2620 -1230 0 0 {name=l25 lab=DRAIN_A}
 C {lab_pin.sym} 2580 -1200 0 0 {name=l26 lab=PR_UP}
 C {lab_pin.sym} 2620 -1170 0 0 {name=l27 lab=SOURCE_V}
 C {lab_pin.sym} 2620 -1200 0 0 {name=l28 lab=VSS}
@@ -177,7 +177,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -1230 0 0 {name=l29 lab=INT}
+C {lab_pin.sym} 3020 -1230 0 0 {name=l29 lab=DRAIN_B}
 C {lab_pin.sym} 2980 -1200 0 0 {name=l30 lab=PR_DOWN}
 C {lab_pin.sym} 3020 -1170 0 0 {name=l31 lab=SOURCE_V}
 C {lab_pin.sym} 3020 -1200 0 0 {name=l32 lab=VSS}
@@ -215,7 +215,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -910 0 0 {name=l37 lab=INT}
+C {lab_pin.sym} 620 -910 0 0 {name=l37 lab=OUT}
 C {lab_pin.sym} 580 -940 0 0 {name=l38 lab=MIRROR}
 C {lab_pin.sym} 620 -970 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 620 -940 0 0 {name=l40 lab=VDD}
@@ -599,11 +599,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -450 0 0 {name=l119 lab=INT}
+C {lab_pin.sym} 2620 -450 0 0 {name=l119 lab=OUT}
 C {lab_pin.sym} 2580 -420 0 0 {name=l120 lab=TRIM_H4}
 C {lab_pin.sym} 2620 -390 0 0 {name=l121 lab=TSIGN_H}
 C {lab_pin.sym} 2620 -420 0 0 {name=l122 lab=VSS}
-T {sink at INT: lowers INT} 2540 -375 0 0 0.2 0.2 {}
+T {sink at OUT: lowers INT} 2540 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -420 0 0 {name=MINVPH
 W=0.42
 L=0.15
@@ -865,11 +865,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 70 0 0 {name=l175 lab=INT}
+C {lab_pin.sym} 1820 70 0 0 {name=l175 lab=OUT}
 C {lab_pin.sym} 1780 100 0 0 {name=l176 lab=TRIM_V4}
 C {lab_pin.sym} 1820 130 0 0 {name=l177 lab=TSIGN_V}
 C {lab_pin.sym} 1820 100 0 0 {name=l178 lab=VSS}
-T {sink at INT: lowers INT} 1740 145 0 0 0.2 0.2 {}
+T {sink at OUT: lowers INT} 1740 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MINVPV
 W=0.42
 L=0.15
@@ -908,3 +908,60 @@ C {lab_pin.sym} 2580 100 0 0 {name=l184 lab=TRIM_V4}
 C {lab_pin.sym} 2620 130 0 0 {name=l185 lab=VSS}
 C {lab_pin.sym} 2620 100 0 0 {name=l186 lab=VSS}
 T {sign inverter} 2540 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MCASA
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 370 0 0 {name=l901 lab=MIRROR}
+C {lab_pin.sym} 180 400 0 0 {name=l902 lab=VMID}
+C {lab_pin.sym} 220 430 0 0 {name=l903 lab=DRAIN_A}
+C {lab_pin.sym} 220 400 0 0 {name=l904 lab=VSS}
+T {cascode: equal pair drains, wide for a low Vgs at ss} 140 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MCASB
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 370 0 0 {name=l905 lab=OUT}
+C {lab_pin.sym} 580 400 0 0 {name=l906 lab=VMID}
+C {lab_pin.sym} 620 430 0 0 {name=l907 lab=DRAIN_B}
+C {lab_pin.sym} 620 400 0 0 {name=l908 lab=VSS}
+T {matches MCASA} 540 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MCONNECT
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 430 0 0 {name=l909 lab=INT}
+C {lab_pin.sym} 980 400 0 0 {name=l910 lab=INTEGRATE_B}
+C {lab_pin.sym} 1020 370 0 0 {name=l911 lab=OUT}
+C {lab_pin.sym} 1020 400 0 0 {name=l912 lab=VDD}
+T {opens INT before the mirror parks} 940 445 0 0 0.2 0.2 {}

@@ -24,13 +24,30 @@ The first trim diode (W 10) gave a step of 1.5 mV referred to the photoreceptor
 difference. Widening it to W 15 brought the step to 0.96 mV (code 8 moved GRAD
 by 36.5 mV at G = 4.75, typical).
 
-Open: zero-gradient offset at the slow corner
----------------------------------------------
+Zero-gradient offset at the slow and fast corners
+-------------------------------------------------
 
 At ss, 1.62 V and 0 C the mirror diode sits at 0.87 V while INT starts at
-VMID (1.1 V). The output-side pair device then sees 0.23 V more drain voltage,
-and drain-induced barrier lowering in the L 2 pair sinks about 2 nA more from
-INT than the mirror returns. INT ends 12.7 mV low with no input (2.4 mV
-referred at G = 5.2). A pair of W 4 by L 4 cut this only to 10 mV, so the
-pair stays at W 8 by L 2 for its gain. This offset is systematic and within
-the trim range, but it is more than the 1 mV that the error budget gives V_0.
+VMID (1.1 V), and at ff, 1.98 V and 70 C it sits at 1.51 V. The two pair
+devices then see different drain voltages, and drain-induced barrier lowering
+in the L 2 pair moved INT by -8.6 mV (ss) and +12.1 mV (ff) over the
+integration with no input. A longer pair made this only about 30 % smaller.
+A second part came when INTEGRATE fell. The pair's source node recharged
+through both pair devices after the tail turned off, and the mirror output
+dumped its channel charge as it was parked, which together left a step of
+about -2.9 mV at every corner. INT ended at -11.5 mV (ss) and +9.3 mV (ff),
+about 2.4 mV and 2.0 mV referred. These figures are from a block deck of the
+difference leaf alone, with all four inputs at one level (1.0 V at ss,
+0.72 V at ff) and ideal control edges.
+
+Two lvt NMOS cascodes (W 8, L 0.5) with their gates on VMID now hold both
+pair drains at one voltage, about 0.62 V at ss and 0.73 V at ff. The mirror
+output and the output-side cascode meet at an internal node OUT, and a small
+lvt PMOS switch joins OUT to INT only while INTEGRATE is high. It opens on the
+INTEGRATE edge, so the turn-off charges land on OUT and not on C_int. The
+same block deck gives INT at +0.8 mV (tt), -0.4 mV (ss) and +0.4 mV (ff)
+with no input at 1 nA, and -1.6 mV at ss with the inputs at 1.13 V (the top
+of the receptor range at 10 nA). The cost is gain at that top corner, where
+the pair keeps only about 0.1 V across it and G falls by about 5 %. The 4:1
+swing stays symmetric (+200 and -203 mV at INT there).
+
