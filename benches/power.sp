@@ -36,12 +36,19 @@ iright pd_right 0 {iph}
 iup pd_up 0 {iph}
 idown pd_down 0 {iph}
 
+* The cell's own reference current is drawn from a supply too in an array, so
+* it is counted with the VDD current.
 .control
-save i(vdd) v(strobe)
+save i(vdd) @iiref[current] v(strobe)
 tran 50n 2.1m 0 100n
 meas tran mean_current avg i(vdd) from=1.05m to=2.05m
+meas tran reference_current avg @iiref[current] from=1.05m to=2.05m
 meas tran strobes when v(strobe)=$&half rise=2
-let supply_ua = -1e6 * mean_current
+let vdd_ua = -1e6 * mean_current
+let reference_ua = 1e6 * reference_current
+let supply_ua = vdd_ua + reference_ua
+echo "vdd_ua = $&vdd_ua"
+echo "reference_ua = $&reference_ua"
 echo "supply_ua = $&supply_ua"
 echo "second_strobe_s = $&strobes"
 .endc
