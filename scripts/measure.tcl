@@ -76,41 +76,41 @@ proc measure::decision_errors {frames vdd} {
     return $errors
 }
 
-# largest |a - b| inside any window; both traces on one time grid
-proc measure::worst_deviation {times first second windows} {
+# linear interpolation in a trace sampled at rising times
+proc measure::value_at {times values time} {
     set count [llength $times]
-    if {$count == 0 || [llength $first] != $count || [llength $second] != $count} {
-        error "traces differ in length"
+    if {$count < 2 || [llength $values] != $count} {
+        error "trace too short or of unequal length"
     }
-    if {[llength $windows] == 0} {
-        error "no window"
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the trace"
     }
-    set worst -1.0
-    foreach window $windows {
-        lassign $window start end
-        if {$end <= $start} {
-            error "window $start to $end is empty"
-        }
-        set found 0
-        foreach time $times a $first b $second {
-            if {$time >= $start && $time <= $end} {
-                set found 1
-                set deviation [expr {abs($a - $b)}]
-                if {$deviation > $worst} {
-                    set worst $deviation
-                }
-            }
-        }
-        if {!$found} {
-            error "no sample in window $start to $end"
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    return $worst
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 <= $t0} {
+        error "times do not rise at $t0"
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # windows "quiet|hold h|v START END" and "gain = G" from a ripple log, and one run of
-# time, GRAD_H, GRAD_V: the worst distance of each held gradient from its mean over
-# the quiet window, in mV referred through the gain
+# time, GRAD_H, GRAD_V: the worst difference of each held gradient from the quiet
+# frame at the same time after its hold edge, in mV referred through the gain
+# The quiet frame is compared point by point rather than through its mean, so
+# that what every frame does alike (the kick of the comparators when they start
+# tracking, the hold pedestal settling) cancels and only the ripple's part stays.
 proc measure::ripple_shift {text table} {
     set windows [dict create quiet,h {} quiet,v {} hold,h {} hold,v {}]
     set gain ""
@@ -119,6 +119,9 @@ proc measure::ripple_shift {text table} {
             if {![regexp {^\s*(quiet|hold)\s+([hv])\s+(\S+)\s+(\S+)\s*$} $line -> kind axis start end]
                 || ![string is double -strict $start] || ![string is double -strict $end]} {
                 error "garbled window: $line"
+            }
+            if {$end <= $start} {
+                error "window $start to $end is empty"
             }
             dict lappend windows $kind,$axis [list $start $end]
         } elseif {[regexp {^\s*gain\s*=\s*(\S+)\s*$} $line -> value]} {
@@ -141,28 +144,36 @@ proc measure::ripple_shift {text table} {
     }
     set result {}
     foreach axis {h v} {
-        foreach kind {quiet hold} {
-            if {[llength [dict get $windows $kind,$axis]] == 0} {
-                error "no $kind $axis window in the log"
-            }
+        if {[llength [dict get $windows quiet,$axis]] != 1} {
+            error "expected one quiet $axis window in the log"
         }
+        if {[llength [dict get $windows hold,$axis]] == 0} {
+            error "no hold $axis window in the log"
+        }
+        lassign [lindex [dict get $windows quiet,$axis] 0] quiet_start quiet_end
+        set quiet_length [expr {$quiet_end - $quiet_start}]
         set trace [dict get $traces $axis]
-        set sum 0.0
-        set count 0
-        foreach window [dict get $windows quiet,$axis] {
+        set worst -1.0
+        foreach window [dict get $windows hold,$axis] {
             lassign $window start end
+            # hold windows may end a step later than the quiet one, no more
+            if {$end - $start > 1.01 * $quiet_length} {
+                error "hold $axis window $start to $end is longer than the quiet window"
+            }
+            set found 0
             foreach time $times value $trace {
-                if {$time >= $start && $time <= $end} {
-                    set sum [expr {$sum + $value}]
-                    incr count
+                if {$time < $start || $time > $end} {
+                    continue
                 }
+                set reference_time [expr {min($quiet_start + ($time - $start), $quiet_end)}]
+                set reference [value_at $times $trace $reference_time]
+                set worst [expr {max($worst, abs($value - $reference))}]
+                set found 1
+            }
+            if {!$found} {
+                error "no sample in window $start to $end"
             }
         }
-        if {$count == 0} {
-            error "no sample in the quiet $axis window"
-        }
-        set reference [lrepeat [llength $times] [expr {$sum / $count}]]
-        set worst [worst_deviation $times $trace $reference [dict get $windows hold,$axis]]
         lappend result [expr {1000.0 * $worst / $gain}]
     }
     lappend result $gain

@@ -66,66 +66,84 @@ test decisions-twice "a frame recorded twice fails" -body {
     measure::decision_errors {{0 1 1.7} {0 1 1.7}} 1.8
 } -returnCodes error -match glob -result {frame 0 recorded twice}
 
-# worst_deviation
-set times {0 1 2 3 4 5 6 7}
-set first {0.000 0.003 -0.001 0.500 0.000 0.002 -0.004 0.900}
-set second {0 0 0 0 0 0 0 0}
+# value_at
+test value-at-known "interpolates between samples and hits them exactly" -body {
+    list [measure::value_at {0 1 3} {1.0 2.0 0.0} 0.5] [measure::value_at {0 1 3} {1.0 2.0 0.0} 2] \
+        [measure::value_at {0 1 3} {1.0 2.0 0.0} 3]
+} -result {1.5 1.0 0.0}
 
-test deviation-known "the largest difference inside the windows" -body {
-    measure::worst_deviation $times $first $second {{0 2} {4 6}}
-} -result 0.004
+test value-at-outside "a time outside the trace fails" -body {
+    measure::value_at {0 1 3} {1.0 2.0 0.0} 3.5
+} -returnCodes error -match glob -result {time 3.5 lies outside*}
 
-test deviation-order "swapping the traces gives the same answer" -body {
-    measure::worst_deviation $times $second $first {{0 2} {4 6}}
-} -result 0.004
-
-test deviation-window-order "the worst window may come first or last" -body {
-    list [measure::worst_deviation $times $first $second {{4 6} {0 2}}] \
-        [measure::worst_deviation $times $first $second {{0 1}}] \
-        [measure::worst_deviation $times $first $second {{5 6} {1 2}}]
-} -result {0.004 0.003 0.004}
-
-test deviation-empty-window "a window with no sample fails" -body {
-    measure::worst_deviation $times $first $second {{2.2 2.8}}
-} -returnCodes error -match glob -result {no sample in window*}
-
-test deviation-lengths "traces of unequal length fail" -body {
-    measure::worst_deviation $times $first {0 0} {{0 2}}
-} -returnCodes error -result {traces differ in length}
+test value-at-falling "times that do not rise fail" -body {
+    measure::value_at {0 1 1} {1.0 2.0 0.0} 1
+} -returnCodes error -match glob -result {times do not rise*}
 
 # ripple_shift
-set table {{0 1.1 1.1} {1e-6 1.1 1.1} {2e-6 1.1054 1.0973} {3e-6 1.09 1.1} {4e-6 1.2 1.2}}
-set log "gain = 5.4\nquiet h 0 1.5e-6\nquiet v 0 1.5e-6\nhold h 1.5e-6 3.5e-6\nhold v 1.5e-6 3.5e-6\n"
+# A frame of 4 us every 10 us: every frame carries the same 50 mV kick 1 us after
+# its hold edge, and the rippled frames add a 1 MHz sine of 5.4 mV (H) or 10.8 mV
+# (V) peak, sampled every 62.5 ns. Through a gain of 5.4 that is 1 mV and 2 mV.
+proc ripple_case {amplitude_h amplitude_v} {
+    set pi [expr {acos(-1)}]
+    set rows {}
+    for {set step 0} {$step <= 480} {incr step} {
+        set time [expr {$step * 62.5e-9}]
+        set offset [expr {$step % 160}]
+        set kick [expr {$offset >= 16 && $offset < 20 ? 0.05 : 0.0}]
+        set rippled [expr {$step >= 160}]
+        set sine [expr {$rippled * sin(2 * $pi * 1e6 * $time)}]
+        lappend rows [list $time [expr {1.1 + $kick + $amplitude_h * $sine}] \
+            [expr {1.0 + $kick - $amplitude_v * $sine}]]
+    }
+    return $rows
+}
+set log "gain = 5.4\nquiet h 0 4e-6\nquiet v 0 4e-6\nhold h 10e-6 14e-6\nhold v 10e-6 14e-6\nhold h 20e-6 24e-6\nhold v 20e-6 24e-6\n"
 
 test ripple-known "5.4 mV at GRAD through a gain of 5.4 is 1 mV, 10.8 mV is 2 mV" -body {
-    lmap value [measure::ripple_shift $log $table] {format %.4f $value}
-} -result {1.8519 0.5000 5.4000}
+    lmap value [measure::ripple_shift $log [ripple_case 0.0054 0.0108]] {format %.2f $value}
+} -result {1.00 2.00 5.40}
 
 test ripple-axes-swapped "the worst axis is found whichever it is" -body {
-    set swapped [lmap row $table {lassign $row t h v; list $t $v $h}]
-    lmap value [measure::ripple_shift $log $swapped] {format %.4f $value}
-} -result {0.5000 1.8519 5.4000}
+    lmap value [measure::ripple_shift $log [ripple_case 0.0108 0.0054]] {format %.2f $value}
+} -result {2.00 1.00 5.40}
 
-test ripple-reference "the reference is the mean over the quiet window" -body {
-    set offset {{0 1.0 1.0} {1e-6 1.2 1.2} {2e-6 1.1054 1.1} {3e-6 1.1 1.1}}
-    format %.4f [lindex [measure::ripple_shift "gain = 5.4\nquiet h 0 1e-6\nquiet v 0 1e-6\nhold h 2e-6 3e-6\nhold v 2e-6 3e-6\n" $offset] 0]
-} -result 1.0000
+test ripple-common-kick "a kick that every frame has alike is not a shift" -body {
+    lmap value [lrange [measure::ripple_shift $log [ripple_case 0 0]] 0 1] {format %.3f $value}
+} -result {0.000 0.000}
+
+test ripple-worst-frame "the worst frame counts, first or last" -body {
+    set rows [ripple_case 0 0]
+    set early [lmap row $rows {lassign $row t h v; list $t [expr {$t > 11e-6 && $t < 11.5e-6 ? $h + 0.0108 : $h}] $v}]
+    set late [lmap row $rows {lassign $row t h v; list $t [expr {$t > 21e-6 && $t < 21.5e-6 ? $h - 0.0108 : $h}] $v}]
+    list [format %.2f [lindex [measure::ripple_shift $log $early] 0]] \
+        [format %.2f [lindex [measure::ripple_shift $log $late] 0]]
+} -result {2.00 2.00}
 
 test ripple-outside-window "a shift outside every hold window is not counted" -body {
-    format %.4f [lindex [measure::ripple_shift "gain = 5.4\nquiet h 0 1.5e-6\nquiet v 0 1.5e-6\nhold h 1.5e-6 2.5e-6\nhold v 1.5e-6 2.5e-6\n" $table] 0]
-} -result 1.0000
+    set rows [lmap row [ripple_case 0 0] {lassign $row t h v; list $t [expr {$t > 15e-6 && $t < 19e-6 ? $h + 0.1 : $h}] $v}]
+    format %.3f [lindex [measure::ripple_shift $log $rows] 0]
+} -result 0.000
+
+test ripple-long-window "a hold window longer than the quiet one fails" -body {
+    measure::ripple_shift "gain = 5.4\nquiet h 0 2e-6\nquiet v 0 4e-6\nhold h 10e-6 14e-6\nhold v 10e-6 14e-6\n" [ripple_case 0 0]
+} -returnCodes error -match glob -result {hold h window * is longer than the quiet window}
 
 test ripple-no-gain "a log without the gain fails" -body {
-    measure::ripple_shift "quiet h 0 1e-6\nquiet v 0 1e-6\nhold h 0 1e-6\nhold v 0 1e-6\n" $table
+    measure::ripple_shift "quiet h 0 1e-6\nquiet v 0 1e-6\nhold h 0 1e-6\nhold v 0 1e-6\n" [ripple_case 0 0]
 } -returnCodes error -result {no positive gain in the log}
 
 test ripple-garbled-window "a broken window line fails" -body {
-    measure::ripple_shift "gain = 5.4\nhold h 0.5e-6\n" $table
+    measure::ripple_shift "gain = 5.4\nhold h 0.5e-6\n" [ripple_case 0 0]
 } -returnCodes error -match glob -result {garbled window*}
 
 test ripple-no-quiet "a log without a quiet window fails" -body {
-    measure::ripple_shift "gain = 5.4\nhold h 0 2e-6\nhold v 0 2e-6\n" $table
-} -returnCodes error -result {no quiet h window in the log}
+    measure::ripple_shift "gain = 5.4\nhold h 10e-6 14e-6\nhold v 10e-6 14e-6\n" [ripple_case 0 0]
+} -returnCodes error -result {expected one quiet h window in the log}
+
+test ripple-empty-window "a hold window with no sample fails" -body {
+    measure::ripple_shift "gain = 5.4\nquiet h 0 4e-6\nquiet v 0 4e-6\nhold h 10.01e-6 10.02e-6\nhold v 10e-6 14e-6\n" [ripple_case 0 0]
+} -returnCodes error -match glob -result {no sample in window*}
 
 test ripple-short-row "a row without both gradients fails" -body {
     measure::ripple_shift $log {{0 1.1} {1e-6 1.1}}
