@@ -9,7 +9,7 @@ LEAVES := photoreceptor bias difference sample_hold saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 
-.PHONY: all netlists rtl sim signoff unit test clean
+.PHONY: all netlists rtl sim signoff unit test clean frame-mismatch
 
 all: netlists rtl
 
@@ -33,6 +33,11 @@ sim: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# long sweeps outside CI, recorded in doc/sweeps.rst
+JOBS ?= 4
+frame-mismatch: all
+	tclsh scripts/seed_sweep.tcl -jobs $(JOBS) frame tt_1v80_27C 30
 
 unit:
 	tclsh tests/all.tcl

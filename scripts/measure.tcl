@@ -179,3 +179,48 @@ proc measure::ripple_shift {text table} {
     lappend result $gain
     return $result
 }
+
+# a number that is neither NaN nor infinite, which Tcl's own test lets through
+proc measure::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+# figures "BENCH.NAME = VALUE" that the run script printed for one bench
+proc measure::bench_figures {text bench} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\w+)\.(\w+)\s*=\s*(\S+)\s*$} $line -> prefix name value] || $prefix ne $bench} {
+            continue
+        }
+        if {![finite $value]} {
+            error "garbled figure: $line"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "no figure of bench $bench"
+    }
+    return $figures
+}
+
+# mean, sample sigma, least and largest of a list of numbers
+proc measure::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "need at least two values"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![finite $value]} {
+            error "'$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [list $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}

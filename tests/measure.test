@@ -149,4 +149,34 @@ test ripple-short-row "a row without both gradients fails" -body {
     measure::ripple_shift $log {{0 1.1} {1e-6 1.1}}
 } -returnCodes error -result {expected time and two gradients in each row}
 
+# bench_figures
+test bench-figures-known "reads the figures of its own bench only" -body {
+    dict get [measure::bench_figures "frame.decision_errors = 2\nripple.gain = 4.7\nframe.gain = 4.76\nframe 3 expected 1 sal 1.7\n" frame]
+} -result {decision_errors 2 gain 4.76}
+
+test bench-figures-none "a log with no figure of the bench fails" -body {
+    measure::bench_figures "ripple.gain = 4.7\n" frame
+} -returnCodes error -result {no figure of bench frame}
+
+test bench-figures-garbled "a figure that is no number fails" -body {
+    measure::bench_figures "frame.gain = nan\n" frame
+} -returnCodes error -match glob -result {garbled figure*}
+
+# statistics
+test statistics-known "mean, sample sigma, least and largest" -body {
+    lmap value [measure::statistics {2 4 4 4 5 5 7 9}] {format %.4f $value}
+} -result {5.0000 2.1381 2.0000 9.0000}
+
+test statistics-order "the extremes are found in either order" -body {
+    list [lrange [measure::statistics {9 1 5}] 2 3] [lrange [measure::statistics {1 9 5}] 2 3]
+} -result {{1 9} {1 9}}
+
+test statistics-one "one value has no sigma" -body {
+    measure::statistics {3}
+} -returnCodes error -result {need at least two values}
+
+test statistics-garbled "a value that is no number fails" -body {
+    measure::statistics {1 x 3}
+} -returnCodes error -result {'x' is not a number}
+
 cleanupTests
