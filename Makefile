@@ -9,7 +9,7 @@ LEAVES := photoreceptor bias difference sample_hold saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 
-.PHONY: all netlists rtl sim signoff unit test clean frame-mismatch
+.PHONY: all netlists rtl sim signoff unit test clean frame-mismatch crossed-corners
 
 all: netlists rtl
 
@@ -38,6 +38,9 @@ signoff: all
 JOBS ?= 4
 frame-mismatch: all
 	tclsh scripts/seed_sweep.tcl -jobs $(JOBS) frame tt_1v80_27C 30
+
+crossed-corners: all
+	tclsh scripts/crossed_corners.tcl -jobs $(JOBS) $(BENCHES)
 
 unit:
 	tclsh tests/all.tcl

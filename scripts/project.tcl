@@ -158,3 +158,33 @@ proc project::figures {text} {
     }
     return $figures
 }
+
+# Runs commands through a pool of pipes, at most JOBS at once. Once the pool is
+# full the oldest run is read to its end before the next one starts. Returns a
+# dict from each command's index to {done|failed TEXT}.
+proc project::run_pool {commands jobs} {
+    set running {}
+    set outputs [dict create]
+    set index 0
+    foreach command $commands {
+        if {[llength $running] >= $jobs} {
+            set running [lassign $running entry]
+            dict set outputs {*}[finish_pipe $entry]
+        }
+        lappend running [list $index [open "|$command 2>@1" r]]
+        incr index
+    }
+    foreach entry $running {
+        dict set outputs {*}[finish_pipe $entry]
+    }
+    return $outputs
+}
+
+proc project::finish_pipe {entry} {
+    lassign $entry index channel
+    set text [read $channel]
+    if {[catch {close $channel} message]} {
+        return [list $index [list failed "$text\n$message"]]
+    }
+    return [list $index [list done $text]]
+}

@@ -38,32 +38,14 @@ file delete -force $folder
 file mkdir $folder
 set runner [file join $root scripts run_bench.tcl]
 
-# A pool of pipes: once it is full, the oldest run is read to its end before
-# the next one starts.
-set running {}
-set outputs [dict create]
-proc finish {} {
-    global running outputs
-    set running [lassign $running entry]
-    lassign $entry seed channel
-    set text [read $channel]
-    if {[catch {close $channel} message]} {
-        append text \n $message
-        dict set outputs $seed [list failed $text]
-    } else {
-        dict set outputs $seed [list done $text]
-    }
-}
+set commands {}
 for {set seed 1} {$seed <= $count} {incr seed} {
-    if {[llength $running] >= $jobs} {
-        finish
-    }
-    set command [list [info nameofexecutable] $runner -out [file join $folder seed_$seed] \
+    lappend commands [list [info nameofexecutable] $runner -out [file join $folder seed_$seed] \
         $bench $corner {*}$overrides seed=$seed]
-    lappend running [list $seed [open "|$command 2>@1" r]]
 }
-while {[llength $running] > 0} {
-    finish
+set outputs [dict create]
+dict for {index entry} [project::run_pool $commands $jobs] {
+    dict set outputs [expr {$index + 1}] $entry
 }
 
 # figures of every seed

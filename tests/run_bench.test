@@ -82,4 +82,17 @@ test out-needs-folder "-out without a folder stops" -body {
     run $runner -out
 } -match glob -result {1 *}
 
+test pool-order "every command's output lands under its own index, failures too" -body {
+    set commands [list {echo first} {sh -c "echo second; exit 3"} {echo third}]
+    set result {}
+    foreach jobs {1 2 3} {
+        set outputs [project::run_pool $commands $jobs]
+        lappend result [lmap index {0 1 2} {
+            lassign [dict get $outputs $index] status text
+            list $status [lindex [split [string trim $text] \n] 0]
+        }]
+    }
+    set result
+} -result [lrepeat 3 {{done first} {failed second} {done third}}]
+
 cleanupTests
