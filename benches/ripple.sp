@@ -2,23 +2,26 @@
 
 .param iph=1e-9
 .param ripple=0.02
-.param t0=150u
-.param tf=80u
+.param t0=40u
+.param tf=30u
 .param small=1.12
-* Frames 0 and 1 measure the gain and frame 2 is the quiet reference. The sine
-* starts before frame 3 and runs 1/8 period per frame ahead of the 1 MHz clock, so
-* frames 3 to 10 see the sample edge at eight phases of the ripple.
+* Frame 0 is the quiet reference. The sine starts before frame 1 and runs 1/8
+* period per frame ahead of the 1 MHz clock, so frames 1 to 8 see the sample edge
+* at eight phases of the ripple. It stops after frame 8, and frames 9 and 10
+* measure the gain.
 .param frequency={1e6 + 1/(8*tf)}
-.param onset={t0+3*tf-10u}
+.param onset={t0+tf-10u}
+.param finish={t0+8*tf+25u}
 .csparam half={vdd/2}
 .csparam tstop={t0+11*tf}
 .csparam frequency={1e6 + 1/(8*tf)}
+.csparam onset={t0+tf-10u}
 
 .include $ROOT/benches/fixture.inc
 
 * the neighbours share the rippled supply, as in an array
-vdd vdd 0 sin({vdd} {ripple} {frequency} {onset} 0 0)
-vnb vdd_nb 0 sin({vdd} {ripple} {frequency} {onset} 0 0)
+bvdd vdd 0 v={vdd} + {ripple} * sin(2 * pi * {frequency} * (time - {onset})) * u(time - {onset}) * u({finish} - time)
+bvnb vdd_nb 0 v={vdd} + {ripple} * sin(2 * pi * {frequency} * (time - {onset})) * u(time - {onset}) * u({finish} - time)
 vbench vbench 0 {vdd}
 vvmid vmid_source 0 1.1
 vvth vth 0 1.208
@@ -40,22 +43,21 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* frame 1 carries a small step on the right and up neighbours for the gain, all else uniform
-.param c1={t0+25u}
-.param c2={t0+tf+25u}
+* frame 10 carries a small step on the right and up neighbours for the gain, all else uniform
+.param c10={t0+9*tf+21u}
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
-iright pd_right 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph} {c2} {small*iph} {c2+1u} {iph})
-iup pd_up 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph} {c2} {small*iph} {c2+1u} {iph})
+iright pd_right 0 pwl(0 {iph} {c10} {iph} {c10+1u} {small*iph})
+iup pd_up 0 pwl(0 {iph} {c10} {iph} {c10+1u} {small*iph})
 
 .control
 set wr_singlescale
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(sample_h) v(sample_v) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 tran 25n $&tstop 0 25n
 
-* gain from frames 0 and 1
-meas tran strobe_at when v(strobe)=half rise=1
+* gain from frames 9 and 10
+meas tran strobe_at when v(strobe)=half rise=10
 let quiet_at = strobe_at - 0.5u
 meas tran gh0 find v(grad_h) at=$&quiet_at
 meas tran gv0 find v(grad_v) at=$&quiet_at
@@ -65,7 +67,7 @@ meas tran right0 find v(pr_right) at=$&at_h
 meas tran left0 find v(pr_left) at=$&at_h
 meas tran up0 find v(pr_up) at=$&at_v
 meas tran down0 find v(pr_down) at=$&at_v
-meas tran strobe_at when v(strobe)=half rise=2
+meas tran strobe_at when v(strobe)=half rise=11
 let quiet_at = strobe_at - 0.5u
 meas tran gh1 find v(grad_h) at=$&quiet_at
 meas tran gv1 find v(grad_v) at=$&quiet_at
@@ -81,16 +83,16 @@ let gain = (gain_h + gain_v) / 2
 echo "gain = $&gain"
 
 * hold windows, from just after each sample edge to the rise of the strobe
-let r = 3
-while r < 12
+let r = 1
+while r < 10
   meas tran hold_h when v(sample_h)=half fall=$&r
   meas tran hold_v when v(sample_v)=half fall=$&r
   meas tran decided when v(strobe)=half rise=$&r
   let start_h = hold_h + 0.3u
   let start_v = hold_v + 0.3u
-  let cycles = hold_h * frequency
+  let cycles = (hold_h - onset) * frequency
   let phase = 360 * (cycles - floor(cycles))
-  if r = 3
+  if r = 1
     echo "quiet h $&start_h $&decided"
     echo "quiet v $&start_v $&decided"
   else
