@@ -1,8 +1,8 @@
 * bobgrad offset bench: held gradients under uniform light, before trim
 
 .param iph=1e-9
-.param t0=150u
-.param tf=80u
+.param t0=40u
+.param tf=40u
 .param small=1.12
 .csparam half={vdd/2}
 .csparam tstop={t0+2*tf}
@@ -42,7 +42,7 @@ iup pd_up 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph})
 
 .control
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-tran 20n $&tstop 0 50n
+tran 20n $&tstop 0 200n
 
 meas tran strobe_at when v(strobe)=half rise=1
 
