@@ -5,7 +5,7 @@
 .param tf=40u
 .param small=1.12
 .csparam half={vdd/2}
-.csparam tstop={t0+2*tf}
+.csparam tstop={t0+2*tf+30u}
 
 .include $ROOT/benches/fixture.inc
 
@@ -32,8 +32,10 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* frame 0 uniform, frame 1 a small step on the right and up neighbours for the gain
-.param c1={t0+25u}
+* Frame 0 only settles the cell: the first integration after start-up leaves
+* GRAD about 0.9 mV from where every later one does. Frame 1 is uniform, and
+* frame 2 has a small step on the right and up neighbours for the gain.
+.param c1={t0+tf+25u}
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
@@ -44,7 +46,7 @@ iup pd_up 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph})
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 tran 20n $&tstop 0 200n
 
-meas tran strobe_at when v(strobe)=half rise=1
+meas tran strobe_at when v(strobe)=half rise=2
 
 let quiet_at = strobe_at - 0.5u
 meas tran gh0 find v(grad_h) at=$&quiet_at
@@ -57,7 +59,7 @@ meas tran left0 find v(pr_left) at=$&at_h
 meas tran up0 find v(pr_up) at=$&at_v
 meas tran down0 find v(pr_down) at=$&at_v
 
-meas tran strobe_at when v(strobe)=half rise=2
+meas tran strobe_at when v(strobe)=half rise=3
 
 let quiet_at = strobe_at - 0.5u
 meas tran gh1 find v(grad_h) at=$&quiet_at

@@ -1,13 +1,13 @@
 * bobgrad trim bench: held gradients under uniform light after a linear trim search
 
 .param iph=1e-9
-.param t0=150u
-.param tf=80u
+.param t0=40u
+.param tf=40u
 .param small=1.12
 .csparam half={vdd/2}
-.csparam gain_known={t0+tf+30u}
+.csparam offset_known={t0+tf+30u}
 .csparam step_known={t0+2*tf+30u}
-.csparam tstop={t0+3*tf+30u}
+.csparam tstop={t0+4*tf+30u}
 .csparam level={vdd}
 
 .include $ROOT/benches/fixture.inc
@@ -35,53 +35,30 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* frame 0 uniform, frame 1 a small step on the right and up neighbours for the gain,
-* frame 2 with trim code +8, frame 3 with the chosen code
-.param c1={t0+25u}
-.param c2={t0+tf+25u}
+* Frame 0 only settles the cell, as in the offset bench. Frame 1 is uniform,
+* frame 2 has trim code +8, frame 3 the chosen code, and frame 4 keeps that code
+* and adds a small step on the right and up neighbours for the gain.
+.param c4={t0+3*tf+25u}
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
-iright pd_right 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph} {c2} {small*iph} {c2+1u} {iph})
-iup pd_up 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph} {c2} {small*iph} {c2+1u} {iph})
+iright pd_right 0 pwl(0 {iph} {c4} {iph} {c4+1u} {small*iph})
+iup pd_up 0 pwl(0 {iph} {c4} {iph} {c4+1u} {small*iph})
 
 .control
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-stop when time > $&gain_known
-tran 20n $&tstop 0 50n
+stop when time > $&offset_known
+tran 20n $&tstop 0 200n
 
-meas tran strobe_at when v(strobe)=half rise=1
-
+meas tran strobe_at when v(strobe)=half rise=2
 let quiet_at = strobe_at - 0.5u
 meas tran gh0 find v(grad_h) at=$&quiet_at
 meas tran gv0 find v(grad_v) at=$&quiet_at
 meas tran mid find v(vmid) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right0 find v(pr_right) at=$&at_h
-meas tran left0 find v(pr_left) at=$&at_h
-meas tran up0 find v(pr_up) at=$&at_v
-meas tran down0 find v(pr_down) at=$&at_v
 
-meas tran strobe_at when v(strobe)=half rise=2
-
-let quiet_at = strobe_at - 0.5u
-meas tran gh1 find v(grad_h) at=$&quiet_at
-meas tran gv1 find v(grad_v) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right1 find v(pr_right) at=$&at_h
-meas tran left1 find v(pr_left) at=$&at_h
-meas tran up1 find v(pr_up) at=$&at_v
-meas tran down1 find v(pr_down) at=$&at_v
-
-let gain_h = (gh1 - gh0) / ((right1 - left1) - (right0 - left0))
-let gain_v = (gv1 - gv0) / ((up1 - down1) - (up0 - down0))
-let offset_h = 1000 * (gh0 - mid) / gain_h
-let offset_v = 1000 * (gv0 - mid) / gain_v
-
-* The offset moves linearly with the code, so one run at +8 gives the step and the
-* code that cancels the offset, and a third run measures what is left.
+* The held gradient moves linearly with the code, so one frame at +8 gives the
+* step and the code that cancels the offset, and the next frame measures what is
+* left. The gain cancels from the code and is needed only to refer the result.
 alter vtrim_h3 dc = $&level
 alter vtrim_v3 dc = $&level
 delete all
@@ -91,10 +68,8 @@ meas tran strobe_at when v(strobe)=half rise=3
 let quiet_at = strobe_at - 0.5u
 meas tran gh8 find v(grad_h) at=$&quiet_at
 meas tran gv8 find v(grad_v) at=$&quiet_at
-let step_h = 1000 * (gh8 - gh0) / gain_h / 8
-let step_v = 1000 * (gv8 - gv0) / gain_v / 8
-let code_h = -offset_h / step_h
-let code_v = -offset_v / step_v
+let code_h = -8 * (gh0 - mid) / (gh8 - gh0)
+let code_v = -8 * (gv0 - mid) / (gv8 - gv0)
 let code_h = (code_h gt 15) * 15 + (code_h lt -15) * (-15) + (code_h ge -15) * (code_h le 15) * code_h
 let code_v = (code_v gt 15) * 15 + (code_v lt -15) * (-15) + (code_v ge -15) * (code_v le 15) * code_v
 let code_h = floor(code_h + 0.5)
@@ -144,8 +119,34 @@ let quiet_at = strobe_at - 0.5u
 meas tran ght find v(grad_h) at=$&quiet_at
 meas tran gvt find v(grad_v) at=$&quiet_at
 meas tran midt find v(vmid) at=$&quiet_at
+let at_h = strobe_at - 12u
+let at_v = strobe_at - 4u
+meas tran right2 find v(pr_right) at=$&at_h
+meas tran left2 find v(pr_left) at=$&at_h
+meas tran up2 find v(pr_up) at=$&at_v
+meas tran down2 find v(pr_down) at=$&at_v
+
+meas tran strobe_at when v(strobe)=half rise=5
+let quiet_at = strobe_at - 0.5u
+meas tran gh3 find v(grad_h) at=$&quiet_at
+meas tran gv3 find v(grad_v) at=$&quiet_at
+let at_h = strobe_at - 12u
+let at_v = strobe_at - 4u
+meas tran right3 find v(pr_right) at=$&at_h
+meas tran left3 find v(pr_left) at=$&at_h
+meas tran up3 find v(pr_up) at=$&at_v
+meas tran down3 find v(pr_down) at=$&at_v
+
+let gain_h = (gh3 - ght) / ((right3 - left3) - (right2 - left2))
+let gain_v = (gv3 - gvt) / ((up3 - down3) - (up2 - down2))
+let offset_h = 1000 * (gh0 - mid) / gain_h
+let offset_v = 1000 * (gv0 - mid) / gain_v
+let step_h = 1000 * (gh8 - gh0) / gain_h / 8
+let step_v = 1000 * (gv8 - gv0) / gain_v / 8
 let horizontal_mv = 1000 * (ght - midt) / gain_h
 let vertical_mv = 1000 * (gvt - midt) / gain_v
+echo "gain_h = $&gain_h"
+echo "gain_v = $&gain_v"
 echo "untrimmed_h_mv = $&offset_h"
 echo "untrimmed_v_mv = $&offset_v"
 echo "step_h_mv = $&step_h"
