@@ -5,17 +5,18 @@
 .param t0=40u
 .param tf=30u
 .param small=1.12
-* Frame 0 is the quiet reference. The sine starts before frame 1 and runs 1/8
-* period per frame ahead of the 1 MHz clock, so frames 1 to 8 see the sample edge
-* at eight phases of the ripple. It stops after frame 8, and frames 9 and 10
-* measure the gain.
+* Frame 0 only settles the cell, since the first integration after start-up
+* leaves GRAD about 0.9 mV from where every later one does. Frame 1 is the quiet
+* reference. The sine starts before frame 2 and runs 1/8 period per frame ahead
+* of the 1 MHz clock, so frames 2 to 9 see the sample edge at eight phases of the
+* ripple. It stops after frame 9, and frames 10 and 11 measure the gain.
 .param frequency={1e6 + 1/(8*tf)}
-.param onset={t0+tf-10u}
-.param finish={t0+8*tf+25u}
+.param onset={t0+2*tf-10u}
+.param finish={t0+9*tf+25u}
 .csparam half={vdd/2}
-.csparam tstop={t0+11*tf}
+.csparam tstop={t0+12*tf}
 .csparam frequency={1e6 + 1/(8*tf)}
-.csparam onset={t0+tf-10u}
+.csparam onset={t0+2*tf-10u}
 
 .include $ROOT/benches/fixture.inc
 
@@ -43,21 +44,21 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* frame 10 carries a small step on the right and up neighbours for the gain, all else uniform
-.param c10={t0+9*tf+21u}
+* frame 11 carries a small step on the right and up neighbours for the gain, all else uniform
+.param c11={t0+10*tf+21u}
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
-iright pd_right 0 pwl(0 {iph} {c10} {iph} {c10+1u} {small*iph})
-iup pd_up 0 pwl(0 {iph} {c10} {iph} {c10+1u} {small*iph})
+iright pd_right 0 pwl(0 {iph} {c11} {iph} {c11+1u} {small*iph})
+iup pd_up 0 pwl(0 {iph} {c11} {iph} {c11+1u} {small*iph})
 
 .control
 set wr_singlescale
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(sample_h) v(sample_v) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 tran 25n $&tstop 0 25n
 
-* gain from frames 9 and 10
-meas tran strobe_at when v(strobe)=half rise=10
+* gain from frames 10 and 11
+meas tran strobe_at when v(strobe)=half rise=11
 let quiet_at = strobe_at - 0.5u
 meas tran gh0 find v(grad_h) at=$&quiet_at
 meas tran gv0 find v(grad_v) at=$&quiet_at
@@ -67,7 +68,7 @@ meas tran right0 find v(pr_right) at=$&at_h
 meas tran left0 find v(pr_left) at=$&at_h
 meas tran up0 find v(pr_up) at=$&at_v
 meas tran down0 find v(pr_down) at=$&at_v
-meas tran strobe_at when v(strobe)=half rise=11
+meas tran strobe_at when v(strobe)=half rise=12
 let quiet_at = strobe_at - 0.5u
 meas tran gh1 find v(grad_h) at=$&quiet_at
 meas tran gv1 find v(grad_v) at=$&quiet_at
@@ -83,8 +84,8 @@ let gain = (gain_h + gain_v) / 2
 echo "gain = $&gain"
 
 * hold windows, from just after each sample edge to the rise of the strobe
-let r = 1
-while r < 10
+let r = 2
+while r < 11
   meas tran hold_h when v(sample_h)=half fall=$&r
   meas tran hold_v when v(sample_v)=half fall=$&r
   meas tran decided when v(strobe)=half rise=$&r
@@ -92,7 +93,7 @@ while r < 10
   let start_v = hold_v + 0.3u
   let cycles = (hold_h - onset) * frequency
   let phase = 360 * (cycles - floor(cycles))
-  if r = 1
+  if r = 2
     echo "quiet h $&start_h $&decided"
     echo "quiet v $&start_v $&decided"
   else
