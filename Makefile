@@ -8,10 +8,12 @@ CONFIG := signoff/bobgrad.toml
 LEAVES := photoreceptor bias difference sample_hold saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl sim signoff unit test clean
+.PHONY: all netlists rtl layout picture sim signoff unit test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -27,6 +29,19 @@ rtl: $(SEQUENCER)
 build/rtl/bobgrad_sequencer.vvp: rtl/bobgrad_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+layout: build/layout/core.mag
+
+# Magic keeps going after a Tcl error, so its log is checked as well as its output.
+build/layout/core.mag: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error\|fingers in the schematic\|does not fit" build/layout/magic.log || [ ! -s build/layout/core.gds ]; then \
+	  echo "layout script failed, see build/layout/magic.log"; rm -f $@; exit 1; fi
+
+# doc/core_layout.png is committed; this target renders it again from the drawn layout
+picture: build/layout/core.mag
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
 sim: all
 	tclsh scripts/run_bench.tcl $(if $(OUT),-out $(OUT)) $(BENCH) $(CORNER) $(ARGS)
