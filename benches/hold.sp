@@ -1,4 +1,4 @@
-* bobgrad hold bench: droop of both held gradients over 1 ms at three levels
+* bobgrad hold bench: droop of both held gradients of the core over 1 ms at three levels
 
 .param prcm=0.9
 .param step=0.06
@@ -11,7 +11,6 @@ iiref vdd iref 100n
 xbias iref nbias pbias pbias_pr vdd 0 bias
 vvmid vmid_source 0 1.1
 rvmid vmid_source vmid 1k
-vvth vth 0 1.2
 
 * neighbour outputs through their source impedance and array load
 vpr_left pr_left_source 0 pwl(0 {prcm-0.5*(step)} 55u {prcm-0.5*(step)} 55.1u {prcm-0.5*(rail)} 
@@ -37,40 +36,57 @@ vpr_up pr_up_source 0 pwl(0 {prcm+0.5*(-step)} 55u {prcm+0.5*(-step)} 55.1u {prc
 rpr_up pr_up_source pr_up 10k
 cpr_up pr_up 0 190f
 
+* control lines, each phase and its complement from the bench through 10 kOhm
 * phases: frame A, rail up, rail down, frame B, rail down, rail up
-vaxis axis_source 0 pwl(0 0 13u 0 13.002u {vdd} 22u {vdd} 22.002u 0 1043u 0 1043.002u {vdd} 
+vaxis_t axis_t_source 0 pwl(0 0 13u 0 13.002u {vdd} 22u {vdd} 22.002u 0 1043u 0 1043.002u {vdd}
 + 1052u {vdd} 1052.002u 0)
-raxis axis_source axis 10k
-vreset reset_source 0 pwl(0 0 5u 0 5.002u {vdd} 7u {vdd} 7.002u 0 13u 0 13.002u {vdd} 15u {vdd} 
-+ 15.002u 0 105u 0 105.002u {vdd} 107u {vdd} 107.002u 0 505u 0 505.002u {vdd} 507u {vdd} 507.002u 0 
-+ 1035u 0 1035.002u {vdd} 1037u {vdd} 1037.002u 0 1043u 0 1043.002u {vdd} 1045u {vdd} 1045.002u 0 
+vaxis_b axis_b_source 0 pwl(0 {vdd} 13u {vdd} 13.002u 0 22u 0 22.002u {vdd} 1043u {vdd} 1043.002u 0
++ 1052u 0 1052.002u {vdd})
+vreset_t reset_t_source 0 pwl(0 0 5u 0 5.002u {vdd} 7u {vdd} 7.002u 0 13u 0 13.002u {vdd} 15u {vdd}
++ 15.002u 0 105u 0 105.002u {vdd} 107u {vdd} 107.002u 0 505u 0 505.002u {vdd} 507u {vdd} 507.002u 0
++ 1035u 0 1035.002u {vdd} 1037u {vdd} 1037.002u 0 1043u 0 1043.002u {vdd} 1045u {vdd} 1045.002u 0
 + 1135u 0 1135.002u {vdd} 1137u {vdd} 1137.002u 0 1535u 0 1535.002u {vdd} 1537u {vdd} 1537.002u 0)
-rreset reset_source reset 10k
-vintegrate integrate_source 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 13u 0 13.002u {vdd} 
-+ 19u {vdd} 19.002u 0 105u 0 105.002u {vdd} 115u {vdd} 115.002u 0 505u 0 505.002u {vdd} 515u {vdd} 
-+ 515.002u 0 1035u 0 1035.002u {vdd} 1041u {vdd} 1041.002u 0 1043u 0 1043.002u {vdd} 1049u {vdd} 
-+ 1049.002u 0 1135u 0 1135.002u {vdd} 1145u {vdd} 1145.002u 0 1535u 0 1535.002u {vdd} 1545u {vdd} 
+vreset_b reset_b_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd} 13u {vdd} 13.002u 0 15u 0
++ 15.002u {vdd} 105u {vdd} 105.002u 0 107u 0 107.002u {vdd} 505u {vdd} 505.002u 0 507u 0 507.002u {vdd}
++ 1035u {vdd} 1035.002u 0 1037u 0 1037.002u {vdd} 1043u {vdd} 1043.002u 0 1045u 0 1045.002u {vdd}
++ 1135u {vdd} 1135.002u 0 1137u 0 1137.002u {vdd} 1535u {vdd} 1535.002u 0 1537u 0 1537.002u {vdd})
+vintegrate_t integrate_t_source 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 13u 0 13.002u {vdd}
++ 19u {vdd} 19.002u 0 105u 0 105.002u {vdd} 115u {vdd} 115.002u 0 505u 0 505.002u {vdd} 515u {vdd}
++ 515.002u 0 1035u 0 1035.002u {vdd} 1041u {vdd} 1041.002u 0 1043u 0 1043.002u {vdd} 1049u {vdd}
++ 1049.002u 0 1135u 0 1135.002u {vdd} 1145u {vdd} 1145.002u 0 1535u 0 1535.002u {vdd} 1545u {vdd}
 + 1545.002u 0)
-rintegrate integrate_source integrate 10k
-vsample_h sample_h_source 0 pwl(0 0 5u 0 5.002u {vdd} 12u {vdd} 12.002u 0 1035u 0 1035.002u {vdd} 
+vintegrate_b integrate_b_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 11u 0 11.002u {vdd} 13u {vdd} 13.002u 0
++ 19u 0 19.002u {vdd} 105u {vdd} 105.002u 0 115u 0 115.002u {vdd} 505u {vdd} 505.002u 0 515u 0
++ 515.002u {vdd} 1035u {vdd} 1035.002u 0 1041u 0 1041.002u {vdd} 1043u {vdd} 1043.002u 0 1049u 0
++ 1049.002u {vdd} 1135u {vdd} 1135.002u 0 1145u 0 1145.002u {vdd} 1535u {vdd} 1535.002u 0 1545u 0
++ 1545.002u {vdd})
+vsample_h_t sample_h_t_source 0 pwl(0 0 5u 0 5.002u {vdd} 12u {vdd} 12.002u 0 1035u 0 1035.002u {vdd}
 + 1042u {vdd} 1042.002u 0)
-rsample_h sample_h_source sample_h 10k
-vsample_v sample_v_source 0 pwl(0 0 13u 0 13.002u {vdd} 20u {vdd} 20.002u 0 1043u 0 1043.002u {vdd} 
+vsample_h_b sample_h_b_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 12u 0 12.002u {vdd} 1035u {vdd} 1035.002u 0
++ 1042u 0 1042.002u {vdd})
+vsample_v_t sample_v_t_source 0 pwl(0 0 13u 0 13.002u {vdd} 20u {vdd} 20.002u 0 1043u 0 1043.002u {vdd}
 + 1050u {vdd} 1050.002u 0)
-rsample_v sample_v_source sample_v 10k
+vsample_v_b sample_v_b_source 0 pwl(0 {vdd} 13u {vdd} 13.002u 0 20u 0 20.002u {vdd} 1043u {vdd} 1043.002u 0
++ 1050u 0 1050.002u {vdd})
+raxis_t axis_t_source axis_t 10k
+raxis_b axis_b_source axis_b 10k
+rreset_t reset_t_source reset_t 10k
+rreset_b reset_b_source reset_b 10k
+rintegrate_t integrate_t_source integrate_t 10k
+rintegrate_b integrate_b_source integrate_b 10k
+rsample_h_t sample_h_t_source sample_h_t 10k
+rsample_h_b sample_h_b_source sample_h_b 10k
+rsample_v_t sample_v_t_source sample_v_t 10k
+rsample_v_b sample_v_b_source sample_v_b 10k
 vlow low 0 0
 
-xdrivers axis integrate reset sample_h sample_v low low
-+ axis_t axis_b integrate_t integrate_b reset_t reset_b
-+ sample_h_t sample_h_b sample_v_t sample_v_b strobe_t strobe_b clear_t clear_b vdd 0 drivers
-
+* each hold loop closed at its SENSE input, as in the cell
 xcore pr_left pr_right pr_up pr_down vmid int grad_h grad_v grad_h grad_v
 + axis_t axis_b integrate_t integrate_b reset_t reset_b
 + sample_h_t sample_h_b sample_v_t sample_v_b
 + low low low low low low low low low low nbias pbias vdd 0 core
 
-* next stage and readout
-xsaliency grad_h grad_v vmid vth strobe_t strobe_b clear_t clear_b sal vdd 0 saliency
+* readout load
 creadout_h grad_h 0 100f
 creadout_v grad_v 0 100f
 
