@@ -169,7 +169,7 @@ proc ring {kind x1 y1 x2 y2} {
 # ---------------------------------------------------------------- sample_hold
 edit sample_hold
 set yN 2.1; set yP 9.5
-set t1 5.1; set t2 5.6; set t3 6.1; set t4 6.6; set t5 7.1
+set t1 5.1; set t2 5.6; set t3 6.1; set t4 6.6
 
 # NMOS row: tail, input pair (ABBA with a dummy at each end), sink mirror (ABBA), T-switch
 strip tail 3.19 $yN [in sample_hold XMTAIL] topc 1 botc 0
@@ -252,10 +252,10 @@ path metal1 [list [col mira 2] $t1 [col outn 0] $t1]
 upv outn 1 2.8
 upv inner 0 2.8
 path metal2 [list [col outn 1] 2.8 [col inner 0] 2.8]
-stub [col inner 0] 2.8 $t2
+stub [col outn 1] 2.8 $t2
 stub [col outp 1] $yP $t2
 path metal1 [list [col outp 1] $yP [col clamp 0] $yP] 0.23
-path metal1 [list [col outp 1] $t2 [col inner 0] $t2]
+path metal1 [list [col outp 1] $t2 [col outn 1] $t2]
 
 # HOLD, out to the right for its capacitor
 upv inner 1 2.8
@@ -272,15 +272,15 @@ path metal1 [list [col source 1] $t3 42.2 $t3]
 stub [col follow 0] $yP 4.5
 lc [col follow 0] 4.5
 
-# SAMPLE_T to both switch gates and the clamp
+# SAMPLE_T from the switch gates along the bottom, well away from HOLD, up to the clamp and out on the left
+set yst 1.2
 rect metal1 [expr {[gx outn 0]-0.145}] [expr {[padb outn]-0.115}] [expr {[gx inner 0]+0.145}] [expr {[padb outn]+0.115}]
-v1 [gx inner 0] [padb outn] h
-path metal2 [list [gx inner 0] [padb outn] 41.9 [padb outn] 41.9 $t5]
-v1 41.9 $t5
-stub [gx clamp 0] [expr {[padb clamp] - 0.1}] $t5
-path metal1 [list [gx clamp 0] $t5 41.9 $t5]
-v1 41.9 4.0 h
-path metal1 [list 41.9 4.0 42.2 4.0]
+v1 [gx outn 0] [expr {[padb outn] - 0.1}] h
+rect metal2 [expr {[gx outn 0] - 0.16}] [expr {$yst - 0.1}] [expr {[gx outn 0] + 0.16}] [padb outn]
+path metal2 [list [gx outn 0] $yst 0.6 $yst]
+stub [gx clamp 0] [expr {[padb clamp] - 0.1}] $yst
+v1 0.6 $yst h
+path metal1 [list 0.6 $yst -0.2 $yst]
 
 # SAMPLE_B and PBIAS over the top, SAMPLE_B dropping to m1 at the edge
 foreach {d y} {outp 11.1 source 10.6} {
@@ -300,7 +300,7 @@ path metal1 [list [expr {[col tail 0] + 0.2}] [padt tail] -0.2 [padt tail]] 0.23
 lc 1.3 $yin
 path metal1 [list 1.3 $yin -0.2 $yin]
 
-array set shpin [list sense [padb pair] nbias [padt tail] in $yin grad $t3 hold $t4 sample_t 4.0 \
+array set shpin [list sense [padb pair] nbias [padt tail] in $yin grad $t3 hold $t4 sample_t $yst \
     sample_b 11.1 pbias 10.6 vdd 9.5 vss 1.8]
 
 # ---------------------------------------------------------------- difference
@@ -660,9 +660,9 @@ port_at INTEGRATE_T metal1 $xl [expr {$ydf + $dfpin(integrate_t)}] l
 port_at INTEGRATE_B metal1 0.9 [expr {$ydf + 12.5}] l
 port_at RESET_T metal2 $xr [expr {$ydf + $dfpin(reset_t)}] r
 port_at RESET_B metal2 $xr [expr {$ydf + $dfpin(reset_b)}] r
-port_at SAMPLE_H_T metal1 $xsr [expr {$ysh + $shpin(sample_t)}] r
+port_at SAMPLE_H_T metal1 $xl [expr {$ysh + $shpin(sample_t)}] l
 port_at SAMPLE_H_B metal1 $xsr [expr {$ysh + $shpin(sample_b)}] r
-port_at SAMPLE_V_T metal1 $xsr [expr {$ysv + $shpin(sample_t)}] r
+port_at SAMPLE_V_T metal1 $xl [expr {$ysv + $shpin(sample_t)}] l
 port_at SAMPLE_V_B metal1 $xsr [expr {$ysv + $shpin(sample_b)}] r
 foreach b {4 3 2 1 0} { port_at TRIM_H$b metal1 $xl [expr {$ydf + $dfpin(trim_h$b)}] l }
 foreach b {4 3 2 1 0} { port_at TRIM_V$b metal1 $xr [expr {$ydf + $dfpin(trim_v$b)}] r }
