@@ -47,6 +47,17 @@ where the MIRROR riser crossed the INT track over the pair. Each was mended by
 moving the riser, turning the device round or taking the connection on another
 layer, and LVS has matched since.
 
+Hold pedestal grown by the routing
+----------------------------------
+
+On the first extracted core the hold bench printed a pedestal of 4.13 mV at GRAD
+at tt, against 1.40 mV on the schematic netlists. SAMPLE_T ran in a metal 1 track
+next to the HOLD track and up a riser beside the HOLD stub, which put 0.7 fF
+between them. SAMPLE_T now leaves the switch gates along the bottom of the
+sample-and-hold and rises to the clamp far from HOLD, and MID rises from the far
+side of the T-switch. The coupling is under 0.1 fF and the pedestal is 2.36 mV
+at tt.
+
 Capacitor contact strip in the way
 ----------------------------------
 
