@@ -550,8 +550,9 @@ set xb 3.0; set ysv 1.2; set ysh 12.6; set ydf 24.0
 
 # every device of the size table drawn with all its fingers
 foreach name [array names size] {
-    lassign $size($name) t W0 l nf
-    if {![info exists drawn($name)] || $drawn($name) != $nf} { error "$name: $nf fingers in the schematic, [expr {[info exists drawn($name)] ? $drawn($name) : 0}] drawn" }
+    set nf [lindex $size($name) 3]
+    set n [expr {[info exists drawn($name)] ? $drawn($name) : 0}]
+    if {$n != $nf} { error "$name: $nf fingers in the schematic, $n drawn" }
 }
 
 proc put {cell name x y} {
