@@ -1,80 +1,176 @@
-* bobgrad hold_loop bench: sample-and-hold loop gain while sampling, and supply transfer
+* bobgrad hold_loop bench: both hold loops of the core, loop gain while sampling, and supply transfer
 
+.param level=1.1
 .param ripple=0.01
+.csparam level={level}
 .csparam ripple={ripple}
+.csparam supply={vdd}
 
-* loop gain, broken at the follower output
-* The inductor closes the loop at DC and opens it above a few microhertz, and the
-* capacitor drives the sense input from the probe source there.
-vdd vdd 0 {vdd}
-iiref_loop vdd iref_loop 100n
-xbias_loop iref_loop nbias_loop pbias_loop pbias_pr_loop vdd 0 bias
-vin_loop in_loop_source 0 1.1
-rin_loop in_loop_source in_loop 10k
-cin_loop in_loop 0 1p
-xhold_loop in_loop grad_loop sense_loop vdd 0 nbias_loop pbias_loop vdd 0 sample_hold
-lbreak grad_loop sense_loop 1e6
-cprobe sense_loop probe 1
-vprobe probe 0 dc 0 ac 1
-xsal_loop grad_loop vmid vmid vth 0 vdd 0 vdd sal_loop vdd 0 saliency
-creadout_loop grad_loop 0 100f
-cwire_loop grad_loop 0 4f
+.include $ROOT/spice/core.spice
 
-* references shared by the saliency loads
+* One core serves every analysis. The control block sets the phase of each
+* analysis through the DC values of the sources below, and their waveforms make
+* the frame of the transient: H samples while INT moves from VMID to the level,
+* holds from 7 us, and the supply sine starts at 10 us.
+vdd vdd 0 dc {vdd} ac 0 sin({vdd} {ripple} 1meg 10u 0 0)
+vint int_source 0 dc {level} pwl(0 1.1 2u 1.1 6u {level})
+vaxis axis_source 0 dc 0
+vsample_h sample_h_source 0 dc {vdd} pwl(0 {vdd} 7u {vdd} 7.002u 0)
+vsample_v sample_v_source 0 dc 0
 vvmid vmid_source 0 1.1
+vvth vth_source 0 1.2
+vpr pr_source 0 0.9
+
+* bias, drivers and references as in the cell
+iiref vdd iref 100n
+xbias iref nbias pbias pbias_pr vdd 0 bias
+raxis axis_source axis 10k
+rsample_h sample_h_source sample_h 10k
+rsample_v sample_v_source sample_v 10k
+xdrivers axis 0 0 sample_h sample_v 0 0
++ axis_t axis_b integrate_t integrate_b reset_t reset_b
++ sample_h_t sample_h_b sample_v_t sample_v_b strobe_t strobe_b clear_t clear_b vdd 0 drivers
 rvmid vmid_source vmid 1k
-vvth vth 0 1.2
+rvth vth_source vth 1k
+rpr pr_source pr 10k
 
-* supply to GRAD while sampling, loop closed
-vdd_sample vdd_sample 0 dc {vdd} ac 1
-iiref_sample vdd_sample iref_sample 100n
-xbias_sample iref_sample nbias_sample pbias_sample pbias_pr_sample vdd_sample 0 bias
-vin_sample in_sample_source 0 1.1
-rin_sample in_sample_source in_sample 10k
-cin_sample in_sample 0 1p
-xhold_sample in_sample grad_sample grad_sample vdd_sample 0 nbias_sample pbias_sample vdd_sample 0 sample_hold
-xsal_sample grad_sample vmid vmid vth 0 vdd_sample 0 vdd_sample sal_sample vdd_sample 0 saliency
-creadout_sample grad_sample 0 100f
-cwire_sample grad_sample 0 4f
+* the core, its difference circuit parked (INTEGRATE and RESET low, trims 0) and
+* INT driven through 10 kOhm
+rint int_source int 10k
+xcore pr pr pr pr vmid int grad_h grad_v sense_h sense_v
++ axis_t axis_b integrate_t integrate_b reset_t reset_b
++ sample_h_t sample_h_b sample_v_t sample_v_b
++ 0 0 0 0 0 0 0 0 0 0 nbias pbias vdd 0 core
 
-* supply to GRAD while holding: samples until 10 us, then a 1 MHz sine from 20 us
-vdd_hold vdd_hold 0 sin({vdd} {ripple} 1meg 20u 0 0)
-iiref_hold vdd_hold iref_hold 100n
-xbias_hold iref_hold nbias_hold pbias_hold pbias_pr_hold vdd_hold 0 bias
-vsample sample_source 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
-rsample sample_source sample 10k
-vlow low 0 0
-xdrivers low low low sample low low low
-+ axis_t axis_b integrate_t integrate_b reset_t reset_b sample_t sample_b sample_v_t sample_v_b
-+ strobe_t strobe_b clear_t clear_b vdd_hold 0 drivers
-vin_hold in_hold_source 0 1.1
-rin_hold in_hold_source in_hold 10k
-cin_hold in_hold 0 1p
-xhold_hold in_hold grad_hold grad_hold sample_t sample_b nbias_hold pbias_hold vdd_hold 0 sample_hold
-xsal_hold grad_hold vmid vmid vth 0 vdd_hold 0 vdd_hold sal_hold vdd_hold 0 saliency
-creadout_hold grad_hold 0 100f
-cwire_hold grad_hold 0 4f
+* loops broken at SENSE
+* The inductors close the loops at DC and open them above a few microhertz, and
+* the capacitors drive SENSE from the probe sources there. The control block
+* shorts the breaks for the closed-loop analyses.
+lbreak_h grad_h sense_h 1e6
+cprobe_h sense_h probe_h 1
+vprobe_h probe_h 0 dc 0 ac 1
+lbreak_v grad_v sense_v 1e6
+cprobe_v sense_v probe_v 1
+vprobe_v probe_v 0 dc 0 ac 0
+
+* next stage: the saliency block with STROBE low, its sampling capacitors on both
+* GRAD lines, then its wires and the readout
+xsaliency grad_h grad_v vmid vth strobe_t strobe_b clear_t clear_b sal vdd 0 saliency
+cwire_h grad_h 0 3f
+cwire_v grad_v 0 3f
+creadout_h grad_h 0 100f
+creadout_v grad_v 0 100f
+
+* threshold replicas of the inner switches, biased at HOLD by the control block
+vreplica_n replica_n 0 0
+xreplica_n replica_n vdd replica_n 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vreplica_p replica_p 0 0
+xreplica_p replica_p 0 replica_p vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
-save v(grad_loop) v(sense_loop) v(grad_sample) v(grad_hold)
+save v(grad_h) v(sense_h) v(grad_v) v(sense_v) v(int) v(xcore.xhold_h.hold)
+
+* H samples, V holds (AXIS low)
 ac dec 40 1k 100meg
-let loop = -v(grad_loop) / v(sense_loop)
+let loop = -v(grad_h) / v(sense_h)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac unity_hz when loop_db=0 fall=1
-meas ac unity_phase find loop_phase at=unity_hz
-meas ac vdd_sample_db find vdb(grad_sample) at=1meg
-let phase_margin_deg = 180 + unity_phase
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_hz = $&unity_hz"
-echo "vdd_sample_db = $&vdd_sample_db"
+meas ac unity_h_hz when loop_db=0 fall=1
+meas ac unity_h_phase find loop_phase at=unity_h_hz
+let phase_margin_h_deg = 180 + unity_h_phase
+set margin_h = "$&phase_margin_h_deg"
+set unity_h = "$&unity_h_hz"
 
-tran 2n 30u 0 5n
-meas tran quiet_pp pp v(grad_hold) from=12u to=20u
-meas tran ripple_pp pp v(grad_hold) from=22u to=30u
+* V samples, H holds (AXIS high)
+alter vaxis dc = $&supply
+alter vsample_h dc = 0
+alter vsample_v dc = $&supply
+alter @vprobe_h[acmag] = 0
+alter @vprobe_v[acmag] = 1
+ac dec 40 1k 100meg
+let loop = -v(grad_v) / v(sense_v)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac unity_v_hz when loop_db=0 fall=1
+meas ac unity_v_phase find loop_phase at=unity_v_hz
+let phase_margin_v_deg = 180 + unity_v_phase
+let phase_margin_h_deg = $margin_h
+let unity_h_hz = $unity_h
+if phase_margin_h_deg < phase_margin_v_deg
+  let phase_margin_deg = phase_margin_h_deg
+  let unity_hz = unity_h_hz
+else
+  let phase_margin_deg = phase_margin_v_deg
+  let unity_hz = unity_v_hz
+end
+echo "phase_margin_h_deg = $&phase_margin_h_deg"
+echo "phase_margin_v_deg = $&phase_margin_v_deg"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_h_hz = $&unity_h_hz"
+echo "unity_v_hz = $&unity_v_hz"
+echo "unity_hz = $&unity_hz"
+
+* from here on both loops are closed and H samples
+alter lbreak_h = 1e-12
+alter lbreak_v = 1e-12
+alter cprobe_h = 1e-18
+alter cprobe_v = 1e-18
+alter @vprobe_v[acmag] = 0
+alter vaxis dc = 0
+alter vsample_h dc = $&supply
+alter vsample_v dc = 0
+
+* supply to GRAD while sampling
+alter @vdd[acmag] = 1
+ac lin 1 1meg 1meg
+let vdd_sample_db = vdb(grad_h)
+echo "vdd_sample_db = $&vdd_sample_db"
+alter @vdd[acmag] = 0
+
+* headroom of the inner switches with GRAD at the ends of its range
+* Each margin is how far a switch is from its threshold at that HOLD, with the
+* body effect of HOLD. The n branch needs VDD - Vth_n above HOLD, the p branch
+* needs HOLD above |Vth_p|, and either one is enough.
+set target = 1.4
+foreach end top bottom
+  alter vint dc = $target
+  op
+  let hold = v(xcore.xhold_h.hold)
+  let grad = v(grad_h)
+  set hold_level = "$&hold"
+  set grad_level = "$&grad"
+  alter vreplica_n dc = $hold_level
+  alter vreplica_p dc = $hold_level
+  op
+  let hold = $hold_level
+  let vth_n = @m.xreplica_n.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let vth_p = abs(@m.xreplica_p.msky130_fd_pr__pfet_01v8_lvt[vth])
+  let margin_n = supply - vth_n - hold
+  let margin_p = hold - vth_p
+  echo "grad_{$end}_v = $grad_level"
+  echo "hold_{$end}_v = $hold_level"
+  echo "switch_n_margin_{$end}_v = $&margin_n"
+  echo "switch_p_margin_{$end}_v = $&margin_p"
+  set target = 0.8
+end
+alter vint dc = $&level
+
+* tracking at the end of sampling, then the supply transfer while holding
+tran 10n 14u 0 10n
+meas tran int_end find v(int) at=6.95u
+meas tran grad_end find v(grad_h) at=6.95u
+meas tran grad_held find v(grad_h) at=9u
+meas tran quiet_pp pp v(grad_h) from=8u to=10u
+meas tran ripple_pp pp v(grad_h) from=11u to=14u
+let track_error_mv = 1000 * (grad_end - int_end)
+let pedestal_mv = 1000 * (grad_held - grad_end)
+let hold_quiet_pp_mv = 1000 * quiet_pp
 let vdd_hold_db = db(ripple_pp / (2 * ripple))
+echo "track_error_mv = $&track_error_mv"
+echo "pedestal_mv = $&pedestal_mv"
+echo "hold_quiet_pp_mv = $&hold_quiet_pp_mv"
 echo "vdd_hold_db = $&vdd_hold_db"
-let quiet_mv = 1000 * quiet_pp
-echo "hold_quiet_pp_mv = $&quiet_mv"
 .endc
 .end
