@@ -278,7 +278,7 @@ C {lab_pin.sym} 2220 -910 0 0 {name=l53 lab=HOLD}
 C {lab_pin.sym} 2180 -940 0 0 {name=l54 lab=SAMPLE_B}
 C {lab_pin.sym} 2220 -970 0 0 {name=l55 lab=MIDP}
 C {lab_pin.sym} 2220 -940 0 0 {name=l56 lab=VDD}
-T {p branch inner, minimum: HOLD near VDD at fs} 2140 -895 0 0 0.2 0.2 {}
+T {p branch inner, minimum: passes a high HOLD at fs} 2140 -895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -940 0 0 {name=MCLAMPP
 W=0.42
 L=0.15
