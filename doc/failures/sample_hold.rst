@@ -120,3 +120,24 @@ operating point was gone after the next ``op``, and ngspice reported "vector
 hold is not available". Each analysis opens a new plot, and ``let`` vectors
 belong to the plot they were made in. The bench carries such values across
 analyses in ``set`` variables.
+
+First frame after power-up slews into the integration (open)
+------------------------------------------------------------
+
+With 1:1 copies the OTA can push only the tail current (100 nA) into C_hold,
+so GRAD slews at about 0.2 V/us instead of 0.4 V/us. Every hold node starts at
+VSS after power-up, so in the first frame GRAD_H has to climb from 0.34 V to
+VMID. In the frame bench at tt_1v80_27C (schematic, with GRAD, INT and
+SAMPLE_H written out from a copy of its deck) GRAD_H reached INT only 2 us
+into the integration, and while the OTA was railed its input pair pulled INT
+up by 2.4 mV more than in a later frame with the same light. GRAD followed INT
+to within 0.5 mV in both frames. The bench takes V_0 and the gain from its
+first two frames, so V_0 read 2.86 mV instead of 1.70 mV with the first cut's
+leaf, and the gain 4.65 instead of 4.76. Later frames start from a held value
+at most 0.3 V from VMID, which the loop covers within the two reset cycles,
+and the patterns showed no dependence on the previous frame.
+
+This is not fixed. A sampling phase of both loops before the first measured
+frame would remove it. So would a 200 nA tail with the 1:1 copies, which in
+the leaf AC runs above gave 731 kHz and 62.9 degrees at ff_1v98_70C and costs
+0.4 uA more for both sample-and-holds.
