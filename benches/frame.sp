@@ -21,11 +21,13 @@ vvth_ramp vth_source vth_rise pwl(0 {-vmid_level-0.108} 5u 0)
 rvth vth_source vth 1k
 
 * a frame on each shutter edge, CLEAR while rst_n is low
+* The first frame, at t0 - tf, only settles the cell: the first integration
+* after start-up leaves GRAD about 0.9 mV from where every later one does.
 * the bench clock runs during reset and around each frame
 vrun_reset run_reset 0 pwl(0 {vdd} 26u {vdd} 26.01u 0)
-vrun run run_reset pulse(0 {vdd} {t0-1u} 10n 10n 24u {tf})
+vrun run run_reset pulse(0 {vdd} {t0-tf-1u} 10n 10n 24u {tf})
 vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd})
-vshutter shutter 0 pulse(0 {vdd} {t0} 2n 2n 2u {tf})
+vshutter shutter 0 pulse(0 {vdd} {t0-tf} 2n 2n 2u {tf})
 
 * trim code 00000
 vtrim_h4 trim_h4 0 0
@@ -72,13 +74,17 @@ idown pd_down 0 pwl(0 0 5u {iph} {c5} {iph} {c5+e} {bright*iph} {c7} {bright*iph
 .control
 save v(sal) v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 + v(pd) v(pr) v(xcell.int) v(reset) v(integrate)
++ v(xcell.xcore.xdifference.source_h) v(xcell.xcore.xdifference.source_v)
++ v(xcell.xcore.xdifference.mirror) v(xcell.xcore.xdifference.drain_a) v(xcell.xcore.xdifference.drain_b)
++ v(xcell.xcore.xhold_h.load_a) v(xcell.xcore.xhold_h.load_b) v(xcell.xcore.xhold_h.hold)
++ v(xcell.xcore.xhold_v.load_a) v(xcell.xcore.xhold_v.load_b) v(xcell.xcore.xhold_v.hold)
 
 * gain from frames 0 and 1, then the threshold, then the patterns
 stop when time > $&calibrated
 tran 20n $&tstop 0 50n
 let k = 0
 while k < 2
-  let r = k + 1
+  let r = k + 2
   meas tran strobe_at when v(strobe)=half rise=$&r
   let quiet_at = strobe_at - 0.5u
   meas tran gh find v(grad_h) at=$&quiet_at
@@ -113,7 +119,7 @@ meas tran cleared find v(sal) at=19u
 echo "frame 0 expected 0 sal $&cleared"
 let k = 2
 while k < 12
-  let r = k + 1
+  let r = k + 2
   meas tran strobe_at when v(strobe)=half rise=$&r
   let quiet_at = strobe_at - 0.5u
   let read_at = strobe_at + 1.5u
@@ -124,21 +130,110 @@ while k < 12
   let k = k + 1
 end
 
-* headroom, during frame 2 (4:1 on both axes)
-meas tran strobe_at when v(strobe)=half rise=3
+* headroom nodes at the 4:1 frames in both signs, frame 2 (both axes bright
+* right and up) and frame 5 (both bright left and down), read mid-integration,
+* at the end of each integration, at the end of each reset and before the strobe
+meas tran strobe_at when v(strobe)=half rise=4
 let quiet_at = strobe_at - 0.5u
-let at_h = strobe_at - 10.5u
-meas tran op_pd_v find v(pd) at=$&at_h
-meas tran op_pr_v find v(pr) at=$&at_h
-meas tran op_int_v find v(xcell.int) at=$&at_h
-meas tran op_grad_h_v find v(grad_h) at=$&quiet_at
-meas tran op_grad_v_v find v(grad_v) at=$&quiet_at
+let at_h = strobe_at - 12u
+let at_v = strobe_at - 4u
+let end_h = strobe_at - 9.5u
+let end_v = strobe_at - 1.5u
+let reset_h = strobe_at - 14.1u
+let reset_v = strobe_at - 6.1u
+meas tran head_pd find v(pd) at=$&at_h
+echo "positive_pd_v = $&head_pd"
+meas tran head_pr find v(pr) at=$&at_h
+echo "positive_pr_v = $&head_pr"
+meas tran head_tail_h find v(xcell.xcore.xdifference.source_h) at=$&at_h
+echo "positive_tail_h_v = $&head_tail_h"
+meas tran head_tail_v find v(xcell.xcore.xdifference.source_v) at=$&at_v
+echo "positive_tail_v_v = $&head_tail_v"
+meas tran head_mirror find v(xcell.xcore.xdifference.mirror) at=$&at_h
+echo "positive_mirror_v = $&head_mirror"
+meas tran head_drain_a find v(xcell.xcore.xdifference.drain_a) at=$&at_h
+echo "positive_drain_a_v = $&head_drain_a"
+meas tran head_drain_b find v(xcell.xcore.xdifference.drain_b) at=$&at_h
+echo "positive_drain_b_v = $&head_drain_b"
+meas tran head_int_h find v(xcell.int) at=$&end_h
+echo "positive_int_h_v = $&head_int_h"
+meas tran head_int_v find v(xcell.int) at=$&end_v
+echo "positive_int_v_v = $&head_int_v"
+meas tran head_load_a_h find v(xcell.xcore.xhold_h.load_a) at=$&end_h
+echo "positive_load_a_h_v = $&head_load_a_h"
+meas tran head_load_b_h find v(xcell.xcore.xhold_h.load_b) at=$&end_h
+echo "positive_load_b_h_v = $&head_load_b_h"
+meas tran head_load_a_v find v(xcell.xcore.xhold_v.load_a) at=$&end_v
+echo "positive_load_a_v_v = $&head_load_a_v"
+meas tran head_load_b_v find v(xcell.xcore.xhold_v.load_b) at=$&end_v
+echo "positive_load_b_v_v = $&head_load_b_v"
+meas tran head_hold_h find v(xcell.xcore.xhold_h.hold) at=$&quiet_at
+echo "positive_hold_h_v = $&head_hold_h"
+meas tran head_hold_v find v(xcell.xcore.xhold_v.hold) at=$&quiet_at
+echo "positive_hold_v_v = $&head_hold_v"
+meas tran head_grad_h find v(grad_h) at=$&quiet_at
+echo "positive_grad_h_v = $&head_grad_h"
+meas tran head_grad_v find v(grad_v) at=$&quiet_at
+echo "positive_grad_v_v = $&head_grad_v"
+meas tran reset_int_h find v(xcell.int) at=$&reset_h
+meas tran reset_int_v find v(xcell.int) at=$&reset_v
+meas tran reset_mid find v(vmid) at=$&reset_h
+let reset_drop_mv = 1000 * max(abs(reset_int_h - reset_mid), abs(reset_int_v - reset_mid))
+echo "positive_reset_drop_mv = $&reset_drop_mv"
+
+meas tran strobe_at when v(strobe)=half rise=7
+let quiet_at = strobe_at - 0.5u
+let at_h = strobe_at - 12u
+let at_v = strobe_at - 4u
+let end_h = strobe_at - 9.5u
+let end_v = strobe_at - 1.5u
+let reset_h = strobe_at - 14.1u
+let reset_v = strobe_at - 6.1u
+meas tran head_pd find v(pd) at=$&at_h
+echo "negative_pd_v = $&head_pd"
+meas tran head_pr find v(pr) at=$&at_h
+echo "negative_pr_v = $&head_pr"
+meas tran head_tail_h find v(xcell.xcore.xdifference.source_h) at=$&at_h
+echo "negative_tail_h_v = $&head_tail_h"
+meas tran head_tail_v find v(xcell.xcore.xdifference.source_v) at=$&at_v
+echo "negative_tail_v_v = $&head_tail_v"
+meas tran head_mirror find v(xcell.xcore.xdifference.mirror) at=$&at_h
+echo "negative_mirror_v = $&head_mirror"
+meas tran head_drain_a find v(xcell.xcore.xdifference.drain_a) at=$&at_h
+echo "negative_drain_a_v = $&head_drain_a"
+meas tran head_drain_b find v(xcell.xcore.xdifference.drain_b) at=$&at_h
+echo "negative_drain_b_v = $&head_drain_b"
+meas tran head_int_h find v(xcell.int) at=$&end_h
+echo "negative_int_h_v = $&head_int_h"
+meas tran head_int_v find v(xcell.int) at=$&end_v
+echo "negative_int_v_v = $&head_int_v"
+meas tran head_load_a_h find v(xcell.xcore.xhold_h.load_a) at=$&end_h
+echo "negative_load_a_h_v = $&head_load_a_h"
+meas tran head_load_b_h find v(xcell.xcore.xhold_h.load_b) at=$&end_h
+echo "negative_load_b_h_v = $&head_load_b_h"
+meas tran head_load_a_v find v(xcell.xcore.xhold_v.load_a) at=$&end_v
+echo "negative_load_a_v_v = $&head_load_a_v"
+meas tran head_load_b_v find v(xcell.xcore.xhold_v.load_b) at=$&end_v
+echo "negative_load_b_v_v = $&head_load_b_v"
+meas tran head_hold_h find v(xcell.xcore.xhold_h.hold) at=$&quiet_at
+echo "negative_hold_h_v = $&head_hold_h"
+meas tran head_hold_v find v(xcell.xcore.xhold_v.hold) at=$&quiet_at
+echo "negative_hold_v_v = $&head_hold_v"
+meas tran head_grad_h find v(grad_h) at=$&quiet_at
+echo "negative_grad_h_v = $&head_grad_h"
+meas tran head_grad_v find v(grad_v) at=$&quiet_at
+echo "negative_grad_v_v = $&head_grad_v"
+meas tran reset_int_h find v(xcell.int) at=$&reset_h
+meas tran reset_int_v find v(xcell.int) at=$&reset_v
+meas tran reset_mid find v(vmid) at=$&reset_h
+let reset_drop_mv = 1000 * max(abs(reset_int_h - reset_mid), abs(reset_int_v - reset_mid))
+echo "negative_reset_drop_mv = $&reset_drop_mv"
 
 * integration time of frame 2, from the fall of RESET to the fall of INTEGRATE
-meas tran reset_h when v(reset)=half fall=5
-meas tran integrate_h when v(integrate)=half fall=5
-meas tran reset_v when v(reset)=half fall=6
-meas tran integrate_v when v(integrate)=half fall=6
+meas tran reset_h when v(reset)=half fall=7
+meas tran integrate_h when v(integrate)=half fall=7
+meas tran reset_v when v(reset)=half fall=8
+meas tran integrate_v when v(integrate)=half fall=8
 let t_int_h_us = 1e6 * (integrate_h - reset_h)
 let t_int_v_us = 1e6 * (integrate_v - reset_v)
 
@@ -150,10 +245,5 @@ echo "gain_v = $&gain_v"
 echo "gain = $&gain"
 echo "threshold_v = $&threshold"
 echo "v0_mv = $&v0_mv"
-echo "pd_v = $&op_pd_v"
-echo "pr_v = $&op_pr_v"
-echo "int_v = $&op_int_v"
-echo "grad_h_4to1_v = $&op_grad_h_v"
-echo "grad_v_4to1_v = $&op_grad_v_v"
 .endc
 .end
