@@ -11,12 +11,22 @@ vbench vbench 0 {vdd}
 vvmid vmid_source 0 1.1
 vvth vth 0 1.208
 
-* frames at 1 kHz, the second one whole inside the window
+* A frame at 1 kHz is one frame of activity and then about 970 us of idle, in
+* which the cell draws a steady current. So one frame's charge and the idle
+* current after it give the mean over a whole 1 ms period, without simulating
+* the idle time. Frame 0 settles the cell, and frame 1 is the one measured.
+.param t0=40u
+.param tf=60u
+.csparam window_start={t0+tf-2u}
+.csparam window_end={t0+tf+28u}
+.csparam idle_start={t0+tf+35u}
+.csparam idle_end={t0+tf+95u}
+.csparam period=1m
 * the bench clock runs during reset and around each frame
 vrun_reset run_reset 0 pwl(0 {vdd} 26u {vdd} 26.01u 0)
-vrun run run_reset pulse(0 {vdd} 99u 10n 10n 24u 1m)
+vrun run run_reset pulse(0 {vdd} {t0-1u} 10n 10n 24u {tf})
 vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd})
-vshutter shutter 0 pulse(0 {vdd} 100u 2n 2n 2u 1m)
+vshutter shutter 0 pulse(0 {vdd} {t0} 2n 2n 2u {tf} 2)
 
 vtrim_h4 trim_h4 0 0
 vtrim_h3 trim_h3 0 0
@@ -40,10 +50,16 @@ idown pd_down 0 {iph}
 * it is counted with the VDD current.
 .control
 save i(vdd) @iiref[current] v(strobe)
-tran 50n 2.1m 0 100n
-meas tran mean_current avg i(vdd) from=1.05m to=2.05m
-meas tran reference_current avg @iiref[current] from=1.05m to=2.05m
+tran 20n $&idle_end 0 200n
+meas tran frame_charge integ i(vdd) from=$&window_start to=$&window_end
+meas tran idle_current avg i(vdd) from=$&idle_start to=$&idle_end
+meas tran reference_current avg @iiref[current] from=$&idle_start to=$&idle_end
 meas tran strobes when v(strobe)=$&half rise=2
+let mean_current = (frame_charge + idle_current * (period - (window_end - window_start))) / period
+let frame_nc = -1e9 * frame_charge
+let idle_ua = -1e6 * idle_current
+echo "frame_nc = $&frame_nc"
+echo "idle_ua = $&idle_ua"
 let vdd_ua = -1e6 * mean_current
 let reference_ua = 1e6 * reference_current
 let supply_ua = vdd_ua + reference_ua
