@@ -24,21 +24,26 @@ array set size {
     difference.XMTREF3    {pfet_01v8 1 4 1}
     difference.XMTREF4    {pfet_01v8 1 4 1}
     difference.XMTDIODE   {nfet_01v8 15 2 4}
+    difference.XMCASA     {nfet_01v8_lvt 8 0.5 2}
+    difference.XMCASB     {nfet_01v8_lvt 8 0.5 2}
+    difference.XMCONNECT  {pfet_01v8_lvt 0.42 0.35 1}
     sample_hold.XMTAIL    {nfet_01v8 1 4 1}
     sample_hold.XMINP     {nfet_01v8 4 2 2}
     sample_hold.XMINN     {nfet_01v8 4 2 2}
     sample_hold.XMLOADA   {pfet_01v8_lvt 1 4 1}
     sample_hold.XMLOADB   {pfet_01v8_lvt 1 4 1}
-    sample_hold.XMCOPYA   {pfet_01v8_lvt 2 4 2}
-    sample_hold.XMCOPYB   {pfet_01v8_lvt 2 4 2}
+    sample_hold.XMCOPYA   {pfet_01v8_lvt 1 4 1}
+    sample_hold.XMCOPYB   {pfet_01v8_lvt 1 4 1}
     sample_hold.XMSINKD   {nfet_01v8 2 4 2}
     sample_hold.XMSINK    {nfet_01v8 2 4 2}
     sample_hold.XMOUTN    {nfet_01v8_lvt 0.42 0.15 1}
+    sample_hold.XMINNERN  {nfet_01v8_lvt 0.42 0.15 1}
+    sample_hold.XMCLAMPN  {pfet_01v8 0.42 0.15 1}
     sample_hold.XMOUTP    {pfet_01v8_lvt 0.42 0.35 1}
-    sample_hold.XMINNER   {nfet_01v8_lvt 0.42 0.15 1}
-    sample_hold.XMCLAMP   {pfet_01v8 0.42 0.15 1}
+    sample_hold.XMINNERP  {pfet_01v8_lvt 0.42 0.35 1}
+    sample_hold.XMCLAMPP  {nfet_01v8 0.42 0.15 1}
     sample_hold.XMFOLLOW  {pfet_01v8_lvt 2 0.5 1}
-    sample_hold.XMSOURCE  {pfet_01v8 1 4 1}
+    sample_hold.XMSOURCE  {pfet_01v8 2 4 2}
 }
 foreach axis {H V} {
     foreach {bit w nf} {0 0.5 1 1 1.0 2 2 2.0 4 3 4.0 8} {
@@ -171,36 +176,41 @@ edit sample_hold
 set yN 2.1; set yP 9.5
 set t1 5.1; set t2 5.6; set t3 6.1; set t4 6.6
 
-# NMOS row: tail, input pair (ABBA with a dummy at each end), sink mirror (ABBA), T-switch
+# NMOS row: tail, input pair (ABBA with a dummy at each end), sink mirror (ABBA), n branch of the switch
 strip tail 3.19 $yN [in sample_hold XMTAIL] topc 1 botc 0
 mos pdum1 nfet_01v8 2 2 1 7.09 $yN
 strip pair 13.425 $yN [in sample_hold XMINP XMINN XMINN XMINP]
 mos pdum2 nfet_01v8 2 2 1 19.76 $yN
 strip sink 30.225 $yN [in sample_hold XMSINKD XMSINK XMSINK XMSINKD] topc 1 botc 0
 strip outn 39.76 $yN [in sample_hold XMOUTN] topc 0 botc 1
-strip inner 40.8 $yN [in sample_hold XMINNER] topc 0 botc 1
+strip innern 40.8 $yN [in sample_hold XMINNERN] topc 0 botc 1
 ring p 0.4 0.4 41.6 4.5
 
-# PMOS row: both diode loads in the middle, copies outside, then the switch, clamp and follower source
-strip mirb 7.48 $yP [in sample_hold XMCOPYB XMCOPYB XMLOADB] topc 0 botc 1
-strip mira 20.98 $yP [in sample_hold XMLOADA XMCOPYA XMCOPYA] topc 0 botc 1
-strip outp 28.365 $yP [in sample_hold XMOUTP] topc 1 botc 0
-strip clamp 29.565 $yP [in sample_hold XMCLAMP] topc 0 botc 1
-strip source 32.59 $yP [in sample_hold XMSOURCE] topc 1 botc 0
-ring n 0.4 8.3 35.5 10.85
+# PMOS row: both diode loads in the middle, each copy beyond its diode, then the follower source,
+# the n branch clamp and the p branch (outer and inner in one strip, MIDP shared)
+strip mirb 9.625 $yP [in sample_hold XMCOPYB XMLOADB] topc 0 botc 1
+strip mira 18.835 $yP [in sample_hold XMLOADA XMCOPYA] topc 0 botc 1
+strip source 28.08 $yP [in sample_hold XMSOURCE XMSOURCE] topc 1 botc 0
+strip clampn 33.25 $yP [in sample_hold XMCLAMPN] topc 0 botc 1
+strip switch 34.77 $yP [in sample_hold XMOUTP XMINNERP] topc 1 botc 0
+ring n 0.4 8.3 36.18 10.85
+
+# p branch clamp on the substrate between the wells
+strip clampp 37.32 $yP [in sample_hold XMCLAMPP] topc 1 botc 0
 
 # follower in its own well, tied to GRAD
-strip follow 38.44 $yP [in sample_hold XMFOLLOW] topc 0 botc 1
-ring n 37.3 [expr {[padb follow] - 0.6}] 39.6 [expr {[dtop follow] + 0.5}]
-path locali [list [col follow 1] $yP 39.6 $yP] 0.17
+strip follow 39.64 $yP [in sample_hold XMFOLLOW] topc 0 botc 1
+ring n 38.5 [expr {[padb follow] - 0.6}] 40.8 [expr {[dtop follow] + 0.5}]
+path locali [list [col follow 1] $yP 40.8 $yP] 0.17
 
 # supplies
 li_to tail 1 0.4
 foreach k {1 3} { li_to sink $k 0.4 }
-foreach k {0 2} { li_to mirb $k 10.85 }
-foreach k {1 3} { li_to mira $k 10.85 }
-li_to clamp 1 10.85
-li_to source 0 8.3
+li_to mirb 1 10.85
+li_to mira 1 10.85
+foreach k {0 2} { li_to source $k 8.3 }
+li_to clampn 0 10.85
+li_to clampp 1 4.5
 foreach d {pdum1 pdum2} {
     foreach y [list [padt $d] [padb $d]] {
         rect locali [expr {[col $d 0]-0.085}] [expr {$y-0.085}] [expr {[col $d 1]+0.085}] [expr {$y+0.085}]
@@ -227,7 +237,7 @@ path locali [list 1.0 $yin [gx pair 3] $yin] 0.3
 rect metal1 [expr {[gx pair 1]-0.9}] [expr {[padb pair]-0.115}] [expr {[gx pair 2]+0.9}] [expr {[padb pair]+0.115}]
 
 # mirror gate bars with their diode columns
-bar mirb [padb mirb]; diode mirb 3 -1 [padb mirb]
+bar mirb [padb mirb]; diode mirb 2 -1 [padb mirb]
 bar mira [padb mira]; diode mira 0 1 [padb mira]
 bar sink [padt sink]; diode sink 0 1 [padt sink]; diode sink 4 -1 [padt sink]
 
@@ -236,59 +246,72 @@ stub [col pair 0] $ya $t1
 stub [col mira 0] [padb mira] $t1
 path metal1 [list [col pair 0] $t1 [col mira 0] $t1]
 stub 22.0 [padt sink] $t2
-stub [col mirb 1] $yP $t2
-path metal1 [list [col mirb 1] $t2 22.0 $t2]
+stub [col mirb 0] $yP $t2
+path metal1 [list [col mirb 0] $t2 22.0 $t2]
 
 # OUT
 proc upv {name k y} { ext $name $k $y; v1 [col $name $k] $y }
 stub [col sink 2] $yN $t1
 stub [col mira 2] $yP $t1
-stub [col outp 0] $yP $t1
+stub [col switch 0] $yP $t1
 upv outn 0 2.8
 stub [col outn 0] 2.8 $t1
 path metal1 [list [col mira 2] $t1 [col outn 0] $t1]
 
-# MID
+# MIDN
 upv outn 1 2.8
-upv inner 0 2.8
-path metal2 [list [col outn 1] 2.8 [col inner 0] 2.8]
+upv innern 0 2.8
+path metal2 [list [col outn 1] 2.8 [col innern 0] 2.8]
 stub [col outn 1] 2.8 $t2
-stub [col outp 1] $yP $t2
-path metal1 [list [col outp 1] $yP [col clamp 0] $yP] 0.23
-path metal1 [list [col outp 1] $t2 [col outn 1] $t2]
+stub [col clampn 1] $yP $t2
+path metal1 [list [col clampn 1] $t2 [col outn 1] $t2]
+
+# MIDP over the inner switch's HOLD column, which drops below the strip first
+v1 [col switch 1] $yP
+v1 [col clampp 0] $yP
+path metal2 [list [col switch 1] $yP [col clampp 0] $yP]
 
 # HOLD, out to the right for its capacitor
-upv inner 1 2.8
-stub [col inner 1] 2.8 $t4
+set yhs [expr {[dbot switch] - 0.45}]
+upv switch 2 $yhs
+stub [col switch 2] $yhs $t4
+upv innern 1 2.8
+stub [col innern 1] 2.8 $t4
 stub [gx follow 0] [expr {[padb follow] - 0.1}] $t4
-path metal1 [list [gx follow 0] $t4 42.2 $t4]
+path metal1 [list [col switch 2] $t4 42.2 $t4]
 
 # GRAD
 stub [col source 1] $yP $t3
 stub [col follow 1] $yP $t3
 path metal1 [list [col source 1] $t3 42.2 $t3]
 
-# follower drain to the substrate ring
-stub [col follow 0] $yP 4.5
-lc [col follow 0] 4.5
+# follower drain to VSS through the clamp's source column
+v1 [col clampp 1] $yP
+v1 [col follow 0] $yP
+path metal2 [list [col clampp 1] $yP [col follow 0] $yP]
 
-# SAMPLE_T from the switch gates along the bottom, well away from HOLD, up to the clamp and out on the left
+# SAMPLE_T from the n branch gates along the bottom, well away from HOLD, up beside the clamp
+# and out on the left. The riser keeps clear of the clamp's MIDN column.
 set yst 1.2
-rect metal1 [expr {[gx outn 0]-0.145}] [expr {[padb outn]-0.115}] [expr {[gx inner 0]+0.145}] [expr {[padb outn]+0.115}]
+rect metal1 [expr {[gx outn 0]-0.145}] [expr {[padb outn]-0.115}] [expr {[gx innern 0]+0.145}] [expr {[padb outn]+0.115}]
 v1 [gx outn 0] [expr {[padb outn] - 0.1}] h
 rect metal2 [expr {[gx outn 0] - 0.16}] [expr {$yst - 0.1}] [expr {[gx outn 0] + 0.16}] [padb outn]
 path metal2 [list [gx outn 0] $yst 0.6 $yst]
-stub [gx clamp 0] [expr {[padb clamp] - 0.1}] $yst
+set xsc [expr {[col clampn 0] - 0.33}]; set ysc 8.6
+stub $xsc $yst $ysc
+path metal1 [list $xsc $ysc [gx clampn 0] $ysc [gx clampn 0] [padb clampn]]
 v1 0.6 $yst h
 path metal1 [list 0.6 $yst -0.2 $yst]
 
-# SAMPLE_B and PBIAS over the top, SAMPLE_B dropping to m1 at the edge
-foreach {d y} {outp 11.1 source 10.6} {
-    set x [gx $d 0]
-    stub $x [expr {[padt $d] + 0.1}] $y
-    path metal2 [list $x $y 42.2 $y]
-}
-v1 42.2 11.1 h
+# SAMPLE_B over the top to the p branch gates and the clamp, dropping to m1 at the edge
+set ysb 11.1
+bar switch [padt switch]
+foreach d {switch clampp} { stub [gx $d 0] [expr {[padt $d] + 0.1}] $ysb }
+path metal2 [list [gx switch 0] $ysb 42.2 $ysb]
+v1 42.2 $ysb h
+
+# PBIAS over the mirrors from the left to the follower source
+bar source [padt source] -0.2
 
 # SENSE, NBIAS and IN leave on the left, on m1
 set x [gx pair 1]
@@ -301,7 +324,7 @@ lc 1.3 $yin
 path metal1 [list 1.3 $yin -0.2 $yin]
 
 array set shpin [list sense [padb pair] nbias [padt tail] in $yin grad $t3 hold $t4 sample_t $yst \
-    sample_b 11.1 pbias 10.6 vdd 9.5 vss 1.8]
+    sample_b $ysb pbias [padt source] vdd 9.5 vss 1.8]
 
 # ---------------------------------------------------------------- difference
 edit difference
@@ -398,7 +421,7 @@ foreach {name k lvl} [list tinth 0 $SB taxh 1 $SE tposh 0 $SC tnegh 0 $SE tnegh 
 set px 20.0; set py 18.9
 set pc3 [expr {$px - 2.29}]; set pc5 [expr {$px + 2.29}]
 set xsbh 1.9; set xt4h 1.4; set xsbv 39.4; set xt4v 38.9
-set xrsh 16.95; set xrsb 9.2; set xrsv 25.46; set xint 7.4
+set xrsh 16.95; set xrsb 9.2; set xrsv 25.46; set xmir 10.3; set xout 29.7
 path metal1 [list $xsbh $SA [col invnh 0] $SA]
 path metal1 [list $pc3 $SA [col steerh 0] $SA]
 path metal1 [list [col steerv 1] $SA $pc5 $SA]
@@ -408,8 +431,8 @@ path metal1 [list [col steerh 1] $SB [col gate 0] $SB]
 path metal1 [list [col tposv 0] $SB [col taxv 0] $SB]
 path metal1 [list [col taxh 1] $SE [col tnegh 0] $SE]
 path metal1 [list $xrsv $SE $xsbv $SE]
-path metal1 [list -0.2 $SD [col tnegv 0] $SD]
-path metal1 [list [col tposh 0] $SC [col tposv 1] $SC]
+path metal1 [list [col tnegh 1] $SD $xout $SD]
+path metal1 [list $xmir $SC [col tposv 1] $SC]
 stub $xrsh $yHS $SB
 stub $xsv $yVS $SA
 stub $xrsb $SA $G5
@@ -424,23 +447,52 @@ mos dum_l nfet_01v8 4 2 1 [expr {$px - $dx}] $py
 mos dum_r nfet_01v8 4 2 1 [expr {$px + $dx}] $py
 strip diode_l 4.5 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
 strip diode_r 34.935 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
-set yR2 [expr {$py - 3.3}]; set yR3 [expr {$py + 3.4}]
+
+# cascodes side by side over the pair, a dummy on each side. CASB stands over the DRAIN_B
+# track and CASA just beyond its end, so that both drop straight onto their own track.
+set yC [expr {$py + 5.625}]
+strip casb 23.4 $yC [in difference XMCASB XMCASB] topc 0 botc 1
+strip casa 25.8 $yC [in difference XMCASA XMCASA] topc 0 botc 1
+mos cdum_l nfet_01v8_lvt 4 0.5 1 [expr {[col casb 0] - 1.055}] $yC topc 0 botc 1
+mos cdum_r nfet_01v8_lvt 4 0.5 1 [expr {[col casa 2] + 1.055}] $yC topc 1 botc 0
+set yR2 [expr {$py - 3.3}]; set yR3 [expr {[dtop casa] + 0.825}]
 ring p 0.4 $yR2 38.6 $yR3
 foreach {name k} {invnh 1 tail 1 invnv 0} { li_to $name $k $yR2 }
+foreach k {0 1} { li_to cdum_l $k [padb cdum_l]; li_to cdum_r $k $yR3 }
+rect locali [expr {[col cdum_l 0]-0.085}] [expr {[padb cdum_l]-0.085}] [expr {[col cdum_l 1]+0.085}] [expr {[padb cdum_l]+0.085}]
+li_to cdum_l 0 $yR3
+rect locali [expr {[col cdum_r 0]-0.085}] [expr {[padt cdum_r]-0.085}] [expr {[col cdum_r 1]+0.085}] $yR3
 
-# drains and sources over the pair
-set yint [expr {$py + 1.2}]; set ymir [expr {$py + 0.4}]; set ysrc [expr {$py - 1.2}]
-path metal2 [list $xint $yint [col pair 6] $yint]
-path metal2 [list [col pair 0] $ymir [col pair 8] $ymir]
+# DRAIN_A, DRAIN_B and the sources over the pair
+set yda [expr {$py + 0.4}]; set ydb [expr {$py + 1.2}]; set ysrc [expr {$py - 1.2}]
+path metal2 [list [col pair 2] $ydb [col pair 6] $ydb]
+path metal2 [list [col pair 0] $yda [col pair 8] $yda]
 path metal2 [list [col pair 1] $ysrc [col pair 3] $ysrc]
 path metal2 [list [col pair 5] $ysrc [col pair 7] $ysrc]
-foreach k {0 4 8} { v1 [col pair $k] $ymir }
-foreach k {2 6} { v1 [col pair $k] $yint }
+foreach k {0 4 8} { v1 [col pair $k] $yda }
+foreach k {2 6} { v1 [col pair $k] $ydb }
 foreach k {1 3 5 7} { v1 [col pair $k] $ysrc }
 path metal2 [list $pc3 $ysrc $pc3 $SA]; v1 $pc3 $SA
 path metal2 [list $pc5 $ysrc $pc5 $SA]; v1 $pc5 $SA
-path metal2 [list [col pair 4] $ymir [col pair 4] $SC]; v1 [col pair 4] $SC
-path metal2 [list $xint $yint $xint $SD]; v1 $xint $SD
+foreach {d y} [list casb $ydb casa $yda] {
+    foreach k {0 2} { v1 [col $d $k] $yC; path metal2 [list [col $d $k] $yC [col $d $k] $y] }
+}
+
+# cascode gates on VMID, a bar under both that runs out to the right
+set xvm 40.0
+bar casb [padb casb] [expr {[col casb 0] - 0.115}] $xvm
+v1 $xvm [padb casb] h
+
+# cascode drains: MIRROR and OUT on m1 tracks above the strip, each down to its branch track
+# beyond the ends of DRAIN_A
+set ymt [expr {[dtop casa] + 0.425}]; set yot [expr {$ymt + 0.5}]
+v1 [col casa 1] $yC
+v1 [col casb 1] $yC
+stub [col casb 1] $yC $yot
+stub $xmir $SC $ymt
+stub $xout $SD $yot
+v1 [col casa 1] $ymt
+path metal1 [list $xmir $ymt [col casa 1] $ymt]
 
 # pair gates: RIGHT and UP on li over the top, LEFT and DOWN on m1 under the bottom
 set ygt [expr {[padt pair] + 0.5}]; set ygb [expr {$py - 2.85}]
@@ -477,16 +529,17 @@ v1 $xtgr [padt diode_r] h
 path metal2 [list $xtgr [padb bitv] $xtgr [padt diode_r]]
 path metal2 [list $xtg [padt bith] $xtg [padt diode_l]]
 
-# PMOS: reference chain, inverters and park switch below, the mirror above
+# PMOS: reference chain, inverters and park switch below, the mirror, INT switch and reset above
 set yN1 [expr {$yR3 + 0.5}]
 set yPB [expr {$yN1 + 0.9}]; set yPA [expr {$yPB + 2.2}]
 strip tref 10.025 $yPB [in difference XMTREF4 XMTREF3 XMTREF2 XMTREF1] topc 1 botc 0
 strip invph 19.5 $yPB [in difference XMINVPH] topc 1 botc 0
 strip park 28.94 $yPB [in difference XMPARK] topc 1 botc 0
 strip invpv 38.0 $yPB [in difference XMINVPV] topc 1 botc 0
-strip mirror 18.935 $yPA [in difference XMLOAD XMOUT] topc 0 botc 1
-strip resetx 36.15 $yPA [in difference XMRESETX] topc 1 botc 0
-strip reset 37.4 $yPA [in difference XMRESET] topc 1 botc 0
+strip mirror 17.935 $yPA [in difference XMLOAD XMOUT] topc 0 botc 1
+strip connect 35.205 $yPA [in difference XMCONNECT] topc 0 botc 1
+strip resetx 36.505 $yPA [in difference XMRESETX] topc 1 botc 0
+strip reset 37.805 $yPA [in difference XMRESET] topc 1 botc 0
 set yN2 [expr {[padt reset] + 0.45}]
 ring n 0.4 $yN1 39.0 $yN2
 foreach {name k y} [list tref 4 $yN1 invph 1 $yN1 park 0 $yN1 invpv 0 $yN1 mirror 1 $yN2] { li_to $name $k $y }
@@ -497,17 +550,30 @@ v1 $xtg $yPB h
 path metal2 [list $xtg [padt diode_l] $xtg $yPB]
 bar tref [padt tref] -0.2
 
-# mirror: diode column into the gate bar; MIRROR and INT rise from the pair
+# mirror: diode column into the gate bar, which MIRROR reaches from CASA and the park switch
 bar mirror [padb mirror]
 diode mirror 0 1 [padb mirror]
-set xmr [col pair 8]; set xir [col pair 6]
-path metal2 [list $xmr $ymir $xmr [padb mirror]]
-v1 $xmr [padb mirror] h
-rect metal1 [expr {[col mirror 2]+0.115}] [expr {[padb mirror]-0.115}] $xmr [expr {[padb mirror]+0.115}]
+path metal2 [list [col casa 1] $yC [col casa 1] [padb mirror]]
+v1 [col casa 1] [padb mirror] h
 stub [col park 1] $yPB [padb mirror]
-path metal2 [list $xir $yint $xir $yPA [col mirror 2] $yPA]
-v1 [col mirror 2] $yPA
-path metal1 [list [col mirror 2] $yPA [col reset 0] $yPA] 0.23
+
+# OUT from CASB to the mirror output and the INT switch
+stub [col mirror 2] $yot $yPA
+path metal1 [list [col casb 1] $yot [col mirror 2] $yot]
+path metal1 [list [col mirror 2] $yPA [col connect 0] $yPA] 0.23
+
+# INT from the switch through both reset devices, then over the mirror and out on the left
+path metal1 [list [col connect 1] $yPA [col reset 0] $yPA] 0.23
+set yint [expr {$yPA + 0.92}]
+stub [col connect 1] $yPA $yint
+path metal2 [list [col connect 1] $yint 0.1 $yint]
+v1 0.1 $yint h
+path metal1 [list 0.1 $yint -0.2 $yint]
+
+# INTEGRATE_B down beside the mirror output and out to the right above the cascodes
+v1 [gx connect 0] [expr {[padb connect] - 0.1}] h
+stub [gx connect 0] [expr {[padb connect] - 0.1}] $yot
+path metal1 [list [gx connect 0] $yot 41.0 $yot]
 
 # reset switch and its compensating device
 foreach {d y} [list resetx [expr {$yPA + 0.92}] reset [expr {$yPA + 1.42}]] {
@@ -517,6 +583,7 @@ foreach {d y} [list resetx [expr {$yPA + 0.92}] reset [expr {$yPA + 1.42}]] {
 set yvm [expr {$yPA - 0.6}]
 v1 [col reset 1] $yvm
 path metal2 [list [col reset 1] $yvm 41.0 $yvm]
+path metal2 [list $xvm [padb casb] $xvm $yvm]
 
 # park switch on INTEGRATE_T, which rises beside the pair
 set yp [padt park]
@@ -538,15 +605,15 @@ v1 $xsbv $SE h; v1 $xsbv $yPB h
 path metal1 [list [col invpv 1] $yPB $xsbv $yPB]
 
 array set dfpin [list pr_left $ygb pr_right $ygt pr_up $ygt pr_down $ygb vmid $yvm \
-    axis_t $G2 axis_b $G2 integrate_t $G1 reset_t [expr {$yPA + 0.92}] reset_b [expr {$yPA + 1.42}] \
+    axis_t $G2 axis_b $G2 integrate_t $G1 integrate_b $yot reset_t [expr {$yPA + 0.92}] reset_b [expr {$yPA + 1.42}] \
     trim_h4 $G3 trim_h3 $L4 trim_h2 $L3 trim_h1 $L2 trim_h0 $L1 \
     trim_v4 $G3 trim_v3 $L3 trim_v2 $L4 trim_v1 $L2 trim_v0 $L1 \
-    nbias $G4 pbias [padt tref] int $SD vdd $yPA vss_dac 1.0 vss_pair $py]
+    nbias $G4 pbias [padt tref] int $yint vdd $yPA top $yN2 vss_dac 1.0 vss_pair $py]
 
 # ---------------------------------------------------------------- core
 edit core
-set W 46.8; set H 52.2
 set xb 3.0; set ysv 1.2; set ysh 12.6; set ydf 24.0
+set W 46.8; set H [expr {$ydf + $dfpin(top) + 0.35}]
 
 # every device of the size table drawn with all its fingers
 foreach name [array names size] {
@@ -591,7 +658,7 @@ proc island {x y} {
     v1 $x $y; v2 $x $y; v3 $x $y
     sq metal3 $x $y 0.25
 }
-set xtl 1.0; set xtn 1.5; set xti 2.0; set xtv 2.5; set xtr 46.0; set xhi 45.4
+set xtl 1.0; set xtn 1.5; set xti 2.0; set xtv 2.5; set xhi 45.4
 set yi 37.0
 island $xti $yi
 rect metal4 [expr {$xti-0.19}] [expr {$yi-0.2}] 4.5 [expr {$yi+0.2}]
@@ -613,21 +680,16 @@ foreach y [list [expr {$ysv + $shpin(vdd)}] [expr {$ysh + $shpin(vdd)}] [expr {$
     path metal2 [list $xtv $y [expr {$xb + 0.4}] $y]
 }
 
-# trunks on the left, and PBIAS round the bottom to the sample-and-holds' right side
-set ydf_pb [expr {$ydf + $dfpin(pbias)}]
+# trunks on the left
 path metal2 [list $xtv [expr {$ysv + $shpin(vdd)}] $xtv [expr {$ydf + $dfpin(vdd)}]]
 path metal2 [list $xti [expr {$ysv + $shpin(in)}] $xti [expr {$ydf + $dfpin(int)}]]
 path metal2 [list $xtn [expr {$ysv + $shpin(nbias)}] $xtn [expr {$ydf + $dfpin(nbias)}]]
-path metal2 [list $xtl 0.6 $xtl $ydf_pb]
-path metal1 [list $xtl 0.6 $xtr 0.6]
-v1 $xtl 0.6 h; v1 $xtr 0.6 h
-path metal2 [list $xtr 0.6 $xtr [expr {$ysh + $shpin(pbias)}]]
+path metal2 [list $xtl [expr {$ysv + $shpin(pbias)}] $xtl [expr {$ydf + $dfpin(pbias)}]]
 foreach y [list $ysv $ysh] {
-    foreach {p x} [list in $xti nbias $xtn] {
+    foreach {p x} [list in $xti nbias $xtn pbias $xtl] {
         path metal1 [list [expr {$xb - 0.2}] [expr {$y + $shpin($p)}] $x [expr {$y + $shpin($p)}]]
         v1 $x [expr {$y + $shpin($p)}] h
     }
-    path metal2 [list [expr {$xb + 42.2}] [expr {$y + $shpin(pbias)}] $xtr [expr {$y + $shpin(pbias)}]]
 }
 foreach {p x} [list int $xti nbias $xtn pbias $xtl] {
     path metal1 [list [expr {$xb - 0.2}] [expr {$ydf + $dfpin($p)}] $x [expr {$ydf + $dfpin($p)}]]
@@ -658,7 +720,7 @@ port_at SENSE_V metal1 $xl [expr {$ysv + $shpin(sense)}] l
 port_at AXIS_T metal1 $xr [expr {$ydf + $dfpin(axis_t)}] r
 port_at AXIS_B metal1 $xl [expr {$ydf + $dfpin(axis_b)}] l
 port_at INTEGRATE_T metal1 $xl [expr {$ydf + $dfpin(integrate_t)}] l
-port_at INTEGRATE_B metal1 0.9 [expr {$ydf + 12.5}] l
+port_at INTEGRATE_B metal1 $xr [expr {$ydf + $dfpin(integrate_b)}] r
 port_at RESET_T metal2 $xr [expr {$ydf + $dfpin(reset_t)}] r
 port_at RESET_B metal2 $xr [expr {$ydf + $dfpin(reset_b)}] r
 port_at SAMPLE_H_T metal1 $xl [expr {$ysh + $shpin(sample_t)}] l
