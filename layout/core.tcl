@@ -173,8 +173,9 @@ proc ring {kind x1 y1 x2 y2} {
 
 # ---------------------------------------------------------------- sample_hold
 edit sample_hold
-set yN 2.1; set yP 9.5
-set t1 5.1; set t2 5.6; set t3 6.1; set t4 6.6
+set yN 2.1; set yP 8.1
+set yPL [expr {$yP - 1.2}]; set yPH [expr {$yP + 1.35}]
+set t1 4.7; set t2 5.2; set t3 5.7; set t4 6.2
 
 # NMOS row: tail, input pair (ABBA with a dummy at each end), sink mirror (ABBA), n branch of the switch
 strip tail 3.19 $yN [in sample_hold XMTAIL] topc 1 botc 0
@@ -193,7 +194,7 @@ strip mira 18.835 $yP [in sample_hold XMLOADA XMCOPYA] topc 0 botc 1
 strip source 28.08 $yP [in sample_hold XMSOURCE XMSOURCE] topc 1 botc 0
 strip clampn 33.25 $yP [in sample_hold XMCLAMPN] topc 0 botc 1
 strip switch 34.77 $yP [in sample_hold XMOUTP XMINNERP] topc 1 botc 0
-ring n 0.4 8.3 36.18 10.85
+ring n 0.4 $yPL 36.18 $yPH
 
 # p branch clamp on the substrate between the wells
 strip clampp 37.32 $yP [in sample_hold XMCLAMPP] topc 1 botc 0
@@ -206,10 +207,10 @@ path locali [list [col follow 1] $yP 40.8 $yP] 0.17
 # supplies
 li_to tail 1 0.4
 foreach k {1 3} { li_to sink $k 0.4 }
-li_to mirb 1 10.85
-li_to mira 1 10.85
-foreach k {0 2} { li_to source $k 8.3 }
-li_to clampn 0 10.85
+li_to mirb 1 $yPH
+li_to mira 1 $yPH
+foreach k {0 2} { li_to source $k $yPL }
+li_to clampn 0 $yPH
 li_to clampp 1 4.5
 foreach d {pdum1 pdum2} {
     foreach y [list [padt $d] [padb $d]] {
@@ -297,14 +298,14 @@ rect metal1 [expr {[gx outn 0]-0.145}] [expr {[padb outn]-0.115}] [expr {[gx inn
 v1 [gx outn 0] [expr {[padb outn] - 0.1}] h
 rect metal2 [expr {[gx outn 0] - 0.16}] [expr {$yst - 0.1}] [expr {[gx outn 0] + 0.16}] [padb outn]
 path metal2 [list [gx outn 0] $yst 0.6 $yst]
-set xsc [expr {[col clampn 0] - 0.33}]; set ysc 8.6
+set xsc [expr {[col clampn 0] - 0.33}]; set ysc [expr {$yP - 0.9}]
 stub $xsc $yst $ysc
 path metal1 [list $xsc $ysc [gx clampn 0] $ysc [gx clampn 0] [padb clampn]]
 v1 0.6 $yst h
 path metal1 [list 0.6 $yst -0.2 $yst]
 
 # SAMPLE_B over the top to the p branch gates and the clamp, dropping to m1 at the edge
-set ysb 11.1
+set ysb [expr {$yPH + 0.25}]
 bar switch [padt switch]
 foreach d {switch clampp} { stub [gx $d 0] [expr {[padt $d] + 0.1}] $ysb }
 path metal2 [list [gx switch 0] $ysb 42.2 $ysb]
@@ -324,7 +325,7 @@ lc 1.3 $yin
 path metal1 [list 1.3 $yin -0.2 $yin]
 
 array set shpin [list sense [padb pair] nbias [padt tail] in $yin grad $t3 hold $t4 sample_t $yst \
-    sample_b $ysb pbias [padt source] vdd 9.5 vss 1.8]
+    sample_b $ysb pbias [padt source] vdd $yP vss 1.8]
 
 # ---------------------------------------------------------------- difference
 edit difference
@@ -612,7 +613,7 @@ array set dfpin [list pr_left $ygb pr_right $ygt pr_up $ygt pr_down $ygb vmid $y
 
 # ---------------------------------------------------------------- core
 edit core
-set xb 3.0; set ysv 1.2; set ysh 12.6; set ydf 24.0
+set xb 3.0; set ysv 1.2; set ysh [expr {$ysv + $shpin(sample_b) + 0.3}]; set ydf [expr {$ysh + $shpin(sample_b) + 0.3}]
 set W 46.8; set H [expr {$ydf + $dfpin(top) + 0.35}]
 
 # every device of the size table drawn with all its fingers
@@ -659,7 +660,7 @@ proc island {x y} {
     sq metal3 $x $y 0.25
 }
 set xtl 1.0; set xtn 1.5; set xti 2.0; set xtv 2.5; set xhi 45.4
-set yi 37.0
+set yi [expr {$ydf + 18.0}]
 island $xti $yi
 rect metal4 [expr {$xti-0.19}] [expr {$yi-0.2}] 4.5 [expr {$yi+0.2}]
 set yhv [expr {$ysv + $shpin(hold)}]; set yhh [expr {$ysh + $shpin(hold)}]
@@ -667,8 +668,10 @@ island $xhi $yhv; island $xhi $yhh
 path metal1 [list [expr {$xb + 42.2}] $yhv $xhi $yhv]
 path metal1 [list [expr {$xb + 42.2}] $yhh $xhi $yhh]
 rect metal4 42.0 [expr {$yhv-0.2}] [expr {$xhi+0.19}] [expr {$yhv+0.2}]
-rect metal4 24.8 16.5 25.4 [expr {$yhh+0.2}]
-rect metal4 24.8 [expr {$yhh-0.2}] [expr {$xhi+0.19}] [expr {$yhh+0.2}]
+set ysp 18.0
+rect metal4 24.8 16.5 25.4 [expr {$ysp+0.2}]
+rect metal4 24.8 [expr {$ysp-0.2}] [expr {$xhi+0.19}] [expr {$ysp+0.2}]
+rect metal4 [expr {$xhi-0.19}] [expr {$yhh-0.2}] [expr {$xhi+0.19}] [expr {$ysp+0.2}]
 
 # rings to VSS through the plane and to the VDD trunk
 foreach y [list [expr {$ysv + $shpin(vss)}] [expr {$ysh + $shpin(vss)}] \
