@@ -664,14 +664,18 @@ set yi [expr {$ydf + 18.0}]
 island $xti $yi
 rect metal4 [expr {$xti-0.19}] [expr {$yi-0.2}] 4.5 [expr {$yi+0.2}]
 set yhv [expr {$ysv + $shpin(hold)}]; set yhh [expr {$ysh + $shpin(hold)}]
-island $xhi $yhv; island $xhi $yhh
 path metal1 [list [expr {$xb + 42.2}] $yhv $xhi $yhv]
 path metal1 [list [expr {$xb + 42.2}] $yhh $xhi $yhh]
+island $xhi $yhv
 rect metal4 42.0 [expr {$yhv-0.2}] [expr {$xhi+0.19}] [expr {$yhv+0.2}]
-set ysp 18.0
+
+# The H island and strap sit 2.4 um above C_hold V, because at 0.45 um the strap put
+# 1 fF between the two hold nodes.
+set ysp [expr {$yhh + 2.6}]
+island $xhi $ysp
+stub $xhi $yhh $ysp
 rect metal4 24.8 16.5 25.4 [expr {$ysp+0.2}]
 rect metal4 24.8 [expr {$ysp-0.2}] [expr {$xhi+0.19}] [expr {$ysp+0.2}]
-rect metal4 [expr {$xhi-0.19}] [expr {$yhh-0.2}] [expr {$xhi+0.19}] [expr {$ysp+0.2}]
 
 # rings to VSS through the plane and to the VDD trunk
 foreach y [list [expr {$ysv + $shpin(vss)}] [expr {$ysh + $shpin(vss)}] \
