@@ -311,8 +311,11 @@ foreach d {switch clampp} { stub [gx $d 0] [expr {[padt $d] + 0.1}] $ysb }
 path metal2 [list [gx switch 0] $ysb 42.2 $ysb]
 v1 42.2 $ysb h
 
-# PBIAS over the mirrors from the left to the follower source
+# PBIAS over the mirrors from the left to the follower source, under a VDD strip on m2.
+# Under the VSS plane alone the line let supply ripple through to GRAD.
 bar source [padt source] -0.2
+rect metal2 0.0 [expr {[padt source] - 0.3}] [expr {[col source 2] + 0.115}] [expr {$yPH + 0.15}]
+foreach x {2.0 12.0 22.0 31.0} { lc $x $yPH; v1 $x $yPH }
 
 # SENSE, NBIAS and IN leave on the left, on m1
 set x [gx pair 1]
@@ -688,10 +691,21 @@ foreach y [list [expr {$ysv + $shpin(vdd)}] [expr {$ysh + $shpin(vdd)}] [expr {$
 }
 
 # trunks on the left
-path metal2 [list $xtv [expr {$ysv + $shpin(vdd)}] $xtv [expr {$ydf + $dfpin(vdd)}]]
+set yvt [expr {$ydf + $dfpin(top) - 0.2}]
+path metal2 [list $xtv [expr {$ysv + $shpin(vdd)}] $xtv $yvt]
 path metal2 [list $xti [expr {$ysv + $shpin(in)}] $xti [expr {$ydf + $dfpin(int)}]]
 path metal2 [list $xtn [expr {$ysv + $shpin(nbias)}] $xtn [expr {$ydf + $dfpin(nbias)}]]
 path metal2 [list $xtl [expr {$ysv + $shpin(pbias)}] $xtl [expr {$ydf + $dfpin(pbias)}]]
+
+# The PBIAS trunk runs under a VDD strip in a slot of the VSS plane, for the same reason
+# as the PBIAS lines in the sample-and-holds.
+set ypb [expr {$ysv + $shpin(pbias)}]
+box values [i 0.1] [i [expr {$ypb - 0.7}]] [i 1.65] [i [expr {$yvt + 0.7}]]
+erase metal3
+rect metal3 0.35 [expr {$ypb - 0.3}] 1.25 [expr {$yvt + 0.3}]
+v1 $xtv $yvt h
+path metal1 [list $xtl $yvt $xtv $yvt]
+v1 $xtl $yvt h; v2 $xtl $yvt
 foreach y [list $ysv $ysh] {
     foreach {p x} [list in $xti nbias $xtn pbias $xtl] {
         path metal1 [list [expr {$xb - 0.2}] [expr {$y + $shpin($p)}] $x [expr {$y + $shpin($p)}]]
