@@ -81,3 +81,61 @@ While iterating, ``load`` of a cell whose .mag was already on disk drew the new
 layout on top of the old one, and DRC reported errors of shapes no longer in the
 script. The Makefile now empties build/layout before Magic runs, and the script
 deletes its own cells first.
+
+Dummy gate contact against the guard ring
+-----------------------------------------
+
+The right-hand dummy beside the cascodes has its gate contact on top, and the
+first ring around the pair and cascode rows passed 0.2 um above it. Magic
+reported poly contact and tap spacing errors there, and LVS an open poly contact
+for want of npc. The ring now runs 0.35 um higher. The dummy keeps its contact on
+top because the VMID bar passes under it.
+
+Follower drain beside the switch stubs
+--------------------------------------
+
+With the new p branch clamp between the wells, the follower moved right, and its
+drain stub down to the substrate ring ran 0.1 um from the OUT and MIDN stubs of
+the n branch (met2.2 in both decks). The drain now joins the clamp's source
+column on metal 2 in the PMOS row, and that column reaches the ring on local
+interconnect.
+
+Layout variable reused across blocks
+------------------------------------
+
+The core stacks the blocks by the sample-and-hold's SAMPLE_B level, which the
+script first read from the variable ``ysb``. The difference section sets ``ysb``
+again for its SIGN_B_H track, so the core came out 91 um high and LVS found INT
+and VSS shorted. The core now reads the level from the sample-and-hold's pin
+table (``shpin``).
+
+C_int island on a port line
+---------------------------
+
+Once the sample-and-holds got lower, the C_int island at a fixed height on the INT
+trunk landed on the PR_LEFT line, and LVS reported PR_LEFT and INT shorted. The
+island is now placed relative to the difference circuit, between its port lines.
+
+HOLD_H strap beside C_hold V
+----------------------------
+
+At the lower height the strap from C_hold H to its island ran 0.45 um above the
+top plate of C_hold V. Both decks reported metal 4 spacing errors, and the
+extraction put 1.0 fF between HOLD_H and HOLD_V, enough for a V sample to move
+the held H value by about 0.5 mV at GRAD. The island and the strap now sit 2.6 um
+above the H track, and the two hold nodes share 0.42 fF.
+
+Supply ripple through the PBIAS wiring (open)
+---------------------------------------------
+
+On the extracted core the hold_loop bench gave a VDD to GRAD transfer at 1 MHz
+of -24.4 dB while sampling and -28.7 dB while holding (tt_1v80_27C), against
+-35.7 and -41.6 dB on the schematic netlists. Runs of the same deck with
+capacitors removed from a copy of the extracted netlist put most of it on PBIAS,
+whose wiring to VSS alone cost 4.5 dB. A VDD strip on metal 2 now covers each
+sample-and-hold's PBIAS line, and a VDD strip on metal 3 covers the PBIAS trunk
+in a slot of the VSS plane. PBIAS went from 11.5 to 7.7 fF to VSS, and the
+transfer to -25.4 and -30.0 dB. The rest is still open. PBIAS also couples to
+NBIAS and INT along the trunks and to TRIM_H4 over the reference chain, and a
+capacitor from PBIAS to VDD in the circuit would mend it more surely than the
+layout can.
