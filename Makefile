@@ -5,7 +5,7 @@ BENCH ?= frame
 CORNER ?= tt_1v80_27C
 CONFIG := signoff/bobgrad.toml
 
-LEAVES := photoreceptor bias difference sample_hold saliency drivers
+LEAVES := photoreceptor bias difference sample_hold comparator saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 
@@ -21,6 +21,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit, see build/xschem/$*.log"; rm -f $@; exit 1; }
+
+# the saliency netlist calls the comparator by the pin order of its symbol
+build/xschem/saliency.spice: xschem/comparator.sym
 
 rtl: $(SEQUENCER)
 

@@ -21,7 +21,7 @@ xcore PR_LEFT PR_RIGHT PR_UP PR_DOWN VMID int GRAD_H GRAD_V GRAD_H GRAD_V
 + TRIM_H4 TRIM_H3 TRIM_H2 TRIM_H1 TRIM_H0 TRIM_V4 TRIM_V3 TRIM_V2 TRIM_V1 TRIM_V0
 + nbias pbias VDD VSS core
 
-xsaliency GRAD_H GRAD_V VMID VTH strobe_t strobe_b clear_t clear_b SAL VDD VSS saliency
+xsaliency GRAD_H GRAD_V VMID VTH axis_t sample_v_b strobe_t strobe_b clear_t clear_b SAL VDD VSS saliency
 
 * wire loads, estimated
 * Each group goes once its block is drawn and extracted. Pixel pitch is taken as
