@@ -9,7 +9,7 @@ LEAVES := photoreceptor bias difference sample_hold comparator saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 
-.PHONY: all netlists rtl sim signoff unit test clean
+.PHONY: all netlists rtl sim signoff unit test clean comparator-offset
 
 all: netlists rtl
 
@@ -39,6 +39,11 @@ signoff: all
 
 unit:
 	tclsh tests/all.tcl
+
+# 30 mismatch samples of the comparator edges at typical, about 35 CPU minutes;
+# the results are recorded in doc/comparator_offset.rst
+comparator-offset: all
+	tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
 
 # the whole check: sign-off, the open items, then the script tests
 test: all
