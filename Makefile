@@ -43,7 +43,7 @@ unit:
 # 30 mismatch samples of the comparator edges at typical, about 35 CPU minutes;
 # the results are recorded in doc/comparator_offset.rst
 comparator-offset: all
-	tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
+	set -o pipefail; tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
 
 # the whole check: sign-off, the open items, then the script tests
 test: all
