@@ -40,7 +40,7 @@ signoff: all
 unit:
 	tclsh tests/all.tcl
 
-# 30 mismatch samples of the comparator edges at typical, about 35 CPU minutes;
+# 30 mismatch samples of the comparator edges at typical, about 100 CPU minutes;
 # the results are recorded in doc/comparator_offset.rst
 comparator-offset: all
 	set -o pipefail; tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt

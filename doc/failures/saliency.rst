@@ -100,8 +100,8 @@ in the saliency bench at the typical corner. The margin against this effect
 has not been measured, and a mismatch run on the final sizes has not been
 made.
 
-Sampling capacitors load GRAD too much for the hold loop (open)
----------------------------------------------------------------
+Sampling capacitors load GRAD too much for the hold loop
+--------------------------------------------------------
 
 With sampling capacitors of 5 by 5 um and plate hold capacitors of 4 by 4 um
 left on GRAD while STROBE is low, each GRAD carried about 165 fF against about
@@ -121,3 +121,71 @@ edge at the typical corner, and the saliency bench made 6 wrong decisions at
 referred to the photoreceptor difference, more than the 3 mV that the plan
 gives the comparators. The load on GRAD and the accuracy of the lower
 comparator still have to be traded, or the hold loop given more margin.
+
+Lower edge error traced to unequal bottom plates
+------------------------------------------------
+
+A staircase of stiff GRAD steps at the typical corner (a scratch deck that was
+not kept) showed that the plates were sampled to within 0.3 mV at every edge,
+so the lower comparators went wrong while firing. In a lower comparator the
+bottom plates float at different voltages during the decision (VMID on X, VTH
+on Y), and each hold capacitor joined its plate through a pfet_01v8_lvt whose
+resistance depends on that voltage. The common kick of the latch came back
+unequally through the two paths. The upper comparators, whose plates both end
+on VMID, were right to within 2 mV. With the hold capacitors switched in
+the same way but wider, the lower edges tripped 8 mV or more early instead of
+late, and without hold capacitors the upper edges went 2 to 4 mV late.
+
+Tracking only in cycles 15 and 16
+---------------------------------
+
+The comparators now track GRAD only while AXIS is high and SAMPLE_V is low,
+which is cycle 15 and the start of the strobe in cycle 16, when both hold loops
+are open. Between frames and while either loop samples, both bottom plates rest
+on VMID through their own switches and GRAD sees only the off transmission
+gates. The hold capacitors are fixed on the bottom plates, and the reference
+plate carries the same transmission gate as the GRAD plate, so a kick that
+reaches the plates is common to both sides. The comparator is drawn once as
+the comparator leaf and placed four times.
+
+The first sizes of this version (sampling capacitors 5 by 5 um, hold
+capacitors 4 by 4 um, 164 fF on each GRAD while tracking) settled too slowly.
+At the slow corner a held 1.4 V had come back only to within 0.5 mV of itself
+1.43 us after tracking began, while cycle 15 lasts 1 us. In hold the follower
+pulls GRAD down hard but only the 100 nA source pulls it up, and the recovery
+runs with a time constant near 150 ns set by the follower and the 100 fF
+readout load. With 4 by 4 um and 3 by 3 um (about 100 fF on each GRAD) the
+saliency bench reads the plates within 0.5 mV of the recovered GRAD at the
+slow corner. ENABLE rises through a slow NAND a few nanoseconds after
+SAMPLE_V_B, so the plates never load GRAD_V before its hold switch is open.
+
+Fine steps that missed the firing edge
+--------------------------------------
+
+FIRE rises about 106 ns after STROBE at the typical corner, 163 ns at the slow
+corner and 80 ns at the fast corner. A staircase whose fine steps were placed
+for the typical corner gave decisions up to 8 mV wrong at the slow and fast
+corners, because the latches regenerated inside a long step. The saliency bench
+now reads where FIRE rises in frame 1 and moves the fine steps of every later
+frame onto that edge. A decision whose FIRE, or whose last comparator, falls
+outside its window counts as wrong.
+
+A pulse source only takes a later start if it meets its old one first
+----------------------------------------------------------------------
+
+Moving the fine steps with ``alter @vfine[pulse]`` had no effect when the
+old start lay after the new one, because a pulse source keeps the breakpoint
+that it computed last and only reads its parameters again when it reaches it.
+The trains now start in the middle of each frame and are moved later, onto
+the firing edge.
+
+Upper edge out of reach at fs, 1.62 V, 0 C (open)
+-------------------------------------------------
+
+At the crossed corner fs_1v62_0C the saliency bench (``tclsh
+scripts/run_bench.tcl saliency fs_1v62_0C``, schematic) made 10 wrong
+decisions, every salient frame with a positive gradient. A copy of that run
+with INT saved showed GRAD_H stopping at 1.14 V while INT reached 1.41 V, so
+the upper edge at 1.20 V could not be reached. The hold switch of the
+sample-and-hold runs out of overdrive at the top of its range at this corner,
+and the fix lies there.
