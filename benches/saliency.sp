@@ -51,7 +51,7 @@ csal sal 0 20f
 creadout_h grad_h 0 100f
 creadout_v grad_v 0 100f
 
-* wire loads of the cell, as estimated in bobgrad_cell.spice
+* the estimated wire loads of the cell
 cw_nbias nbias 0 4f
 cw_pbias pbias 0 4f
 cw_axis_t axis_t 0 4f
@@ -75,7 +75,7 @@ cw_grad_v grad_v 0 3f
 * Frames 0 and 1 measure the gain. Frames 2 to 9 alternate between 3 mV outside
 * the 20 mV window on both axes (23 mV, every sign combination) and 3 mV inside it
 * on one axis (17 mV), each window edge once. Frames 10 and 11 take the held
-* gradients near 1.4 and 0.8 V, where the sampling capacitors settle slowest.
+* gradients to about 1.4 and 0.8 V, where the sampling capacitors settle slowest.
 .param dh0=-0.002 dv0=-0.002
 .param dh1=0.002 dv1=0.002
 .param dh2=0.023 dv2=0.023
@@ -86,8 +86,8 @@ cw_grad_v grad_v 0 3f
 .param dh7=0.023 dv7=-0.017
 .param dh8=-0.023 dv8=0.023
 .param dh9=-0.023 dv9=0.017
-.param dh10=0.09 dv10=-0.09
-.param dh11=-0.09 dv11=0.09
+.param dh10=0.15 dv10=-0.15
+.param dh11=-0.15 dv11=0.15
 
 * neighbour outputs through their source impedance and array load, each pattern
 * applied at its own shutter edge, after the strobe of the frame before

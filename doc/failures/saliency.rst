@@ -150,22 +150,26 @@ the comparator leaf and placed four times.
 
 The first sizes of this version (sampling capacitors 5 by 5 um, hold
 capacitors 4 by 4 um, 164 fF on each GRAD while tracking) settled too slowly.
-At the slow corner a held 1.4 V had come back only to within 0.5 mV of itself
-1.43 us after tracking began, while cycle 15 lasts 1 us. In hold the follower
+In a scratch deck of the two sample-and-holds and the block at the slow
+corner, a held 1.4 V had come back only to within 0.5 mV of itself 1.43 us
+after tracking began, while cycle 15 lasts 1 us. In hold the follower
 pulls GRAD down hard but only the 100 nA source pulls it up, and the recovery
 runs with a time constant near 150 ns set by the follower and the 100 fF
 readout load. With 4 by 4 um and 3 by 3 um (about 100 fF on each GRAD) the
-saliency bench reads the plates within 0.5 mV of the recovered GRAD at the
-slow corner. ENABLE rises through a slow NAND a few nanoseconds after
+plates sit within 0.54 mV of the recovered GRAD at 1.39 V, the highest that
+the sample-and-hold reaches at 1.62 V, and within 0.05 mV at 0.76 V, when the
+strobe comes (``tclsh scripts/run_bench.tcl saliency ss_1v62_0C``,
+schematic). ENABLE rises through a slow NAND a few nanoseconds after
 SAMPLE_V_B, so the plates never load GRAD_V before its hold switch is open.
 
 Fine steps that missed the firing edge
 --------------------------------------
 
 FIRE rises about 106 ns after STROBE at the typical corner, 163 ns at the slow
-corner and 80 ns at the fast corner. A staircase whose fine steps were placed
-for the typical corner gave decisions up to 8 mV wrong at the slow and fast
-corners, because the latches regenerated inside a long step. The saliency bench
+corner and 80 ns at the fast corner (saliency bench, schematic). A scratch
+staircase whose fine steps were placed for the typical corner gave decisions
+up to 8 mV wrong at the slow and fast corners, because the latches regenerated
+inside a long step. The saliency bench
 now reads where FIRE rises in frame 1 and moves the fine steps of every later
 frame onto that edge. A decision whose FIRE, or whose last comparator, falls
 outside its window counts as wrong.
