@@ -5,13 +5,13 @@ BENCH ?= frame
 CORNER ?= tt_1v80_27C
 CONFIG := signoff/bobgrad.toml
 
-LEAVES := photoreceptor bias difference sample_hold saliency drivers
+LEAVES := photoreceptor bias difference sample_hold comparator saliency drivers
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners
+.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset
 
 all: netlists rtl layout
 
@@ -23,6 +23,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit, see build/xschem/$*.log"; rm -f $@; exit 1; }
+
+# the saliency netlist calls the comparator by the pin order of its symbol
+build/xschem/saliency.spice: xschem/comparator.sym
 
 rtl: $(SEQUENCER)
 
@@ -59,6 +62,11 @@ crossed-corners: all
 
 unit:
 	tclsh tests/all.tcl
+
+# 30 mismatch samples of the comparator edges at typical, about 100 CPU minutes;
+# the results are recorded in doc/comparator_offset.rst
+comparator-offset: all
+	set -o pipefail; tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
 
 # the whole check: sign-off, the open items, then the script tests
 test: all

@@ -53,9 +53,9 @@ lbreak_v grad_v sense_v 1e6
 cprobe_v sense_v probe_v 1
 vprobe_v probe_v 0 dc 0 ac 0
 
-* next stage: the saliency block with STROBE low, its sampling capacitors on both
-* GRAD lines, then its wires and the readout
-xsaliency grad_h grad_v vmid vth strobe_t strobe_b clear_t clear_b sal vdd 0 saliency
+* next stage: the saliency block as it is while either loop samples, its
+* comparators not tracking, then its wires and the readout
+xsaliency grad_h grad_v vmid vth axis_t sample_v_b strobe_t strobe_b clear_t clear_b sal vdd 0 saliency
 cwire_h grad_h 0 3f
 cwire_v grad_v 0 3f
 creadout_h grad_h 0 100f
