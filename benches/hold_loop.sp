@@ -66,7 +66,7 @@ vreplica_n replica_n 0 0
 xreplica_n replica_n vdd replica_n 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 vreplica_p replica_p 0 0
-xreplica_p replica_p 0 replica_p vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1
+xreplica_p replica_p 0 replica_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
@@ -146,7 +146,7 @@ foreach end top bottom
   op
   let hold = $hold_level
   let vth_n = @m.xreplica_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let vth_p = abs(@m.xreplica_p.msky130_fd_pr__pfet_01v8_lvt[vth])
+  let vth_p = abs(@m.xreplica_p.msky130_fd_pr__pfet_01v8[vth])
   let margin_n = supply - vth_n - hold
   let margin_p = hold - vth_p
   echo "grad_{$end}_v = $grad_level"

@@ -2,14 +2,14 @@
 
 .param vmid_level=1.1
 .param prcm=0.9
-.param t0=8u
+.param t0=28u
 .param tf=20u
 .param e=0.1u
 .csparam half={vdd/2}
 .csparam supply={vdd}
 .csparam tf={tf}
 .csparam calibrated={t0+2*tf-0.5u}
-.csparam cleared_start={t0}
+.csparam cleared_start={t0-tf}
 .csparam cleared_at={t0+12*tf+3u}
 .csparam tstop={t0+12*tf+3.5u}
 
@@ -34,7 +34,9 @@ rvth vth_source vth 1k
 * A frame spans 20 clock periods, so every strobe keeps the same phase to the clock.
 vrun run 0 {vdd}
 vrst rst_n 0 pwl(0 0 6u 0 6.002u {vdd} {t0+12*tf+2u} {vdd} {t0+12*tf+2.002u} 0)
-vshutter shutter 0 pulse(0 {vdd} {t0} 2n 2n 2u {tf})
+* The first frame, at t0 - tf, only settles the core: the first integration after
+* start-up leaves GRAD about 0.9 mV from where every later one does.
+vshutter shutter 0 pulse(0 {vdd} {t0-tf} 2n 2n 2u {tf})
 xsequencer run shutter rst_n axis integrate reset sample_h sample_v strobe clear vbench sequencer
 xdrivers axis integrate reset sample_h sample_v strobe clear
 + axis_t axis_b integrate_t integrate_b reset_t reset_b
@@ -155,7 +157,7 @@ stop when time > $&calibrated
 tran 20n $&tstop 0 100n
 let k = 0
 while k < 2
-  let r = k + 1
+  let r = k + 2
   meas tran strobe_at when v(strobe)=half rise=$&r
   let read_at = strobe_at - 5n
   let at_h = strobe_at - 12u
@@ -235,7 +237,7 @@ let delay_fall_ns = 0
 let energy_fj = 0
 let k = 2
 while k < 12
-  let r = k + 1
+  let r = k + 2
   meas tran strobe_at when v(strobe)=half rise=$&r
   let read_at = strobe_at - 5n
   let at_h = strobe_at - 12u

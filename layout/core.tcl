@@ -39,8 +39,8 @@ array set size {
     sample_hold.XMOUTN    {nfet_01v8_lvt 0.42 0.15 1}
     sample_hold.XMINNERN  {nfet_01v8_lvt 0.42 0.15 1}
     sample_hold.XMCLAMPN  {pfet_01v8 0.42 0.15 1}
-    sample_hold.XMOUTP    {pfet_01v8_lvt 0.42 0.35 1}
-    sample_hold.XMINNERP  {pfet_01v8_lvt 0.42 0.35 1}
+    sample_hold.XMOUTP    {pfet_01v8 0.42 0.35 1}
+    sample_hold.XMINNERP  {pfet_01v8 0.42 0.35 1}
     sample_hold.XMCLAMPP  {nfet_01v8 0.42 0.15 1}
     sample_hold.XMFOLLOW  {pfet_01v8_lvt 2 0.5 1}
     sample_hold.XMSOURCE  {pfet_01v8 2 4 2}

@@ -241,7 +241,7 @@ C {lab_pin.sym} 1380 -940 0 0 {name=l46 lab=SAMPLE_T}
 C {lab_pin.sym} 1420 -970 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1420 -940 0 0 {name=l48 lab=VDD}
 T {MIDN to VDD in hold: inner device reverse biased} 1340 -895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -940 0 0 {name=MOUTP
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -940 0 0 {name=MOUTP
 W=0.42
 L=0.35
 nf=1
@@ -252,15 +252,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 -910 0 0 {name=l49 lab=MIDP}
 C {lab_pin.sym} 1780 -940 0 0 {name=l50 lab=SAMPLE_B}
 C {lab_pin.sym} 1820 -970 0 0 {name=l51 lab=OUT}
 C {lab_pin.sym} 1820 -940 0 0 {name=l52 lab=VDD}
-T {p branch outer, lvt: upper range} 1740 -895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -940 0 0 {name=MINNERP
+T {p branch outer: upper range, as the inner device} 1740 -895 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -940 0 0 {name=MINNERP
 W=0.42
 L=0.35
 nf=1
@@ -271,14 +271,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 -910 0 0 {name=l53 lab=HOLD}
 C {lab_pin.sym} 2180 -940 0 0 {name=l54 lab=SAMPLE_B}
 C {lab_pin.sym} 2220 -970 0 0 {name=l55 lab=MIDP}
 C {lab_pin.sym} 2220 -940 0 0 {name=l56 lab=VDD}
-T {p branch inner, minimum: passes a high HOLD at fs} 2140 -895 0 0 0.2 0.2 {}
+T {p branch inner, regular Vt: off with HOLD only 0.35 V below VDD at fs, 70 C} 2140 -895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -940 0 0 {name=MCLAMPP
 W=0.42
 L=0.15

@@ -141,3 +141,19 @@ This is not fixed. A sampling phase of both loops before the first measured
 frame would remove it. So would a 200 nA tail with the 1:1 copies, which in
 the leaf AC runs above gave 731 kHz and 62.9 degrees at ff_1v98_70C and costs
 0.4 uA more for both sample-and-holds.
+
+Held gradient drooped at 1.62 V and 70 C with fast PMOS
+-------------------------------------------------------
+
+The crossed-corner sweep of the hold bench gave a droop of 81.8 mV at fs,
+1.62 V and 70 C and 8.5 mV at ff, 1.62 V and 70 C, both on the highest held
+level (GRAD about 1.32 V). There the fast lvt follower leaves HOLD at 1.27 V,
+only 0.35 V below VDD, and the inner lvt PMOS of the p branch, with its
+midpoint clamped to VSS, sees 1.27 V across it. Its threshold, lowered further
+by that drain voltage, left it conducting below threshold: HOLD fell at
+0.4 mV/us at first and slowed as it went down, 60 mV/decade of current as a
+subthreshold channel does. Both devices of the p branch are now regular-Vt
+pfet_01v8 (W 0.42, L 0.35). The same bench gives 0.015 mV at fs and 0.016 mV at
+ff, 1.62 V and 70 C (run_bench.tcl, schematic). The p branch still passes where
+it is needed: hold_loop with its input at 1.4 V tracks within 2.9 to 4.9 mV at
+fs, ff, sf and ss at 1.62 V and 0 C, and at the locked typical and fast corners.
