@@ -68,8 +68,9 @@ unit:
 comparator-offset: all
 	set -o pipefail; tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
 
-# the whole check: sign-off, the open items, then the script tests
+# the whole check: sign-off of every configuration, the open items, then the script tests
 test: all
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -3,7 +3,9 @@
 .param iph=1e-9
 .param vmid_level=1.1
 .param t0=100u
-.param tf=60u
+* Photoreceptors settle about ten times faster at 1 nA than at 100 pA, so the
+* frames can follow each other sooner there.
+.param tf={iph < 3e-10 ? 60u : 45u}
 .param small=1.12
 .param bright=4
 
@@ -59,6 +61,7 @@ ipd pd 0 pwl(0 0 5u {iph})
 .param e=1u
 .csparam half={vdd/2}
 .csparam calibrated={t0+tf+30u}
+.csparam tf={tf}
 .csparam tstop={t0+12*tf}
 iright pd_right 0 pwl(0 0 5u {iph} {c1} {iph} {c1+e} {small*iph} {c2} {small*iph} {c2+e} {bright*iph}
 + {c4} {bright*iph} {c4+e} {iph} {c9} {iph} {c9+e} {bright*iph} {c10} {bright*iph} {c10+e} {iph})
@@ -71,17 +74,33 @@ iup pd_up 0 pwl(0 0 5u {iph} {c1} {iph} {c1+e} {small*iph} {c2} {small*iph} {c2+
 idown pd_down 0 pwl(0 0 5u {iph} {c5} {iph} {c5+e} {bright*iph} {c7} {bright*iph} {c7+e} {iph}
 + {c9} {iph} {c9+e} {bright*iph} {c10} {bright*iph} {c10+e} {iph})
 
+* fine steps over each firing edge
+* A StrongARM near balance regenerates within a nanosecond, and a longer step can
+* leave it at its midpoint, so each of these unloaded trains puts a breakpoint
+* every 0.5 ns over 100 ns. They start mid-frame and are moved onto the firing
+* edge once frames 0 and 1 have shown where it lies; a pulse source takes a later
+* start only if it meets its old one first. The burst clock puts alternate frames
+* at two phases, so frame k fires as frame k mod 2 did, k - k mod 2 frames later,
+* give or take the 30 ns that the burst clock wanders from frame to frame.
+vfine2 fine2 0 pulse(0 1m {t0+2*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine3 fine3 0 pulse(0 1m {t0+3*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine4 fine4 0 pulse(0 1m {t0+4*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine5 fine5 0 pulse(0 1m {t0+5*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine6 fine6 0 pulse(0 1m {t0+6*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine7 fine7 0 pulse(0 1m {t0+7*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine8 fine8 0 pulse(0 1m {t0+8*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine9 fine9 0 pulse(0 1m {t0+9*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine10 fine10 0 pulse(0 1m {t0+10*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+vfine11 fine11 0 pulse(0 1m {t0+11*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+
 .control
 save v(sal) v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 + v(pd) v(pr) v(xcell.int) v(reset) v(integrate)
-+ v(xcell.xcore.xdifference.source_h) v(xcell.xcore.xdifference.source_v)
-+ v(xcell.xcore.xdifference.mirror) v(xcell.xcore.xdifference.drain_a) v(xcell.xcore.xdifference.drain_b)
-+ v(xcell.xcore.xhold_h.load_a) v(xcell.xcore.xhold_h.load_b) v(xcell.xcore.xhold_h.hold)
-+ v(xcell.xcore.xhold_v.load_a) v(xcell.xcore.xhold_v.load_b) v(xcell.xcore.xhold_v.hold)
++ v(xcell.xsaliency.fire)
 
 * gain from frames 0 and 1, then the threshold, then the patterns
 stop when time > $&calibrated
-tran 20n $&tstop 0 50n
+tran 20n $&tstop 0 200n
 let k = 0
 while k < 2
   let r = k + 2
@@ -96,13 +115,16 @@ while k < 2
   meas tran up find v(pr_up) at=$&at_v
   meas tran down find v(pr_down) at=$&at_v
   meas tran mid find v(vmid) at=$&quiet_at
+  meas tran fire when v(xcell.xsaliency.fire)=half rise=1 td=$&strobe_at
   if k = 0
     let gh0 = gh
     let gv0 = gv
     let dh0 = right - left
     let dv0 = up - down
     let mid0 = mid
+    let fire_0 = fire
   else
+    let fire_1 = fire
     let gain_h = (gh - gh0) / (right - left - dh0)
     let gain_v = (gv - gv0) / (up - down - dv0)
   end
@@ -111,12 +133,43 @@ end
 let gain = (gain_h + gain_v) / 2
 let threshold = mid0 + 0.02 * gain
 alter vvth dc = $&threshold
+let fine_from = vector(12)
+let td = fire_0 + 2 * tf - 40n
+let fine_from[2] = td
+alter @vfine2[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_1 + 2 * tf - 40n
+let fine_from[3] = td
+alter @vfine3[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_0 + 4 * tf - 40n
+let fine_from[4] = td
+alter @vfine4[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_1 + 4 * tf - 40n
+let fine_from[5] = td
+alter @vfine5[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_0 + 6 * tf - 40n
+let fine_from[6] = td
+alter @vfine6[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_1 + 6 * tf - 40n
+let fine_from[7] = td
+alter @vfine7[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_0 + 8 * tf - 40n
+let fine_from[8] = td
+alter @vfine8[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_1 + 8 * tf - 40n
+let fine_from[9] = td
+alter @vfine9[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_0 + 10 * tf - 40n
+let fine_from[10] = td
+alter @vfine10[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+let td = fire_1 + 10 * tf - 40n
+let fine_from[11] = td
+alter @vfine11[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
 delete all
 resume
 
 compose expected values 1 0 0 1 0 0 0 1 1 0
 meas tran cleared find v(sal) at=19u
-echo "frame 0 expected 0 sal $&cleared"
+echo "frame 0 expected 0 sal $&cleared fine 1"
 let k = 2
 while k < 12
   let r = k + 2
@@ -124,15 +177,21 @@ while k < 12
   let quiet_at = strobe_at - 0.5u
   let read_at = strobe_at + 1.5u
   meas tran level find v(sal) at=$&read_at
+  meas tran fire when v(xcell.xsaliency.fire)=half rise=1 td=$&strobe_at
+  let early = fire - fine_from[k]
+  let fine = (early gt 5n) and (early lt 90n)
   let index = k - 2
   let want = expected[index]
-  echo "frame $&k expected $&want sal $&level"
+  echo "frame $&k expected $&want sal $&level fine $&fine"
   let k = k + 1
 end
 
-* headroom nodes at the 4:1 frames in both signs, frame 2 (both axes bright
-* right and up) and frame 5 (both bright left and down), read mid-integration,
-* at the end of each integration, at the end of each reset and before the strobe
+* headroom nodes outside the core at the 4:1 frames in both signs, frame 2 (both
+* axes bright right and up) and frame 5 (both bright left and down), read
+* mid-integration, at the end of each integration and reset, and before the
+* strobe. The nodes inside the drawn core are read by the saliency bench, which
+* holds the core at its top level: sign-off maps a probe into the extracted core
+* only from an instance in the deck itself.
 meas tran strobe_at when v(strobe)=half rise=4
 let quiet_at = strobe_at - 0.5u
 let at_h = strobe_at - 12u
@@ -145,32 +204,14 @@ meas tran head_pd find v(pd) at=$&at_h
 echo "positive_pd_v = $&head_pd"
 meas tran head_pr find v(pr) at=$&at_h
 echo "positive_pr_v = $&head_pr"
-meas tran head_tail_h find v(xcell.xcore.xdifference.source_h) at=$&at_h
-echo "positive_tail_h_v = $&head_tail_h"
-meas tran head_tail_v find v(xcell.xcore.xdifference.source_v) at=$&at_v
-echo "positive_tail_v_v = $&head_tail_v"
-meas tran head_mirror find v(xcell.xcore.xdifference.mirror) at=$&at_h
-echo "positive_mirror_v = $&head_mirror"
-meas tran head_drain_a find v(xcell.xcore.xdifference.drain_a) at=$&at_h
-echo "positive_drain_a_v = $&head_drain_a"
-meas tran head_drain_b find v(xcell.xcore.xdifference.drain_b) at=$&at_h
-echo "positive_drain_b_v = $&head_drain_b"
+meas tran head_right find v(pr_right) at=$&at_h
+echo "positive_pr_right_v = $&head_right"
+meas tran head_left find v(pr_left) at=$&at_h
+echo "positive_pr_left_v = $&head_left"
 meas tran head_int_h find v(xcell.int) at=$&end_h
 echo "positive_int_h_v = $&head_int_h"
 meas tran head_int_v find v(xcell.int) at=$&end_v
 echo "positive_int_v_v = $&head_int_v"
-meas tran head_load_a_h find v(xcell.xcore.xhold_h.load_a) at=$&end_h
-echo "positive_load_a_h_v = $&head_load_a_h"
-meas tran head_load_b_h find v(xcell.xcore.xhold_h.load_b) at=$&end_h
-echo "positive_load_b_h_v = $&head_load_b_h"
-meas tran head_load_a_v find v(xcell.xcore.xhold_v.load_a) at=$&end_v
-echo "positive_load_a_v_v = $&head_load_a_v"
-meas tran head_load_b_v find v(xcell.xcore.xhold_v.load_b) at=$&end_v
-echo "positive_load_b_v_v = $&head_load_b_v"
-meas tran head_hold_h find v(xcell.xcore.xhold_h.hold) at=$&quiet_at
-echo "positive_hold_h_v = $&head_hold_h"
-meas tran head_hold_v find v(xcell.xcore.xhold_v.hold) at=$&quiet_at
-echo "positive_hold_v_v = $&head_hold_v"
 meas tran head_grad_h find v(grad_h) at=$&quiet_at
 echo "positive_grad_h_v = $&head_grad_h"
 meas tran head_grad_v find v(grad_v) at=$&quiet_at
@@ -193,32 +234,14 @@ meas tran head_pd find v(pd) at=$&at_h
 echo "negative_pd_v = $&head_pd"
 meas tran head_pr find v(pr) at=$&at_h
 echo "negative_pr_v = $&head_pr"
-meas tran head_tail_h find v(xcell.xcore.xdifference.source_h) at=$&at_h
-echo "negative_tail_h_v = $&head_tail_h"
-meas tran head_tail_v find v(xcell.xcore.xdifference.source_v) at=$&at_v
-echo "negative_tail_v_v = $&head_tail_v"
-meas tran head_mirror find v(xcell.xcore.xdifference.mirror) at=$&at_h
-echo "negative_mirror_v = $&head_mirror"
-meas tran head_drain_a find v(xcell.xcore.xdifference.drain_a) at=$&at_h
-echo "negative_drain_a_v = $&head_drain_a"
-meas tran head_drain_b find v(xcell.xcore.xdifference.drain_b) at=$&at_h
-echo "negative_drain_b_v = $&head_drain_b"
+meas tran head_right find v(pr_right) at=$&at_h
+echo "negative_pr_right_v = $&head_right"
+meas tran head_left find v(pr_left) at=$&at_h
+echo "negative_pr_left_v = $&head_left"
 meas tran head_int_h find v(xcell.int) at=$&end_h
 echo "negative_int_h_v = $&head_int_h"
 meas tran head_int_v find v(xcell.int) at=$&end_v
 echo "negative_int_v_v = $&head_int_v"
-meas tran head_load_a_h find v(xcell.xcore.xhold_h.load_a) at=$&end_h
-echo "negative_load_a_h_v = $&head_load_a_h"
-meas tran head_load_b_h find v(xcell.xcore.xhold_h.load_b) at=$&end_h
-echo "negative_load_b_h_v = $&head_load_b_h"
-meas tran head_load_a_v find v(xcell.xcore.xhold_v.load_a) at=$&end_v
-echo "negative_load_a_v_v = $&head_load_a_v"
-meas tran head_load_b_v find v(xcell.xcore.xhold_v.load_b) at=$&end_v
-echo "negative_load_b_v_v = $&head_load_b_v"
-meas tran head_hold_h find v(xcell.xcore.xhold_h.hold) at=$&quiet_at
-echo "negative_hold_h_v = $&head_hold_h"
-meas tran head_hold_v find v(xcell.xcore.xhold_v.hold) at=$&quiet_at
-echo "negative_hold_v_v = $&head_hold_v"
 meas tran head_grad_h find v(grad_h) at=$&quiet_at
 echo "negative_grad_h_v = $&head_grad_h"
 meas tran head_grad_v find v(grad_v) at=$&quiet_at

@@ -151,6 +151,10 @@ save v(sal) v(grad_h) v(grad_v) v(vmid) v(vth) v(strobe) v(pr_left) v(pr_right) 
 + v(xsaliency.fire) v(xsaliency.x_hh.bx) v(xsaliency.x_vh.bx) i(vsal)
 + v(xsaliency.hh_yes) v(xsaliency.hh_no) v(xsaliency.hl_yes) v(xsaliency.hl_no)
 + v(xsaliency.vh_yes) v(xsaliency.vh_no) v(xsaliency.vl_yes) v(xsaliency.vl_no)
++ v(xcore.xdifference.source_h) v(xcore.xdifference.source_v) v(xcore.xdifference.mirror)
++ v(xcore.xdifference.drain_a) v(xcore.xdifference.drain_b) v(int)
++ v(xcore.xhold_h.load_a) v(xcore.xhold_h.load_b) v(xcore.xhold_h.hold)
++ v(xcore.xhold_v.load_a) v(xcore.xhold_v.load_b) v(xcore.xhold_v.hold)
 
 * gain from frames 0 and 1, then the threshold and the fine windows
 stop when time > $&calibrated
@@ -411,6 +415,86 @@ echo "kick_mv = $&kick_mv"
 echo "release_kick_mv = $&release_kick_mv"
 echo "energy_fj = $&energy_fj"
 echo "leakage_na = $&leakage_na"
+
+* headroom nodes inside the core at the two full-range frames: frame 10 has H at
+* +150 mV and V at -150 mV, frame 11 the reverse, which takes each node further
+* than a 4:1 gradient (about 50 mV) does
+meas tran strobe_at when v(strobe)=half rise=12
+let quiet_at = strobe_at - 0.5u
+let at_h = strobe_at - 12u
+let at_v = strobe_at - 4u
+let end_h = strobe_at - 9.5u
+let end_v = strobe_at - 1.5u
+meas tran head_tail_h find v(xcore.xdifference.source_h) at=$&at_h
+echo "frame10_tail_h_v = $&head_tail_h"
+meas tran head_tail_v find v(xcore.xdifference.source_v) at=$&at_v
+echo "frame10_tail_v_v = $&head_tail_v"
+meas tran head_mirror_h find v(xcore.xdifference.mirror) at=$&at_h
+echo "frame10_mirror_h_v = $&head_mirror_h"
+meas tran head_mirror_v find v(xcore.xdifference.mirror) at=$&at_v
+echo "frame10_mirror_v_v = $&head_mirror_v"
+meas tran head_drain_a_h find v(xcore.xdifference.drain_a) at=$&at_h
+echo "frame10_drain_a_h_v = $&head_drain_a_h"
+meas tran head_drain_b_h find v(xcore.xdifference.drain_b) at=$&at_h
+echo "frame10_drain_b_h_v = $&head_drain_b_h"
+meas tran head_drain_a_v find v(xcore.xdifference.drain_a) at=$&at_v
+echo "frame10_drain_a_v_v = $&head_drain_a_v"
+meas tran head_drain_b_v find v(xcore.xdifference.drain_b) at=$&at_v
+echo "frame10_drain_b_v_v = $&head_drain_b_v"
+meas tran head_int_h find v(int) at=$&end_h
+echo "frame10_int_h_v = $&head_int_h"
+meas tran head_int_v find v(int) at=$&end_v
+echo "frame10_int_v_v = $&head_int_v"
+meas tran head_load_a_h find v(xcore.xhold_h.load_a) at=$&end_h
+echo "frame10_load_a_h_v = $&head_load_a_h"
+meas tran head_load_b_h find v(xcore.xhold_h.load_b) at=$&end_h
+echo "frame10_load_b_h_v = $&head_load_b_h"
+meas tran head_load_a_v find v(xcore.xhold_v.load_a) at=$&end_v
+echo "frame10_load_a_v_v = $&head_load_a_v"
+meas tran head_load_b_v find v(xcore.xhold_v.load_b) at=$&end_v
+echo "frame10_load_b_v_v = $&head_load_b_v"
+meas tran head_hold_h find v(xcore.xhold_h.hold) at=$&quiet_at
+echo "frame10_hold_h_v = $&head_hold_h"
+meas tran head_hold_v find v(xcore.xhold_v.hold) at=$&quiet_at
+echo "frame10_hold_v_v = $&head_hold_v"
+meas tran strobe_at when v(strobe)=half rise=13
+let quiet_at = strobe_at - 0.5u
+let at_h = strobe_at - 12u
+let at_v = strobe_at - 4u
+let end_h = strobe_at - 9.5u
+let end_v = strobe_at - 1.5u
+meas tran head_tail_h find v(xcore.xdifference.source_h) at=$&at_h
+echo "frame11_tail_h_v = $&head_tail_h"
+meas tran head_tail_v find v(xcore.xdifference.source_v) at=$&at_v
+echo "frame11_tail_v_v = $&head_tail_v"
+meas tran head_mirror_h find v(xcore.xdifference.mirror) at=$&at_h
+echo "frame11_mirror_h_v = $&head_mirror_h"
+meas tran head_mirror_v find v(xcore.xdifference.mirror) at=$&at_v
+echo "frame11_mirror_v_v = $&head_mirror_v"
+meas tran head_drain_a_h find v(xcore.xdifference.drain_a) at=$&at_h
+echo "frame11_drain_a_h_v = $&head_drain_a_h"
+meas tran head_drain_b_h find v(xcore.xdifference.drain_b) at=$&at_h
+echo "frame11_drain_b_h_v = $&head_drain_b_h"
+meas tran head_drain_a_v find v(xcore.xdifference.drain_a) at=$&at_v
+echo "frame11_drain_a_v_v = $&head_drain_a_v"
+meas tran head_drain_b_v find v(xcore.xdifference.drain_b) at=$&at_v
+echo "frame11_drain_b_v_v = $&head_drain_b_v"
+meas tran head_int_h find v(int) at=$&end_h
+echo "frame11_int_h_v = $&head_int_h"
+meas tran head_int_v find v(int) at=$&end_v
+echo "frame11_int_v_v = $&head_int_v"
+meas tran head_load_a_h find v(xcore.xhold_h.load_a) at=$&end_h
+echo "frame11_load_a_h_v = $&head_load_a_h"
+meas tran head_load_b_h find v(xcore.xhold_h.load_b) at=$&end_h
+echo "frame11_load_b_h_v = $&head_load_b_h"
+meas tran head_load_a_v find v(xcore.xhold_v.load_a) at=$&end_v
+echo "frame11_load_a_v_v = $&head_load_a_v"
+meas tran head_load_b_v find v(xcore.xhold_v.load_b) at=$&end_v
+echo "frame11_load_b_v_v = $&head_load_b_v"
+meas tran head_hold_h find v(xcore.xhold_h.hold) at=$&quiet_at
+echo "frame11_hold_h_v = $&head_hold_h"
+meas tran head_hold_v find v(xcore.xhold_v.hold) at=$&quiet_at
+echo "frame11_hold_v_v = $&head_hold_v"
 .endc
 
 .end

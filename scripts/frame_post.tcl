@@ -26,8 +26,9 @@ if {[catch {
     exit 1
 }
 foreach frame $frames {
-    lassign $frame index expected level
-    puts [format "frame %2d  expected %d  SAL %.3f V" $index $expected $level]
+    lassign $frame index expected level fine
+    puts [format "frame %2d  expected %d  SAL %.3f V%s" $index $expected $level \
+        [expr {$fine ? "" : "  decided outside its fine steps"}]]
 }
 puts "frames = [llength $frames]"
 puts "decision_errors = $errors"

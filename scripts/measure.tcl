@@ -36,18 +36,19 @@ proc measure::read_table {path columns} {
     return $rows
 }
 
-# frame records "frame K expected E sal V"
+# frame records "frame K expected E sal V fine F", where F is 1 when the frame's
+# firing edge fell inside its window of fine time steps
 proc measure::read_frames {text} {
     set frames {}
     foreach line [split $text \n] {
         if {![regexp {^\s*frame\s} $line]} {
             continue
         }
-        if {![regexp {^\s*frame\s+(\d+)\s+expected\s+([01])\s+sal\s+(\S+)\s*$} $line -> index expected level]
-            || ![string is double -strict $level]} {
+        if {![regexp {^\s*frame\s+(\d+)\s+expected\s+([01])\s+sal\s+(\S+)\s+fine\s+([01])\s*$} $line -> index expected level fine]
+            || ![finite $level]} {
             error "garbled frame record: $line"
         }
-        lappend frames [list $index $expected $level]
+        lappend frames [list $index $expected $level $fine]
     }
     if {[llength $frames] == 0} {
         error "no frame record"
@@ -55,7 +56,8 @@ proc measure::read_frames {text} {
     return $frames
 }
 
-# wrong salient bits, with SAL read against half the supply
+# wrong salient bits, with SAL read against half the supply; a frame decided
+# outside its fine steps cannot be trusted and counts as wrong too
 proc measure::decision_errors {frames vdd} {
     if {$vdd <= 0} {
         error "supply must be positive"
@@ -63,13 +65,13 @@ proc measure::decision_errors {frames vdd} {
     set errors 0
     set seen {}
     foreach frame $frames {
-        lassign $frame index expected level
+        lassign $frame index expected level fine
         if {[dict exists $seen $index]} {
             error "frame $index recorded twice"
         }
         dict set seen $index 1
         set decided [expr {$level > $vdd / 2.0 ? 1 : 0}]
-        if {$decided != $expected} {
+        if {$decided != $expected || !$fine} {
             incr errors
         }
     }

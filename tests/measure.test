@@ -36,12 +36,21 @@ test read-table-empty "an empty table fails" -body {
 } -returnCodes error -match glob -result {empty table*}
 
 # frame records
-test read-frames-known "records parse in order" -body {
-    measure::read_frames "noise\nframe 0 expected 1 sal 1.79\nframe 1 expected 0 sal 2.1e-3\n"
-} -result {{0 1 1.79} {1 0 2.1e-3}}
+# read_frames
+test read-frames-known "records are read with their fine flag" -body {
+    measure::read_frames "noise\nframe 0 expected 1 sal 1.79 fine 1\nframe 1 expected 0 sal 2.1e-3 fine 0\n"
+} -result {{0 1 1.79 1} {1 0 2.1e-3 0}}
 
 test read-frames-garbled "a broken record fails" -body {
     measure::read_frames "frame 0 expected 1 sal\n"
+} -returnCodes error -match glob -result {garbled frame record*}
+
+test read-frames-no-fine "a record without its fine flag fails" -body {
+    measure::read_frames "frame 0 expected 1 sal 1.79\n"
+} -returnCodes error -match glob -result {garbled frame record*}
+
+test read-frames-nan "a level that is no number fails" -body {
+    measure::read_frames "frame 0 expected 1 sal nan fine 1\n"
 } -returnCodes error -match glob -result {garbled frame record*}
 
 test read-frames-none "no record fails" -body {
@@ -50,20 +59,23 @@ test read-frames-none "no record fails" -body {
 
 # decision_errors
 test decisions-right "correct bits give no error" -body {
-    measure::decision_errors {{0 1 1.75} {1 0 0.02} {2 0 0.10}} 1.8
+    measure::decision_errors {{0 1 1.75 1} {1 0 0.02 1} {2 0 0.10 1}} 1.8
 } -result 0
 
 test decisions-swapped "a bit of the wrong sense counts" -body {
-    measure::decision_errors {{0 1 0.02} {1 0 1.75} {2 0 0.01}} 1.8
+    measure::decision_errors {{0 1 0.02 1} {1 0 1.75 1} {2 0 0.01 1}} 1.8
 } -result 2
 
 test decisions-half-supply "the threshold is half the supply" -body {
-    # 0.95 V is high at 1.8 V; a threshold at the full supply would call it low
-    measure::decision_errors {{0 1 0.95} {1 0 0.85}} 1.8
+    measure::decision_errors {{0 1 0.95 1} {1 0 0.85 1}} 1.8
 } -result 0
 
+test decisions-coarse "a right bit decided without fine steps still counts" -body {
+    measure::decision_errors {{0 1 1.75 0} {1 0 0.02 1}} 1.8
+} -result 1
+
 test decisions-twice "a frame recorded twice fails" -body {
-    measure::decision_errors {{0 1 1.7} {0 1 1.7}} 1.8
+    measure::decision_errors {{0 1 1.7 1} {0 1 1.7 1}} 1.8
 } -returnCodes error -match glob -result {frame 0 recorded twice}
 
 # value_at
