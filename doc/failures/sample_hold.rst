@@ -121,8 +121,8 @@ hold is not available". Each analysis opens a new plot, and ``let`` vectors
 belong to the plot they were made in. The bench carries such values across
 analyses in ``set`` variables.
 
-First frame after power-up slews into the integration (open)
-------------------------------------------------------------
+First frame after power-up slews into the integration
+-----------------------------------------------------
 
 With 1:1 copies the OTA can push only the tail current (100 nA) into C_hold,
 so GRAD slews at about 0.2 V/us instead of 0.4 V/us. Every hold node starts at
@@ -137,10 +137,13 @@ leaf, and the gain 4.65 instead of 4.76. Later frames start from a held value
 at most 0.3 V from VMID, which the loop covers within the two reset cycles,
 and the patterns showed no dependence on the previous frame.
 
-This is not fixed. A sampling phase of both loops before the first measured
-frame would remove it. So would a 200 nA tail with the 1:1 copies, which in
-the leaf AC runs above gave 731 kHz and 62.9 degrees at ff_1v98_70C and costs
-0.4 uA more for both sample-and-holds.
+The circuit is left as it is, because only the first frame after power-up is
+affected and the array discards that frame. Every bench that takes the gain, V_0
+or a reference from a frame now runs one settling frame first (frame, ripple,
+offset, trim, power and saliency), and their figures come from later frames. A
+200 nA tail with the 1:1 copies would also remove it (731 kHz and 62.9 degrees
+at ff_1v98_70C in the leaf AC runs above) for 0.4 uA more in both
+sample-and-holds.
 
 Held gradient drooped at 1.62 V and 70 C with fast PMOS
 -------------------------------------------------------
