@@ -104,3 +104,112 @@ yet is listed in ``signoff/pending``.
        and both the error and the 10 % allowance are taken from it, with the 1 mV
        floor kept.
      - model bench, not built yet; the rule stands with its pending row.
+
+Second round: the first cut at crossed corners and near the threshold
+---------------------------------------------------------------------
+
+The landed first cut was run again at crossed corners and with patterns near
+the threshold, and its netlists were read against the plan for the drawn core.
+The table keeps each case, what was changed and the run that now covers it.
+Cases found later, while the changes were made, follow the first seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - At fs, 1.62 V and 0 C every positive 4:1 gradient left SAL low. HOLD must
+       sit near 1.27 V there, where the lone lvt NMOS inner switch has no
+       overdrive, so GRAD_H stopped at 1.15 V while INT reached 1.30 V.
+     - serious
+     - A complementary branch beside the NMOS one: two PMOS switches with their
+       midpoint clamped to VSS in hold. They are regular-Vt devices (see C9).
+     - hold_loop prints HOLD at GRAD = 1.4 V and the margin of each inner switch
+       (VDD less its threshold with body effect, for the NMOS); its input at
+       0.8, 1.1 and 1.4 V in the crossed-corner sweep; frame bench at
+       fs_1v62_0C.
+   * - C2
+     - The lower comparators tripped about 4.6 mV referred beyond their edge,
+       and larger sampling capacitors that fixed it loaded the hold loop.
+     - serious
+     - The comparators track GRAD only in cycles 15 and 16, while both loops
+       hold. The hold capacitors sit on the bottom plates and the reference
+       plate has its own transmission gate, so both plates see the latch kick
+       alike. One comparator leaf is placed four times.
+     - saliency bench and its project row decision_edges at every corner, with
+       PR differences 3 mV either side of 20 mV on the extracted core;
+       comparator-offset make target.
+   * - C3
+     - hold_phase_margin was 45.5 degrees at ff, and extraction would add
+       capacitance on the non-dominant poles.
+     - serious
+     - 1:1 mirror copies and a 200 nA follower source, same total current.
+     - hold_loop on the extracted core at every corner (hold_phase_margin), and
+       on the schematic in the crossed-corner sweep.
+   * - C4
+     - The core had no port to open a hold loop or drive INT, and its wire
+       loads were ideal capacitors inside the LVS schematic.
+     - moderate
+     - SENSE_H, SENSE_V and INT are core ports, joined in the cell. The wire
+       loads moved to an include that only the run script's schematic
+       simulation reads.
+     - hold_loop and saliency instantiate the core; LVS of the core.
+   * - C5
+     - ngspice can step over a StrongARM's regeneration and leave it at its
+       midpoint, and fine steps over whole strobes would cost an hour of CPU.
+     - moderate
+     - 0.5 ns breakpoints over the firing edge only (50 ns in the saliency
+       bench, 100 ns in the frame bench), placed from the firing edges of the
+       calibration frames. A frame whose edge falls outside its window counts as
+       a wrong decision.
+     - frame and saliency benches; CI time printed by ``.ci/run``.
+   * - C6
+     - V_0 was about 2.3 mV referred at ss and ff (pair DIBL) and kept +20.7 mV
+       from setting the bit at ss and 0 C.
+     - moderate
+     - lvt cascodes with their gates on VMID hold both pair drains at one
+       voltage, and a switch joins the mirror output to INT only while
+       INTEGRATE is high.
+     - frame and saliency benches print V_0 at every corner.
+   * - C7
+     - The supply current left out the cell's own 100 nA reference.
+     - moderate
+     - The power bench adds the reference current to the VDD current.
+     - power bench (supply_current).
+   * - C8
+     - The first integration after power-up starts with every hold node at VSS
+       and reads about 0.9 mV from later frames at GRAD, which biased the gain
+       and V_0 that the benches took from their first frames.
+     - moderate
+     - The array discards the first frame. Every bench that calibrates on a
+       frame runs one settling frame first.
+     - frame, ripple, offset, trim, power and saliency benches.
+   * - C9
+     - The crossed-corner sweep found a droop of 82 mV at fs, 1.62 V, 70 C and
+       8.5 mV at ff, 1.62 V, 70 C on the highest held level. The lvt inner PMOS
+       of the new branch conducted below threshold with HOLD 0.35 V under VDD.
+     - serious
+     - Regular-Vt devices in the PMOS branch.
+     - hold bench in the crossed-corner sweep; droop row at every corner.
+   * - C10
+     - On the extracted core the 1 MHz supply transfer to GRAD is about 10 dB
+       worse than on the schematic, mostly through PBIAS wiring capacitance to
+       VSS, and the 100 mV stretch ripple row is missed there.
+     - moderate
+     - Not fixed. The 20 mV row keeps a margin of about 4. A local PBIAS
+       decoupling capacitor in the core is the candidate.
+     - ripple bench (supply_ripple and its stretch row) on the extracted core.
+   * - C11
+     - Leaving C_f out of the photoreceptor does not fail its loop: the margin
+       stays 49.6 to 75.8 degrees at the locked corners, so the hand estimate of
+       9 to 27 degrees behind R3 was too low.
+     - minor
+     - C_f stays for its 60-degree margin at 10 nA. The planted circuit fault is
+       a slip that receptor_phase_margin does catch (the amplifier width typed
+       ten times too wide, about 31 degrees).
+     - receptor_loop; the circuit fault of signoff/bobgrad.toml.
