@@ -115,24 +115,6 @@ proc comparator::trips {steps vdd {window_ns {}}} {
     return $result
 }
 
-# mean and sample standard deviation
-proc comparator::spread {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "need at least two values"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
-}
-
 # "saliency.gain = G" from the saliency bench's output
 proc comparator::read_gain {text} {
     if {![regexp -line {^\s*saliency\.gain\s*=\s*(\S+)\s*$} $text -> gain]

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here project.tcl]
 source [file join $here comparator.tcl]
+source [file join $here measure.tcl]
 
 proc fail {message} {
     puts stderr "comparator_offset: $message"
@@ -247,7 +248,7 @@ if {[llength $failures] > 0} {
     fail "[llength $failures] of $samples samples failed"
 }
 foreach edge $comparator::edges {
-    lassign [comparator::spread [dict get $results $edge]] mean sigma
+    lassign [measure::statistics [dict get $results $edge]] mean sigma
     puts [format "%s_mean_mv = %.3f" $edge $mean]
     puts [format "%s_sigma_mv = %.3f" $edge $sigma]
 }

@@ -29,14 +29,10 @@ set plans {
     frame {{{iph=1e-10} {iph=1e-9} {iph=2.5e-9}} {decision_errors v0_mv gain}}
 }
 
-set jobs 4
-if {[lindex $argv 0] eq "-jobs"} {
-    set jobs [lindex $argv 1]
-    set argv [lrange $argv 2 end]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail "-jobs needs a positive count"
-    }
+if {[catch {project::jobs_option $argv 4} parsed]} {
+    fail $parsed
 }
+lassign $parsed jobs argv
 set chosen $argv
 if {[llength $chosen] == 0} {
     set chosen [dict keys $plans]

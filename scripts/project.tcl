@@ -159,6 +159,18 @@ proc project::figures {text} {
     return $figures
 }
 
+# a leading "-jobs N" of a script's arguments: returns N, or the default, and the rest
+proc project::jobs_option {arguments default} {
+    if {[lindex $arguments 0] ne "-jobs"} {
+        return [list $default $arguments]
+    }
+    set jobs [lindex $arguments 1]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs needs a positive count"
+    }
+    return [list $jobs [lrange $arguments 2 end]]
+}
+
 # Runs commands through a pool of pipes, at most JOBS at once. Once the pool is
 # full the oldest run is read to its end before the next one starts. Returns a
 # dict from each command's index to {done|failed TEXT}.

@@ -9,14 +9,10 @@ proc fail {message} {
     exit 1
 }
 
-set jobs 1
-if {[lindex $argv 0] eq "-jobs"} {
-    set jobs [lindex $argv 1]
-    set argv [lrange $argv 2 end]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail "-jobs needs a positive count"
-    }
+if {[catch {project::jobs_option $argv 1} parsed]} {
+    fail $parsed
 }
+lassign $parsed jobs argv
 if {[llength $argv] < 3} {
     fail "usage: tclsh scripts/seed_sweep.tcl ?-jobs N? BENCH CORNER COUNT ?NAME=VALUE ...?"
 }

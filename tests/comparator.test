@@ -130,20 +130,6 @@ test trips-pair-missing "a staircase without pair B fails" -body {
     comparator::trips [lrange [staircase 1.06e-07] 0 4] 1.8
 } -returnCodes error -match glob -result {no step for edge hl}
 
-# spread
-test spread-known "mean and sample standard deviation" -body {
-    lassign [comparator::spread {1 2 3 4}] mean sigma
-    list $mean [format %.5f $sigma]
-} -result {2.5 1.29099}
-
-test spread-order "the order of the values does not matter" -body {
-    list [comparator::spread {4 1 3 2}] [comparator::spread {2 3 1 4}]
-} -result {{2.5 1.2909944487358056} {2.5 1.2909944487358056}}
-
-test spread-one "one value has no spread" -body {
-    comparator::spread {1.0}
-} -returnCodes error -result {need at least two values}
-
 # gain from the saliency bench
 test gain-known "the gain line is read" -body {
     comparator::read_gain "saliency.gain_h = 4.64\nsaliency.gain = 4.66237\nsaliency.gain_v = 4.68\n"

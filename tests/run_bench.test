@@ -95,4 +95,12 @@ test pool-order "every command's output lands under its own index, failures too"
     set result
 } -result [lrepeat 3 {{done first} {failed second} {done third}}]
 
+test jobs-option "a leading -jobs is taken off the arguments" -body {
+    list [project::jobs_option {-jobs 3 frame tt} 1] [project::jobs_option {frame tt} 4]
+} -result {{3 {frame tt}} {4 {frame tt}}}
+
+test jobs-option-garbled "a -jobs without a positive count fails" -body {
+    project::jobs_option {-jobs 0 frame} 1
+} -returnCodes error -result {-jobs needs a positive count}
+
 cleanupTests

@@ -1,0 +1,249 @@
+Crossed corners
+===============
+
+The sign-off runs every row at three locked corners (tt at 1.80 V and 27 C, ss
+at 1.62 V and 0 C with res and cap high, ff at 1.98 V and 70 C with res and cap
+low). The specification's ranges also allow the crossings of those corners:
+slow transistors when hot, fast ones when cold, each process at the other end
+of the supply, the skewed sf and fs cards (the first letter is the NMOS), and
+passives against transistors. We run each block's shortest bench once at
+sixteen such crossings, outside CI:
+
+    make crossed-corners BENCHES="receptor_loop step hold hold_loop saliency frame" JOBS=8
+
+``scripts/crossed_corners.tcl`` runs ``scripts/run_bench.tcl`` for each bench
+and crossing (a name such as ``fs_1v62_70C``, with ``_rclow`` or ``_rchigh``
+for the passives), and writes ``build/crossed/BENCHES/results.csv``. Every
+figure below is from the schematic netlists, with the core's estimated wire
+loads, because the run script does not simulate the extracted core. A case
+that fails to run is listed as failed, and none did.
+
+Results
+-------
+
+Phase margins are in degrees, the step's settling in us, droop and pedestal
+at GRAD in mV, the decision margin referred to the photoreceptor difference in
+mV, and V_0 at GRAD in mV. The hold bench runs at each crossing's own
+temperature. The saliency bench decides on PR differences 3 mV either side of
+the 20 mV threshold, and its margin is the smallest distance, referred, by
+which a held gradient cleared its window edge on the right side. The tracking
+error is GRAD against INT at the end of sampling, with the loop input at
+1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - receptor margin, 100 pA / 10 nA
+     - step
+     - droop
+     - pedestal
+     - hold loop margin
+     - tracking error
+     - wrong decisions
+     - decision margin
+     - G
+     - V_0
+   * - ss_1v62_70C
+     - 89.5 / 60.5
+     - 23.6
+     - 0.016
+     - 1.00
+     - 75.5
+     - -1.87
+     - 0
+     - 1.97
+     - 4.24
+     - -2.29
+   * - ss_1v98_70C
+     - 89.5 / 60.5
+     - 23.6
+     - 0.171
+     - 1.76
+     - 75.6
+     - -1.83
+     - 0
+     - 2.06
+     - 4.24
+     - -1.80
+   * - ss_1v98_0C
+     - 89.5 / 60.4
+     - 20.5
+     - 0.985
+     - 1.89
+     - 75.1
+     - -0.51
+     - 0
+     - 2.00
+     - 5.25
+     - -0.85
+   * - ff_1v98_0C
+     - 89.6 / 61.4
+     - 20.7
+     - 0.097
+     - 1.90
+     - 74.2
+     - -1.99
+     - 0
+     - 2.01
+     - 5.25
+     - -1.33
+   * - ff_1v62_0C
+     - 89.6 / 61.4
+     - 20.7
+     - 0.002
+     - 1.07
+     - 74.1
+     - -2.04
+     - 0
+     - 1.93
+     - 5.27
+     - -1.44
+   * - ff_1v62_70C
+     - 89.5 / 61.5
+     - 23.8
+     - 0.016
+     - 1.76
+     - 74.8
+     - -3.02
+     - 0
+     - 1.92
+     - 4.26
+     - -2.31
+   * - tt_1v62_27C
+     - 89.6 / 60.9
+     - 22.4
+     - 0.005
+     - 0.80
+     - 74.8
+     - -1.81
+     - 0
+     - 2.00
+     - 4.82
+     - -1.78
+   * - tt_1v98_27C
+     - 89.6 / 60.9
+     - 22.3
+     - 0.165
+     - 1.77
+     - 74.9
+     - -1.78
+     - 0
+     - 2.04
+     - 4.82
+     - -1.34
+   * - sf_1v62_0C
+     - 89.6 / 60.5
+     - 20.7
+     - 0.049
+     - 1.53
+     - 75.6
+     - -0.48
+     - 0
+     - 1.77
+     - 5.26
+     - -1.89
+   * - sf_1v62_70C
+     - 89.5 / 60.5
+     - 23.8
+     - 0.016
+     - 1.40
+     - 76.0
+     - -1.87
+     - 0
+     - 1.90
+     - 4.26
+     - -2.47
+   * - sf_1v98_70C
+     - 89.5 / 60.5
+     - 23.7
+     - 0.255
+     - 2.11
+     - 76.0
+     - -1.83
+     - 0
+     - 1.98
+     - 4.26
+     - -1.94
+   * - fs_1v62_0C
+     - 89.6 / 61.4
+     - 20.6
+     - 0.003
+     - 0.85
+     - 72.9
+     - -2.07
+     - 0
+     - 2.07
+     - 5.24
+     - -0.73
+   * - fs_1v62_70C
+     - 89.5 / 61.5
+     - 23.7
+     - 0.015
+     - 2.38
+     - 74.3
+     - -2.45
+     - 0
+     - 1.65
+     - 4.24
+     - -3.32
+   * - fs_1v98_70C
+     - 89.5 / 61.5
+     - 23.6
+     - 0.016
+     - 2.15
+     - 74.3
+     - -2.03
+     - 0
+     - 1.72
+     - 4.24
+     - -3.34
+   * - ss_1v62_0C_rclow
+     - 89.2 / 59.0
+     - 18.4
+     - 0.050
+     - 1.47
+     - 73.1
+     - -0.53
+     - 0
+     - 1.87
+     - 5.90
+     - -1.57
+   * - ff_1v98_70C_rchigh
+     - 89.8 / 63.1
+     - 26.7
+     - 0.014
+     - 1.35
+     - 76.6
+     - -2.75
+     - 0
+     - 1.85
+     - 3.80
+     - -2.57
+
+Every crossing meets the locked limits of the rows that these benches judge
+(phase margins of 45 degrees, settling within 500 us, droop under 2 mV) and
+decides right 3 mV either side of the threshold. The gain G moves from 3.80 to
+5.90 with the MIM corner and temperature, which is why the threshold is always
+set from the G that the same run measures. The largest droop, 0.98 mV at ss,
+1.98 V and 0 C, is a slow rise of the lowest held level (HOLD near 0.3 V, 1.7 V
+below the well of the PMOS hold switches).
+
+What failed on the way
+----------------------
+
+The first sweep of the hold bench, with lvt devices in the PMOS branch of the
+hold switch, gave a droop of 81.8 mV at fs_1v62_70C and 8.5 mV at ff_1v62_70C
+on the highest held level. That branch is now regular-Vt, which gives the
+figures above. The failure and its fix are in ``doc/failures/sample_hold.rst``.
+The first look at the frame bench at fs_1v62_0C, before the PMOS branch was
+added, gave three wrong bits at each photocurrent, as the design review
+records (C1).
+
+Frame bench
+-----------
+
+The whole cell, with its photoreceptors and sequencer, at each crossing and at
+100 pA, 1 nA and 2.5 nA:
+
+FRAME_RESULTS
