@@ -71,7 +71,7 @@ GRAD. The run took 99 CPU minutes (56 minutes on two cores of a shared
 machine). All 30 seeds decided monotonically and fired inside their fine
 steps.
 
-The plan gives the comparators 3 mV at three sigma, that is a sigma of 1 mV
+The decision error budget gives the comparators 3 mV at three sigma, that is a sigma of 1 mV
 referred. Every edge is above that by 4 to 31 %, so the comparator share of the
 decision error budget is 3.1 to 3.9 mV at three sigma. This is open. By hand from
 the kit's AVT, the input pair alone gives 3.4 mV at the gates, about 0.75 mV

@@ -118,8 +118,8 @@ fast corners, and the frame patterns decide correctly at every corner and
 photocurrent. The lower comparators, however, trip about 22 mV beyond their
 edge at the typical corner, and the saliency bench made 6 wrong decisions at
 10 mV outside the window at the typical and slow corners. That is about 4.6 mV
-referred to the photoreceptor difference, more than the 3 mV that the plan
-gives the comparators. The load on GRAD and the accuracy of the lower
+referred to the photoreceptor difference, more than the 3 mV that the decision error
+budget gives the comparators. The load on GRAD and the accuracy of the lower
 comparator still have to be traded, or the hold loop given more margin.
 
 Lower edge error traced to unequal bottom plates
