@@ -77,21 +77,21 @@ idown pd_down 0 pwl(0 0 5u {iph} {c5} {iph} {c5+e} {bright*iph} {c7} {bright*iph
 * fine steps over each firing edge
 * A StrongARM near balance regenerates within a nanosecond, and a longer step can
 * leave it at its midpoint, so each of these unloaded trains puts a breakpoint
-* every 0.5 ns over 100 ns. They start mid-frame and are moved onto the firing
+* every 0.5 ns over 160 ns. They start mid-frame and are moved onto the firing
 * edge once frames 0 and 1 have shown where it lies; a pulse source takes a later
 * start only if it meets its old one first. The burst clock puts alternate frames
 * at two phases, so frame k fires as frame k mod 2 did, k - k mod 2 frames later,
-* give or take the 30 ns that the burst clock wanders from frame to frame.
-vfine2 fine2 0 pulse(0 1m {t0+2*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine3 fine3 0 pulse(0 1m {t0+3*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine4 fine4 0 pulse(0 1m {t0+4*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine5 fine5 0 pulse(0 1m {t0+5*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine6 fine6 0 pulse(0 1m {t0+6*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine7 fine7 0 pulse(0 1m {t0+7*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine8 fine8 0 pulse(0 1m {t0+8*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine9 fine9 0 pulse(0 1m {t0+9*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine10 fine10 0 pulse(0 1m {t0+10*tf+10u} 0.5n 0.5n 0.5n 2n 50)
-vfine11 fine11 0 pulse(0 1m {t0+11*tf+10u} 0.5n 0.5n 0.5n 2n 50)
+* give or take the 40 ns that the burst clock wanders from frame to frame.
+vfine2 fine2 0 pulse(0 1m {t0+2*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine3 fine3 0 pulse(0 1m {t0+3*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine4 fine4 0 pulse(0 1m {t0+4*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine5 fine5 0 pulse(0 1m {t0+5*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine6 fine6 0 pulse(0 1m {t0+6*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine7 fine7 0 pulse(0 1m {t0+7*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine8 fine8 0 pulse(0 1m {t0+8*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine9 fine9 0 pulse(0 1m {t0+9*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine10 fine10 0 pulse(0 1m {t0+10*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+vfine11 fine11 0 pulse(0 1m {t0+11*tf+10u} 0.5n 0.5n 0.5n 2n 80)
 
 .control
 save v(sal) v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
@@ -134,36 +134,36 @@ let gain = (gain_h + gain_v) / 2
 let threshold = mid0 + 0.02 * gain
 alter vvth dc = $&threshold
 let fine_from = vector(12)
-let td = fire_0 + 2 * tf - 40n
+let td = fire_0 + 2 * tf - 70n
 let fine_from[2] = td
-alter @vfine2[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_1 + 2 * tf - 40n
+alter @vfine2[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_1 + 2 * tf - 70n
 let fine_from[3] = td
-alter @vfine3[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_0 + 4 * tf - 40n
+alter @vfine3[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_0 + 4 * tf - 70n
 let fine_from[4] = td
-alter @vfine4[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_1 + 4 * tf - 40n
+alter @vfine4[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_1 + 4 * tf - 70n
 let fine_from[5] = td
-alter @vfine5[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_0 + 6 * tf - 40n
+alter @vfine5[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_0 + 6 * tf - 70n
 let fine_from[6] = td
-alter @vfine6[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_1 + 6 * tf - 40n
+alter @vfine6[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_1 + 6 * tf - 70n
 let fine_from[7] = td
-alter @vfine7[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_0 + 8 * tf - 40n
+alter @vfine7[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_0 + 8 * tf - 70n
 let fine_from[8] = td
-alter @vfine8[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_1 + 8 * tf - 40n
+alter @vfine8[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_1 + 8 * tf - 70n
 let fine_from[9] = td
-alter @vfine9[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_0 + 10 * tf - 40n
+alter @vfine9[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_0 + 10 * tf - 70n
 let fine_from[10] = td
-alter @vfine10[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
-let td = fire_1 + 10 * tf - 40n
+alter @vfine10[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let td = fire_1 + 10 * tf - 70n
 let fine_from[11] = td
-alter @vfine11[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 50 ]
+alter @vfine11[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
 delete all
 resume
 
@@ -179,7 +179,7 @@ while k < 12
   meas tran level find v(sal) at=$&read_at
   meas tran fire when v(xcell.xsaliency.fire)=half rise=1 td=$&strobe_at
   let early = fire - fine_from[k]
-  let fine = (early gt 5n) and (early lt 90n)
+  let fine = (early gt 5n) and (early lt 150n)
   let index = k - 2
   let want = expected[index]
   echo "frame $&k expected $&want sal $&level fine $&fine"

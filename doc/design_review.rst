@@ -164,7 +164,7 @@ Cases found later, while the changes were made, follow the first seven.
        midpoint, and fine steps over whole strobes would cost an hour of CPU.
      - moderate
      - 0.5 ns breakpoints over the firing edge only (50 ns in the saliency
-       bench, 100 ns in the frame bench), placed from the firing edges of the
+       bench, 160 ns in the frame bench), placed from the firing edges of the
        calibration frames. A frame whose edge falls outside its window counts as
        a wrong decision.
      - frame and saliency benches; CI time printed by ``.ci/run``.

@@ -62,3 +62,14 @@ corner parameters (corner_factor and its kind), matched its own co-simulation
 link as a path a second time, and read the deliberate stop of the frame
 transient as an error. Each was mended, and `make sim BENCH=frame
 CORNER=tt_1v80_27C` now prints the same figures as the sign-off run.
+
+Firing edges outside their fine steps
+-------------------------------------
+
+The frame bench places its fine steps from the firing edges of frames 0 and 1,
+because the burst clock puts alternate frames at two phases 0.5 us apart. The
+edges also wander by up to 36 ns from frame to frame within one phase. With
+100 ns of fine steps starting 40 ns ahead of the expected edge, frame 7 at
+sf, 1.62 V and 0 C fired 36 ns early, 3.6 ns before its window, and was
+counted as a wrong decision although SAL was right. The window now starts
+70 ns ahead and spans 160 ns.
