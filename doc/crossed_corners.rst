@@ -16,7 +16,8 @@ and crossing (a name such as ``fs_1v62_70C``, with ``_rclow`` or ``_rchigh``
 for the passives), and writes ``build/crossed/BENCHES/results.csv``. Every
 figure below is from the schematic netlists, with the core's estimated wire
 loads, because the run script does not simulate the extracted core. A case
-that fails to run is listed as failed, and none did.
+that fails to run is listed as failed, and none did. The sweeps ran on commit
+82b6696 and the commits after it, which change no circuit.
 
 Results
 -------
@@ -246,4 +247,83 @@ Frame bench
 The whole cell, with its photoreceptors and sequencer, at each crossing and at
 100 pA, 1 nA and 2.5 nA:
 
-FRAME_RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wrong bits, 100 pA / 1 nA / 2.5 nA
+     - G, 100 pA / 1 nA / 2.5 nA
+     - V_0 at GRAD, mV, 100 pA / 1 nA / 2.5 nA
+   * - ss_1v62_70C
+     - 0 / 0 / 0
+     - 4.10 / 4.25 / 4.26
+     - -2.66 / -1.79 / -1.96
+   * - ss_1v98_70C
+     - 0 / 0 / 0
+     - 4.10 / 4.24 / 4.26
+     - -2.08 / -1.21 / -1.40
+   * - ss_1v98_0C
+     - 0 / 0 / 0
+     - 5.25 / 5.38 / 5.25
+     - -0.76 / -0.24 / -0.54
+   * - ff_1v98_0C
+     - 0 / 0 / 0
+     - 5.17 / 5.33 / 5.21
+     - -1.22 / -0.69 / -1.01
+   * - ff_1v62_0C
+     - 0 / 0 / 0
+     - 5.20 / 5.35 / 5.24
+     - -1.41 / -0.86 / -1.20
+   * - ff_1v62_70C
+     - 0 / 0 / 0
+     - 4.06 / 4.20 / 4.21
+     - -2.66 / -1.92 / -2.07
+   * - tt_1v62_27C
+     - 0 / 0 / 0
+     - 4.69 / 4.89 / 4.82
+     - -1.92 / -1.20 / -1.52
+   * - tt_1v98_27C
+     - 0 / 0 / 0
+     - 4.72 / 4.88 / 4.80
+     - -1.38 / -0.70 / -1.00
+   * - sf_1v62_0C
+     - 0 / 1 / 1, then 0 / 0 / 0
+     - 5.19 / 5.34 / 5.22
+     - -2.00 / -1.35 / -1.71
+   * - sf_1v62_70C
+     - 0 / 0 / 0
+     - 4.05 / 4.20 / 4.22
+     - -2.92 / -2.12 / -2.25
+   * - sf_1v98_70C
+     - 0 / 0 / 0
+     - 4.05 / 4.20 / 4.22
+     - -2.42 / -1.61 / -1.74
+   * - fs_1v62_0C
+     - 0 / 0 / 0
+     - 5.25 / 5.38 / 5.24
+     - -0.76 / -0.32 / -0.63
+   * - fs_1v62_70C
+     - 0 / 0 / 0
+     - 4.11 / 4.25 / 4.25
+     - -3.67 / -3.15 / -3.26
+   * - fs_1v98_70C
+     - 0 / 0 / 0
+     - 4.12 / 4.26 / 4.26
+     - -3.65 / -3.21 / -3.29
+   * - ss_1v62_0C_rclow
+     - 0 / 0 / 0
+     - 5.90 / 6.08 / 5.87
+     - -1.53 / -0.95 / -1.39
+   * - ff_1v98_70C_rchigh
+     - 0 / 0 / 0
+     - 3.62 / 3.74 / 3.77
+     - -2.88 / -2.33 / -2.41
+
+Every crossing decides every pattern right. At sf_1v62_0C the first sweep
+counted one wrong bit at 1 nA and one at 2.5 nA. In both, SAL was right, but
+the firing edge of frame 7 came 36 ns earlier than the bench expected and
+fell outside its window of fine time steps, which the bench counts as a wrong
+decision. The window was widened (``doc/failures/benches.rst``) and the two
+runs repeated with 0 wrong bits; the other crossings ran with the narrower
+window and none of their edges fell outside it. V_0 stays within -3.7 to
+-0.2 mV at GRAD, under 0.9 mV referred.
