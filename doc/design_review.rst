@@ -199,10 +199,12 @@ Cases found later, while the changes were made, follow the first seven.
    * - C10
      - On the extracted core the 1 MHz supply transfer to GRAD is about 10 dB
        worse than on the schematic, mostly through PBIAS wiring capacitance to
-       VSS, and the 100 mV stretch ripple row is missed there.
+       VSS, and the 100 mV stretch ripple row was missed there.
      - moderate
-     - Not fixed. The 20 mV row keeps a margin of about 4. A local PBIAS
-       decoupling capacitor in the core is the candidate.
+     - PBIAS shielded by VDD strips in the core (gained 1.3 dB), then the bias
+       leaf's PBIAS capacitor to VDD grown from 295 to 812 fF. The 100 mV row
+       on the extracted core is 0.82 / 0.86 / 0.91 mV (tt / ss / ff), from
+       1.28 mV at tt.
      - ripple bench (supply_ripple and its stretch row) on the extracted core.
    * - C11
      - Leaving C_f out of the photoreceptor does not fail its loop: the margin

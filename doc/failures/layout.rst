@@ -125,17 +125,28 @@ extraction put 1.0 fF between HOLD_H and HOLD_V, enough for a V sample to move
 the held H value by about 0.5 mV at GRAD. The island and the strap now sit 2.6 um
 above the H track, and the two hold nodes share 0.42 fF.
 
-Supply ripple through the PBIAS wiring (open)
----------------------------------------------
+Supply ripple through the PBIAS wiring
+--------------------------------------
 
 On the extracted core the hold_loop bench gave a VDD to GRAD transfer at 1 MHz
 of -24.4 dB while sampling and -28.7 dB while holding (tt_1v80_27C), against
--35.7 and -41.6 dB on the schematic netlists. Runs of the same deck with
+-35.7 and -41.6 dB on the schematic netlists, and the ripple bench missed the
+100 mV stretch row there (1.28 mV, limit 1 mV). Runs of the same deck with
 capacitors removed from a copy of the extracted netlist put most of it on PBIAS,
-whose wiring to VSS alone cost 4.5 dB. A VDD strip on metal 2 now covers each
-sample-and-hold's PBIAS line, and a VDD strip on metal 3 covers the PBIAS trunk
-in a slot of the VSS plane. PBIAS went from 11.5 to 7.7 fF to VSS, and the
-transfer to -25.4 and -30.0 dB. The rest is still open. PBIAS also couples to
-NBIAS and INT along the trunks and to TRIM_H4 over the reference chain, and a
-capacitor from PBIAS to VDD in the circuit would mend it more surely than the
-layout can.
+whose wiring to VSS alone cost 4.5 dB.
+
+Cause: the follower sources and the reference chain of both sample-and-holds
+are PMOS devices that hang from VDD, so PBIAS must follow VDD. The wiring of
+PBIAS in the core to VSS and to quiet nets formed a divider against the bias
+leaf's 295 fF from PBIAS to VDD.
+
+Attempt 1, layout: a VDD strip on metal 2 now covers each sample-and-hold's
+PBIAS line, and a VDD strip on metal 3 covers the PBIAS trunk in a slot of the
+VSS plane. PBIAS went from 11.5 to 7.7 fF to VSS, and the transfer to -25.4 and
+-30.0 dB. The stretch row stayed missed (1.28 mV at tt).
+
+Attempt 2, circuit: the bias leaf's PBIAS capacitor grew from 12 by 12 um to
+20 by 20 um of MIM (295 to 812 fF). The extracted transfer is now -28.9 and
+-34.7 dB at tt, and the ripple bench on the extracted core gives 0.823, 0.855
+and 0.908 mV at tt, ss and ff for the 100 mV row. Fixed; the margin at ff is
+9 %.
