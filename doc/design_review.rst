@@ -79,7 +79,9 @@ yet is listed in ``signoff/pending``.
      - After INTEGRATE falls the mirror gate discharges through the mirror, and
        6.5 to 9 fC still reach INT (1.2 to 1.9 mV referred).
      - moderate
-     - INTEGRATE low pulls the mirror gate to VDD. The model carries V_0.
+     - INTEGRATE low pulled the mirror gate to VDD. Since C6 and C12 the INT
+       switch opens on INTEGRATE instead, and the park switch is gone. The
+       model carries V_0.
      - offset bench and frame bench (V_0).
    * - R9
      - The salient latch has no reset, so SAL is undefined until the first strobe and
@@ -215,3 +217,13 @@ Cases found later, while the changes were made, follow the first seven.
        a slip that receptor_phase_margin does catch (the amplifier width typed
        ten times too wide, about 31 degrees).
      - receptor_loop; the circuit fault of signoff/bobgrad.toml.
+   * - C12
+     - On the extracted core V_0 at GRAD was -3.8, -4.7 and -4.0 mV (tt, ss,
+       ff), -1.02 mV referred at ss: 29 fF of wiring on the mirror node slowed
+       the mirror leaving VDD, where it was parked, so that it still settled
+       after RESET fell.
+     - moderate
+     - The park switch is removed; the INT switch of C6 already keeps the
+       mirror's discharge of R8 off C_int. G is about 5 % lower, without the
+       part that came from the mirror's settling.
+     - frame bench (V_0 and G at every corner) on the extracted core.

@@ -16,7 +16,6 @@ array set size {
     difference.XMDOWN     {nfet_01v8 8 2 2}
     difference.XMLOAD     {pfet_01v8_lvt 1 16 1}
     difference.XMOUT      {pfet_01v8_lvt 1 16 1}
-    difference.XMPARK     {pfet_01v8 0.5 0.15 1}
     difference.XMRESET    {pfet_01v8_lvt 2 0.35 1}
     difference.XMRESETX   {pfet_01v8_lvt 1 0.35 1}
     difference.XMTREF1    {pfet_01v8 1 4 1}
@@ -398,12 +397,11 @@ foreach {name device x} {tinth XMTINTH 10.0 taxh XMTAXH 11.0 tposh XMTPOSH 12.0 
 strip tail 23.0 $yT [in difference XMTAIL] topc 0 botc 1
 
 # gates down to the levels under the row
-set xit 32.35
 foreach {name lvl} [list tinth $G1 gate $G1 tintv $G1 taxh $G2 steerh $G2 steerv $G2 taxv $G2 \
         tnegh $G3 invnh $G3 invnv $G3 tnegv $G3 tail $G4 tposv $G4 tposh $G5] {
     stub [gx $name 0] [expr {[padb $name] - 0.1}] $lvl
 }
-path metal1 [list -0.2 $G1 $xit $G1]
+path metal1 [list -0.2 $G1 [gx tintv 0] $G1]
 path metal1 [list -0.2 $G2 [gx steerh 0] $G2]
 path metal1 [list [gx steerv 0] $G2 41.0 $G2]
 path metal1 [list -0.2 $G3 [gx invnh 0] $G3]
@@ -533,12 +531,11 @@ v1 $xtgr [padt diode_r] h
 path metal2 [list $xtgr [padb bitv] $xtgr [padt diode_r]]
 path metal2 [list $xtg [padt bith] $xtg [padt diode_l]]
 
-# PMOS: reference chain, inverters and park switch below, the mirror, INT switch and reset above
+# PMOS: reference chain and inverters below, the mirror, INT switch and reset above
 set yN1 [expr {$yR3 + 0.5}]
 set yPB [expr {$yN1 + 0.9}]; set yPA [expr {$yPB + 2.2}]
 strip tref 10.025 $yPB [in difference XMTREF4 XMTREF3 XMTREF2 XMTREF1] topc 1 botc 0
 strip invph 19.5 $yPB [in difference XMINVPH] topc 1 botc 0
-strip park 28.94 $yPB [in difference XMPARK] topc 1 botc 0
 strip invpv 38.0 $yPB [in difference XMINVPV] topc 1 botc 0
 strip mirror 17.935 $yPA [in difference XMLOAD XMOUT] topc 0 botc 1
 strip connect 35.205 $yPA [in difference XMCONNECT] topc 0 botc 1
@@ -546,7 +543,7 @@ strip resetx 36.505 $yPA [in difference XMRESETX] topc 1 botc 0
 strip reset 37.805 $yPA [in difference XMRESET] topc 1 botc 0
 set yN2 [expr {[padt reset] + 0.45}]
 ring n 0.4 $yN1 39.0 $yN2
-foreach {name k y} [list tref 4 $yN1 invph 1 $yN1 park 0 $yN1 invpv 0 $yN1 mirror 1 $yN2] { li_to $name $k $y }
+foreach {name k y} [list tref 4 $yN1 invph 1 $yN1 invpv 0 $yN1 mirror 1 $yN2] { li_to $name $k $y }
 
 # reference chain: trim gate from the left riser, PBIAS bar out to the left
 path metal1 [list $xtg $yPB [col tref 0] $yPB] 0.23
@@ -554,12 +551,11 @@ v1 $xtg $yPB h
 path metal2 [list $xtg [padt diode_l] $xtg $yPB]
 bar tref [padt tref] -0.2
 
-# mirror: diode column into the gate bar, which MIRROR reaches from CASA and the park switch
+# mirror: diode column into the gate bar, which MIRROR reaches from CASA
 bar mirror [padb mirror]
 diode mirror 0 1 [padb mirror]
 path metal2 [list [col casa 1] $yC [col casa 1] [padb mirror]]
 v1 [col casa 1] [padb mirror] h
-stub [col park 1] $yPB [padb mirror]
 
 # OUT from CASB to the mirror output and the INT switch
 stub [col mirror 2] $yot $yPA
@@ -588,11 +584,6 @@ set yvm [expr {$yPA - 0.6}]
 v1 [col reset 1] $yvm
 path metal2 [list [col reset 1] $yvm 41.0 $yvm]
 path metal2 [list $xvm [padb casb] $xvm $yvm]
-
-# park switch on INTEGRATE_T, which rises beside the pair
-set yp [padt park]
-stub $xit $G1 $yp
-path metal1 [list [gx park 0] $yp $xit $yp]
 
 # sign inverters, where the sign and bit-4 spines end
 set yt4 [expr {$yPB + 0.63}]; set ysb [expr {$yPB - 0.05}]

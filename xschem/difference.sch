@@ -220,25 +220,6 @@ C {lab_pin.sym} 580 -940 0 0 {name=l38 lab=MIRROR}
 C {lab_pin.sym} 620 -970 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 620 -940 0 0 {name=l40 lab=VDD}
 T {lvt for headroom, long for matching} 540 -895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -940 0 0 {name=MPARK
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -910 0 0 {name=l41 lab=MIRROR}
-C {lab_pin.sym} 980 -940 0 0 {name=l42 lab=INTEGRATE_T}
-C {lab_pin.sym} 1020 -970 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 1020 -940 0 0 {name=l44 lab=VDD}
-T {parks mirror gate at VDD} 940 -895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -940 0 0 {name=MRESET
 W=2
 L=0.35
@@ -964,4 +945,4 @@ C {lab_pin.sym} 1020 430 0 0 {name=l909 lab=INT}
 C {lab_pin.sym} 980 400 0 0 {name=l910 lab=INTEGRATE_B}
 C {lab_pin.sym} 1020 370 0 0 {name=l911 lab=OUT}
 C {lab_pin.sym} 1020 400 0 0 {name=l912 lab=VDD}
-T {opens INT before the mirror parks} 940 445 0 0 0.2 0.2 {}
+T {joins OUT to INT only while integrating, so the mirror needs no park} 940 445 0 0 0.2 0.2 {}

@@ -51,3 +51,44 @@ of the receptor range at 10 nA). The cost is gain at that top corner, where
 the pair keeps only about 0.1 V across it and G falls by about 5 %. The 4:1
 swing stays symmetric (+200 and -203 mV at INT there).
 
+
+Zero-gradient offset on the extracted core
+------------------------------------------
+
+On the extracted core the frame bench of the sign-off run of commit b172f40
+gave V_0 at GRAD of -3.8, -4.7 and -4.0 mV at tt, ss and ff (1 nA, G 4.59, 4.63
+and 4.39), that is -0.84, -1.02 and -0.91 mV referred to the photoreceptor
+difference, so the 1 mV aim was missed at ss. The saliency bench of the same
+run still decided every pattern 3 mV either side of the threshold right, with
+0.96 mV of margin at ss.
+
+Analysis runs, each on a copy of that run's frame deck at ss cut short after
+the gain frames, read INT at the end of the horizontal integration of the
+uniform frame: -5.4 mV from VMID on the extracted core, -0.5 mV on the
+schematic netlists (``make sim`` deck), and -1.45 mV with every wiring
+capacitor on the mirror node (29 fF) removed from the extracted netlist.
+Removing the wiring of OUT instead gave -4.1 mV, of both pair drains -4.9 mV,
+and of INT to every net but the rails and VMID -5.4 mV.
+
+Cause: the mirror gate was parked at VDD between integrations and left it when
+INTEGRATE rose at the start of the two reset cycles, slewing down on the pair's
+current. With the wiring it was still 16 mV above its final value when RESET
+fell (3 mV without), and the charge it still took came out of the mirrored
+current during the integration. The park switch had been added for review case
+R8 (the mirror's discharge reaching INT after INTEGRATE falls), which the INT
+switch of case C6 now keeps off C_int on its own.
+
+Fix: the park switch is removed from the schematic and the layout. With the
+tail off between integrations the mirror gate now rests about 0.4 V below VDD
+at ss (it sat at 1.19 V in the analysis run) instead of at VDD. In the analysis
+runs INT ends -0.3, -1.05 and -1.6 mV from VMID (tt, ss, ff) and GRAD -1.6,
+-1.0 and -1.9 mV. The measured G fell by about 5 % at the same time: at ss the
+frame bench on the extracted core gave 4.41 for the H axis, against 4.69 with
+the park switch. We read this as the part of the old G that came from the
+mirror's settling, since a larger pair current slewed the parked mirror
+faster. A copy with the tail also kept on between integrations, so that the
+mirror never leaves its operating point, gave the same lower G for the H axis
+(4.38, 4.32 and 4.23 at tt, ss and ff, against 4.61, 4.69 and 4.40 with the
+park switch), which supports that reading. It was not taken because it adds
+about 100 nA of mean supply current.
+The sign-off run named in the README has the figures of the whole cell.
