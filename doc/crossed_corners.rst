@@ -18,10 +18,10 @@ figure below is from the schematic netlists, with the core's estimated wire
 loads, because the run script does not simulate the extracted core. A case
 that fails to run is listed as failed, and none did. The sweeps ran on commit
 82b6696 and the commits after it, which change no circuit up to commit
-b172f40. That commit grew the bias leaf's PBIAS capacitor to VDD from 295 to
-812 fF, which changes how PBIAS follows the supply, and the commit after it
-removed the mirror's park switch from the difference circuit, which changes G
-and V_0. The sweep was not rerun after either.
+b172f40. That commit and a later one grew the bias leaf's PBIAS capacitor to
+VDD from 295 fF to 1.6 pF, which changes how PBIAS follows the supply, and
+commit 79483af removed the mirror's park switch from the difference circuit,
+which changes G and V_0. The sweep was not rerun after these.
 
 Results
 -------

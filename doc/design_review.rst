@@ -204,9 +204,10 @@ Cases found later, while the changes were made, follow the first seven.
        VSS, and the 100 mV stretch ripple row was missed there.
      - moderate
      - PBIAS shielded by VDD strips in the core (gained 1.3 dB), then the bias
-       leaf's PBIAS capacitor to VDD grown from 295 to 812 fF. The 100 mV row
-       on the extracted core is 0.82 / 0.86 / 0.91 mV (tt / ss / ff), from
-       1.28 mV at tt.
+       leaf's PBIAS capacitor to VDD grown from 295 fF to 1.6 pF (812 fF was
+       enough until C12 removed the park switch). The 100 mV row on the
+       extracted core went from 1.28 mV at tt to under 0.91 mV at every
+       corner.
      - ripple bench (supply_ripple and its stretch row) on the extracted core.
    * - C11
      - Leaving C_f out of the photoreceptor does not fail its loop: the margin

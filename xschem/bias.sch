@@ -227,10 +227,10 @@ C {lab_pin.sym} 380 -200 0 0 {name=l46 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 420 -230 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {PBIAS diode: the unit pfet at 100 nA} 460 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Cp model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Cp model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 1 {name=l49 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 600 -170 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {about 810 fF to VDD, bottom plate on VDD: pfet sources ride the supply, and it outweighs the PBIAS wiring to VSS in the drawn core} 660 -220 0 0 0.2 0.2 {}
+T {about 1.6 pF to VDD, bottom plate on VDD: pfet sources ride the supply, and it outweighs the PBIAS wiring to VSS in the drawn core} 660 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=Mnpr1
 L=4
 W=1

@@ -90,5 +90,12 @@ faster. A copy with the tail also kept on between integrations, so that the
 mirror never leaves its operating point, gave the same lower G for the H axis
 (4.38, 4.32 and 4.23 at tt, ss and ff, against 4.61, 4.69 and 4.40 with the
 park switch), which supports that reading. It was not taken because it adds
-about 100 nA of mean supply current.
-The sign-off run named in the README has the figures of the whole cell.
+about 100 nA of mean supply current, and in a copy of the extracted ripple
+deck at ss it left the 100 mV stretch row at 0.98 mV.
+
+Without the park switch the 100 mV ripple row on the extracted core rose from
+0.90 to 1.10 mV at ff in the sign-off run of this change; a copy of that
+run's deck with the park switch put back gave 0.90 mV. The bias leaf's PBIAS
+capacitor grew to mend it (the layout's failure notes, supply ripple through
+the PBIAS wiring). The sign-off run named in the README has the figures of the
+whole cell.

@@ -148,5 +148,10 @@ VSS plane. PBIAS went from 11.5 to 7.7 fF to VSS, and the transfer to -25.4 and
 Attempt 2, circuit: the bias leaf's PBIAS capacitor grew from 12 by 12 um to
 20 by 20 um of MIM (295 to 812 fF). The extracted transfer is now -28.9 and
 -34.7 dB at tt, and the ripple bench on the extracted core gives 0.823, 0.855
-and 0.908 mV at tt, ss and ff for the 100 mV row. Fixed; the margin at ff is
-9 %.
+and 0.908 mV at tt, ss and ff for the 100 mV row.
+
+Attempt 3, circuit: removing the difference circuit's park switch (a later
+repair of V_0) raised the 100 mV row at ff to 1.10 mV in the sign-off run of
+that commit. The PBIAS capacitor grew again, to 28 by 28 um (1585 fF), and the
+ripple bench on the extracted core gave 0.909 mV at ff and 0.803 mV at ss. The
+margin at ff is 9 %.
