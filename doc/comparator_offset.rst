@@ -37,6 +37,10 @@ to each spread.
 Results
 -------
 
+These results predate commits b172f40 and 700117a (the bias leaf's PBIAS
+capacitor) and 79483af (the difference circuit's park switch removed, which
+lowered G by about 5 %); the run was not repeated after them.
+
 Schematic, typical corner, seeds 1 to 30, G = 4.662 from the saliency bench
 of the same run. Offsets are in mV referred to the photoreceptor difference,
 positive where an edge trips beyond its place.

@@ -15,7 +15,9 @@ writes each seed's figures to ``build/sweep/frame_tt_1v80_27C/results.csv``.
 The bench measures G and V_0 in the same run and sets the threshold from them,
 as the sign-off does. The netlists are the schematic ones with the core's
 estimated wire loads. It ran on commit db983e4 (the frame bench with its wider
-fine window; no circuit changed after commit 82b6696).
+fine window; no circuit changed after commit 82b6696). Commits b172f40 and
+700117a (the bias leaf's PBIAS capacitor) and 79483af (the difference
+circuit's park switch removed) came later, and the sweep was not run again.
 
 Results
 -------

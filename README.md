@@ -25,51 +25,76 @@ raw frame never has to leave the die.
  CLK, SHUTTER, RST_N --> bobgrad_sequencer (array periphery, SystemVerilog)
 ```
 
+The difference circuit and both sample-and-holds form the core, which is
+drawn in Magic (`layout/core.tcl`, described in `doc/layout.rst`). Every other
+block is an xschem leaf, and the saliency block places one comparator leaf four
+times.
+
 The held gradient follows the tanh law of a weak-inversion pair,
 GRAD = VMID + V_0 + (I_tail T_int / C_int) tanh(kappa dPR / 2 U_T), with
 T_int exactly four periods of the 1 MHz clock. A 4:1 photocurrent ratio moves
-GRAD by about 210 mV at typical, and the threshold VTH is set to VMID plus 20 mV
-times the gain G that the same run measures.
+GRAD by about 195 mV at typical, and the threshold VTH is set to VMID plus 20 mV
+times the gain G that the same run measures. The first frame after power-up
+starts with every hold node at VSS and is not valid; the array discards it.
 
 ## Results
 
-All figures below come from one `signoff run signoff/bobgrad.toml` of commit
-1aba18d in a clean clone (`.ci/run`, 44 minutes on 8 cores), on the schematic
-netlists. The mismatch rows use 30 fixed seeds at typical.
+All figures below come from the CI run of commit 700117a in a clean clone
+(`.ci/run` with an empty HOME, 43 minutes on 8 cores), which ran `signoff run`
+on `signoff/core.toml` (SIGNOFF PASS) and on `signoff/bobgrad.toml` (SIGNOFF
+OPEN: every row below met, the model, sequencer and flow rows not built). In
+every bench that holds the core, the core is its netlist extracted from the
+Magic layout (capacitance only); the photoreceptor, bias, drivers and saliency
+leaves are their schematic netlists. `signoff` prints "met on the schematic"
+for these rows because some leaves are still schematics. The mismatch rows use
+30 fixed seeds at typical.
 
 | row | limit | tt, 1.80 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C |
 |---|---|---|---|---|
 | wrong salient bits, 100 pA / 1 nA / 2.5 nA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| held shift under 20 mV ripple, referred | 1 mV | 0.35 mV | 0.31 mV | 0.40 mV |
-| held shift under 100 mV ripple (stretch) | 1 mV | 1.12 mV | 1.02 mV | 1.27 mV |
-| gradient offset sigma before trim, H / V | 4 mV | 2.80 / 2.48 mV | | |
-| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.36 / 0.35 mV | | |
+| wrong decisions 3 mV either side of the threshold (project row) | 0 | 0 | 0 | 0 |
+| held shift under 20 mV ripple, referred | 1 mV | 0.157 mV | 0.163 mV | 0.184 mV |
+| held shift under 100 mV ripple (stretch) | 1 mV | 0.654 mV | 0.803 mV | 0.909 mV |
+| gradient offset sigma before trim, H / V | 4 mV | 3.40 / 3.06 mV | | |
+| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.42 / 0.37 mV | | |
 | settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.1 us |
-| droop over 1 ms at 70 C | 2 mV | 0.15 mV | 0.13 mV | 0.17 mV |
-| cell supply current, 1 nA, 1 kHz frames | 2.2 uA | 1.07 uA | | |
+| droop over 1 ms at 70 C | 2 mV | 0.629 mV | 0.555 mV | 0.705 mV |
+| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.128 uA | | |
 | photoreceptor phase margin, 100 pA / 10 nA | 45 deg | 89.6 / 60.9 deg | 89.8 / 62.1 deg | 89.2 / 60.0 deg |
-| sample-and-hold phase margin | 45 deg | 48.2 deg | 50.7 deg | 45.5 deg |
+| sample-and-hold phase margin | 45 deg | 73.5 deg | 75.4 deg | 71.6 deg |
 | model agreement | 1 | not built | | |
 | sequencer bench failures, flow violations and slack | 0 | not built | | |
 
-Other figures of the same run:
+The drawn core alone (`signoff/core.toml`, same run): no DRC violation in
+Magic's full rules or the kit's KLayout deck (antenna and density rules not
+run), LVS match of 85 devices and 34 ports, 2520 um2 (46.6 by 54.1 um),
+612.6 fF of extracted wiring, droop 0.629 / 0.555 / 0.705 mV (tt / ss / ff,
+limit 2 mV), and the planted layout fault caught by LVS.
+
+Other figures of the same run (extracted core):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain G at 1 nA, from a 1.12:1 step | 4.76 | 4.81 | 4.57 |
-| GRAD at 4:1 on the bright-right side, 1 nA | 1.310 V | 1.282 V | 1.339 V |
-| zero-gradient offset V_0 at GRAD, 1 nA | +1.7 mV | -9.4 mV | +11.2 mV |
+| gain G at 1 nA, from a 1.12:1 step | 4.49 | 4.40 | 4.52 |
+| GRAD at 4:1, bright right / bright left, 1 nA | 1.293 / 0.902 V | 1.274 / 0.923 V | 1.323 / 0.881 V |
+| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -1.66 mV (-0.37) | -1.14 mV (-0.26) | +0.65 mV (+0.14) |
+| smallest margin of the decisions 3 mV from the threshold, referred | 2.12 mV | 0.71 mV | 1.54 mV |
 | PR at 100 pA / 10 nA (receptor_loop bench) | 0.80 / 0.96 V | 0.91 / 1.06 V | 0.64 / 0.83 V |
 | PD at 1 nA | 0.45 V | 0.49 V | 0.39 V |
 | integration time, RESET fall to INTEGRATE fall | 4.00 us | 4.00 us | 4.00 us |
-| hold pedestal at GRAD (hold bench, 70 C) | 2.7 mV | 0.9 mV | 3.5 mV |
-| VDD to GRAD at 1 MHz, sampling / holding | -31.0 / -37.6 dB | -32.1 / -38.3 dB | -29.9 / -36.9 dB |
+| hold pedestal at GRAD (hold bench, 70 C) | 1.63 mV | 1.17 mV | 3.22 mV |
+| VDD to GRAD at 1 MHz, sampling / holding | -30.4 / -37.1 dB | -31.4 / -37.6 dB | -29.5 / -36.6 dB |
+| comparator delay from STROBE, saliency bench | 110 ns | 168 ns | 83 ns |
 
-Every figure above comes from the schematic netlists (xschem leaves with kit
-junction areas, hand-written `spice/bobgrad_cell.spice` and `spice/core.spice`
-with estimated wire loads). Nothing is laid out yet, and no figure comes from a
-model or from an extracted layout. Items not built or not met are listed in
-`signoff/pending`, which CI prints.
+Longer runs outside CI, all on the schematic netlists with the core's estimated
+wire loads, are recorded in `doc/`: each block's shortest bench at sixteen
+crossings of the ranges (`doc/crossed_corners.rst`), the frame bench over 30
+mismatch seeds (`doc/sweeps.rst`, no wrong bit), and the comparator offset over
+30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above the 1 mV
+that the decision error budget gives it). All three ran before the last two
+circuit changes (the bias leaf's PBIAS capacitor and the difference circuit's
+park switch, commits b172f40, 79483af and 700117a) and were not run again. No figure comes from a model yet. Items not
+built or not met are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -79,9 +104,11 @@ row. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 `signoff/pending` has rows the verdict is SIGNOFF OPEN.
 
 It also needs ngspice 45 with XSPICE and the Icarus co-simulation library
-(`ivlng`), xschem, Icarus Verilog, `tclsh` with tcltest, GNU make and the
-sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages among
-these and stops with a message when one of the others is missing.
+(`ivlng`), xschem, Icarus Verilog, Magic, Netgen and KLayout (which `signoff`
+runs for the drawn core), `tclsh` with tcltest, GNU make and the sky130A kit
+under `$PDK_ROOT`. `make picture` also needs a Python with the klayout module
+(`$PYTHON_EXE`). `.ci/run` installs the Debian packages among these and stops
+with a message when one of the others is missing.
 
 ## Commands
 
@@ -89,24 +116,38 @@ Run the frame bench at typical and print the salient decisions:
 
     make sim BENCH=frame CORNER=tt_1v80_27C
 
-Run the tests (sign-off of every row, the open items, then the tests of the
-measurement scripts):
+Run the tests (sign-off of every configuration, the open items, then the tests
+of the scripts):
 
     make test
 
 `make sim` takes any bench of `signoff/bobgrad.toml` and any corner of the
-limits file, plus overrides such as `make sim BENCH=frame CORNER=ss_1v62_0C
-ARGS="iph=1e-10"`. `make unit` runs the script tests alone.
+limits file or any crossing of the ranges (`fs_1v62_70C`, `ss_1v62_0C_rclow`),
+plus overrides such as `make sim BENCH=frame CORNER=ss_1v62_0C
+ARGS="iph=1e-10"`, or `ARGS="seed=7"` for one draw of the kit's mismatch. It
+simulates the schematic netlists with the core's estimated wire loads; `signoff
+sim signoff/bobgrad.toml BENCH --corner NAME` simulates the extracted core.
+`make unit` runs the script tests alone. `make layout` draws the core into
+`build/layout`, and `make picture` renders `doc/core_layout.png` from it.
+
+Longer sweeps stay out of CI, and their results are recorded:
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossed-corners` | each block's shortest bench at sixteen crossings of the ranges | `doc/crossed_corners.rst` |
+| `make frame-mismatch` | the frame bench over 30 mismatch seeds at typical | `doc/sweeps.rst` |
+| `make comparator-offset` | the edges of the four comparators over 30 mismatch seeds | `doc/comparator_offset.rst` |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: photoreceptor, bias, difference, sample_hold, saliency, drivers |
-| `spice/` | the cell and the core above the leaves, with estimated wire loads |
+| `xschem/` | leaf schematics and symbols: photoreceptor, bias, difference, sample_hold, comparator, saliency, drivers |
+| `spice/` | the cell and the core above the leaves, and the core's estimated wire loads for schematic runs |
+| `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `rtl/` | the frame sequencer |
 | `benches/` | ngspice testbenches and the fixture that places the cell among four neighbours |
-| `scripts/` | Tcl run and measurement scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | tcltest tests of the scripts |
-| `doc/` | the design review table and notes on each design failure |
+| `scripts/` | Tcl run, sweep and measurement scripts |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `tests/` | tcltest tests of the scripts, their own cases, and the planted faults |
+| `doc/` | the design review table, the layout, the sweeps, and notes on each design failure |
