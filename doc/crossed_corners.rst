@@ -21,7 +21,9 @@ that fails to run is listed as failed, and none did. The sweeps ran on commit
 b172f40. That commit and a later one grew the bias leaf's PBIAS capacitor to
 VDD from 295 fF to 1.6 pF, which changes how PBIAS follows the supply, and
 commit 79483af removed the mirror's park switch from the difference circuit,
-which changes G and V_0. The sweep was not rerun after these.
+which changes G and V_0. The tables under Results are from before these; the
+saliency and frame benches were run again afterwards (After the PBIAS capacitor
+and the park switch, below).
 
 Results
 -------
@@ -233,6 +235,213 @@ decides right 3 mV either side of the threshold. The gain G moves from 3.80 to
 set from the G that the same run measures. The largest droop, 0.98 mV at ss,
 1.98 V and 0 C, is a slow rise of the lowest held level (HOLD near 0.3 V, 1.7 V
 below the well of the PMOS hold switches).
+
+After the PBIAS capacitor and the park switch
+---------------------------------------------
+
+The saliency and frame benches were run again at the sixteen crossings on
+commit f5725c5 (the bias leaf's PBIAS capacitor at 1.6 pF, the difference
+circuit without its park switch), with ``make crossed-corners BENCHES="saliency
+frame" JOBS=8``, on the schematic netlists with the core's estimated wire
+loads. The saliency bench's figures, one run a crossing (V_0 here is the mean of
+the two gain frames at GRAD, in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wrong decisions
+     - decision margin
+     - G
+     - V_0, H
+     - V_0, V
+   * - ff_1v62_0C
+     - 0
+     - 1.51
+     - 5.39
+     - -0.59
+     - +0.14
+   * - ff_1v62_70C
+     - 0
+     - 1.32
+     - 4.30
+     - +4.89
+     - +5.06
+   * - ff_1v98_0C
+     - 0
+     - 1.96
+     - 5.29
+     - +1.01
+     - +1.13
+   * - ff_1v98_70C_rchigh
+     - 0
+     - 1.21
+     - 3.88
+     - +4.51
+     - +4.63
+   * - fs_1v62_0C
+     - 0
+     - 1.65
+     - 5.24
+     - +3.41
+     - +3.49
+   * - fs_1v62_70C
+     - 0
+     - 0.59
+     - 4.34
+     - +8.05
+     - +8.26
+   * - fs_1v98_70C
+     - 0
+     - 0.39
+     - 4.39
+     - +8.82
+     - +9.04
+   * - sf_1v62_0C
+     - 0
+     - 0.34
+     - 5.62
+     - -3.30
+     - -1.73
+   * - sf_1v62_70C
+     - 0
+     - 1.91
+     - 4.22
+     - -2.34
+     - -2.30
+   * - sf_1v98_70C
+     - 0
+     - 2.08
+     - 4.23
+     - -1.75
+     - -1.67
+   * - ss_1v62_0C_rclow
+     - 0
+     - 2.01
+     - 5.85
+     - -1.14
+     - -1.11
+   * - ss_1v62_70C
+     - 0
+     - 2.02
+     - 4.20
+     - -1.93
+     - -1.78
+   * - ss_1v98_0C
+     - 0
+     - 0.78
+     - 5.55
+     - -1.85
+     - -0.42
+   * - ss_1v98_70C
+     - 0
+     - 2.21
+     - 4.22
+     - -1.30
+     - -1.18
+   * - tt_1v62_27C
+     - 0
+     - 1.98
+     - 4.79
+     - -1.47
+     - -1.36
+   * - tt_1v98_27C
+     - 0
+     - 2.16
+     - 4.81
+     - -0.74
+     - -0.73
+
+Every crossing decided right 3 mV either side of the threshold. V_0 has moved:
+before the park switch was removed it stayed within -3.7 to -0.2 mV at GRAD at
+every crossing (frame bench, the table above), and now it reaches +8.8 and
++9.0 mV at fs, 1.98 V, 70 C and +8.0 and +8.3 mV at fs, 1.62 V, 70 C, about
+2.0 and 1.9 mV referred, with the smallest decision margins of the sweep
+(0.39 and 0.59 mV) beside them. The likely cause is the mirror gate, which
+floats while the tail is off and drifts with the leakage of the hot corners
+before each integration; no run has shown that yet. It is listed in
+signoff/pending (v0_crossed).
+
+The frame bench at 100 pA, 1 nA and 2.5 nA (wrong bits out of 11 decisions,
+G and V_0 at GRAD in mV at 1 nA). The sweep printed "cases: 64, failed or
+incomplete: 0":
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wrong bits, 100 pA / 1 nA / 2.5 nA
+     - G
+     - V_0
+   * - ss_1v62_70C
+     - 0 / 0 / 0
+     - 4.20
+     - -2.10
+   * - ss_1v98_70C
+     - 0 / 0 / 0
+     - 4.22
+     - -1.43
+   * - ss_1v98_0C
+     - 0 / 0 / 0
+     - 5.35
+     - -0.60
+   * - ss_1v62_0C_rclow
+     - 0 / 0 / 0
+     - 6.03
+     - -1.32
+   * - ff_1v62_0C
+     - 0 / 0 / 0
+     - 5.31
+     - -0.14
+   * - ff_1v98_0C
+     - 0 / 0 / 0
+     - 5.36
+     - +0.87
+   * - ff_1v62_70C
+     - 0 / 0 / 0
+     - 4.24
+     - +4.33
+   * - ff_1v98_70C_rchigh
+     - 0 / 0 / 0
+     - 3.82
+     - +4.01
+   * - sf_1v62_70C
+     - 0 / 0 / 0
+     - 4.15
+     - -2.48
+   * - sf_1v98_70C
+     - 0 / 0 / 0
+     - 4.17
+     - -1.94
+   * - sf_1v62_0C
+     - 0 / 0 / 0
+     - 5.30
+     - -1.82
+   * - fs_1v62_0C
+     - 0 / 0 / 0
+     - 5.37
+     - +2.97
+   * - fs_1v62_70C
+     - 0 / 0 / 0
+     - 4.34
+     - +7.34
+   * - fs_1v98_70C
+     - 0 / 0 / 0
+     - 4.40
+     - +8.17
+   * - tt_1v62_27C
+     - 0 / 0 / 0
+     - 4.84
+     - -1.60
+   * - tt_1v98_27C
+     - 0 / 0 / 0
+     - 4.86
+     - -0.84
+
+All 48 frame runs decided every bit right. V_0 at GRAD reaches +8.2 mV at fs,
+1.98 V, 70 C (1.9 mV referred) and +7.3 mV at fs, 1.62 V, 70 C, as in the
+saliency runs.
+
 
 What failed on the way
 ----------------------

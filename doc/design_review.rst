@@ -226,5 +226,7 @@ Cases found later, while the changes were made, follow the first seven.
      - moderate
      - The park switch is removed; the INT switch of C6 already keeps the
        mirror's discharge of R8 off C_int. G is about 5 % lower, without the
-       part that came from the mirror's settling.
+       part that came from the mirror's settling. At fs and 70 C (crossed
+       corners, schematic) V_0 now reaches about 2 mV referred, which is
+       open.
      - frame bench (V_0 and G at every corner) on the extracted core.

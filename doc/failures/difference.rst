@@ -99,3 +99,15 @@ run's deck with the park switch put back gave 0.90 mV. The bias leaf's PBIAS
 capacitor grew to mend it (the layout's failure notes, supply ripple through
 the PBIAS wiring). The sign-off run named in the README has the figures of the
 whole cell.
+
+At the crossed corners (saliency bench on the schematic netlists, after this
+change) V_0 at GRAD reached +9.0 mV at fs, 1.98 V, 70 C and +8.3 mV at fs,
+1.62 V, 70 C, about 2 mV referred, where it had stayed within -3.7 to -0.2 mV
+with the park switch. Every decision 3 mV from the threshold was still right
+there. The mirror gate now floats while the tail is off, and at the hot
+corners its drift before each integration is the likely cause; this is open
+(signoff/pending, v0_crossed), and keeping the tail on between integrations is
+the candidate. An analysis run of the crossed saliency deck at fs, 1.98 V,
+70 C with the difference netlist's tail switch gate tied to VDD (schematic,
+not the design as committed) gave V_0 of +0.54 and +0.73 mV at GRAD and a
+decision margin of 1.92 mV, against +8.8 and +9.0 mV and 0.39 mV as committed.

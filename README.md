@@ -93,8 +93,11 @@ mismatch seeds (`doc/sweeps.rst`, no wrong bit), and the comparator offset over
 30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above the 1 mV
 that the decision error budget gives it). All three ran before the last two
 circuit changes (the bias leaf's PBIAS capacitor and the difference circuit's
-park switch, commits b172f40, 79483af and 700117a) and were not run again. No figure comes from a model yet. Items not
-built or not met are listed in `signoff/pending`, which CI prints.
+park switch, commits b172f40, 79483af and 700117a). After them the saliency and
+frame benches were run again at the sixteen crossings: every decision right,
+but V_0 at GRAD reaches about +9 mV (2 mV referred) at fs and 70 C, which is
+open. The other sweeps were not run again. No figure comes from a model yet.
+Items not built or not met are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
