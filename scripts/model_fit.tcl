@@ -1,0 +1,288 @@
+# fits of the model's laws and the agreement figure
+
+namespace eval model_fit {}
+
+# least squares of y against the columns of rows, by the normal equations
+proc model_fit::solve {rows values} {
+    set count [llength [lindex $rows 0]]
+    if {[llength $rows] < $count} {
+        error "fewer points ([llength $rows]) than unknowns ($count)"
+    }
+    set matrix {}
+    for {set i 0} {$i < $count} {incr i} {
+        set line {}
+        for {set j 0} {$j < $count} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows value $values {
+            set sum [expr {$sum + [lindex $row $i] * $value}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+
+    # Gauss-Jordan with partial pivoting
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $count} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "singular fit"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        set lead [lindex $matrix $column $column]
+        set scaled {}
+        foreach value [lindex $matrix $column] {
+            lappend scaled [expr {$value / $lead}]
+        }
+        lset matrix $column $scaled
+        for {set i 0} {$i < $count} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [lindex $matrix $i $column]
+            set line {}
+            foreach value [lindex $matrix $i] top $scaled {
+                lappend line [expr {$value - $factor * $top}]
+            }
+            lset matrix $i $line
+        }
+    }
+    set result {}
+    foreach line $matrix {
+        lappend result [lindex $line end]
+    }
+    return $result
+}
+
+proc model_fit::residual {rows values solution} {
+    set worst 0.0
+    foreach row $rows value $values {
+        set model 0.0
+        foreach x $row c $solution {
+            set model [expr {$model + $x * $c}]
+        }
+        set worst [expr {max($worst, abs($model - $value))}]
+    }
+    return $worst
+}
+
+# PR = pr_at_1na + slope ln((iph + dark) / 1 nA), the dark current from a log grid
+proc model_fit::receptor {points} {
+    if {[llength $points] < 4} {
+        error "receptor fit needs four points or more"
+    }
+    set best {}
+    set dark_grid [list 0.0]
+    for {set step 0} {$step <= 48} {incr step} {
+        lappend dark_grid [expr {1e-14 * 10 ** ($step / 12.0)}]
+    }
+    foreach dark $dark_grid {
+        set rows {}
+        set values {}
+        foreach point $points {
+            lassign $point current level
+            lappend rows [list 1.0 [expr {log(($current + $dark) / 1e-9)}]]
+            lappend values $level
+        }
+        set solution [solve $rows $values]
+        set error [residual $rows $values $solution]
+        if {$best eq "" || $error < [dict get $best residual_v]} {
+            set best [dict create pr_at_1na_v [lindex $solution 0] pr_slope_v [lindex $solution 1] \
+                          dark_a $dark residual_v $error]
+        }
+    }
+    return $best
+}
+
+# weight of a point in the fits, the inverse of its allowance in the agreement
+proc model_fit::weight {level} {
+    expr {1.0 / max(0.1 * abs($level), 1e-3)}
+}
+
+# INT - VMID = V_0 of the axis + amplitude tanh(kappa d / 2 U_T); for each kappa
+# the rest is linear, and kappa is found by golden section. Each point is
+# weighted by the inverse of its allowance, so the fit meets the 1 mV near zero
+# gradient as well as the 10 % at the ends.
+proc model_fit::difference {points thermal_voltage} {
+    if {[llength $points] < 6} {
+        error "difference fit needs six points or more"
+    }
+    set low 0.1
+    set high 2.0
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [difference_at $points $thermal_voltage $a]
+    set fb [difference_at $points $thermal_voltage $b]
+    for {set step 0} {$step < 60} {incr step} {
+        if {[dict get $fa cost] < [dict get $fb cost]} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [difference_at $points $thermal_voltage $a]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [difference_at $points $thermal_voltage $b]
+        }
+    }
+    set best [expr {[dict get $fa cost] < [dict get $fb cost] ? $fa : $fb}]
+    if {abs([dict get $best kappa] - 0.1) < 1e-3 || abs([dict get $best kappa] - 2.0) < 1e-3} {
+        error "difference fit: kappa [dict get $best kappa] at the edge of its range"
+    }
+    dict unset best cost
+    return $best
+}
+
+# points {axis d int_minus_vmid}, axis h or v
+proc model_fit::difference_at {points thermal_voltage kappa} {
+    set rows {}
+    set values {}
+    set plain_rows {}
+    set plain_values {}
+    foreach point $points {
+        lassign $point axis difference level
+        if {$axis ni {h v}} {
+            error "difference point with axis '$axis'"
+        }
+        set shape [expr {tanh($kappa * $difference / (2.0 * $thermal_voltage))}]
+        set weight [weight $level]
+        lappend rows [list [expr {$weight * ($axis eq "h")}] [expr {$weight * ($axis eq "v")}] \
+                          [expr {$weight * $shape}]]
+        lappend values [expr {$weight * $level}]
+        lappend plain_rows [list [expr {$axis eq "h"}] [expr {$axis eq "v"}] $shape]
+        lappend plain_values $level
+    }
+    set solution [solve $rows $values]
+    set cost 0.0
+    foreach row $rows value $values {
+        set model 0.0
+        foreach x $row c $solution {
+            set model [expr {$model + $x * $c}]
+        }
+        set cost [expr {$cost + ($model - $value) ** 2}]
+    }
+    lassign $solution v0_h v0_v amplitude
+    return [dict create kappa $kappa v0_h_v $v0_h v0_v_v $v0_v amplitude_v $amplitude \
+                cost $cost residual_v [residual $plain_rows $plain_values $solution]]
+}
+
+# GRAD - VMID = pedestal of the axis + gain (INT - VMID); points {axis int grad},
+# weighted as the law
+proc model_fit::hold {points} {
+    set rows {}
+    set values {}
+    set plain_rows {}
+    set plain_values {}
+    foreach point $points {
+        lassign $point axis level held
+        if {$axis ni {h v}} {
+            error "hold point with axis '$axis'"
+        }
+        set weight [weight $held]
+        lappend rows [list [expr {$weight * ($axis eq "h")}] [expr {$weight * ($axis eq "v")}] \
+                          [expr {$weight * $level}]]
+        lappend values [expr {$weight * $held}]
+        lappend plain_rows [list [expr {$axis eq "h"}] [expr {$axis eq "v"}] $level]
+        lappend plain_values $held
+    }
+    set solution [solve $rows $values]
+    lassign $solution pedestal_h pedestal_v gain
+    return [dict create pedestal_h_v $pedestal_h pedestal_v_v $pedestal_v hold_gain $gain \
+                residual_v [residual $plain_rows $plain_values $solution]]
+}
+
+# worst |model - transistors| / max(10 % of |transistors|, 1 mV) over pairs {model transistors}
+proc model_fit::agreement {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no point to compare"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "comparison point '$pair' is not a pair"
+        }
+        lassign $pair model transistors
+        if {![string is double -strict $model] || ![string is double -strict $transistors]} {
+            error "comparison point '$pair' is not numeric"
+        }
+        set allowance [expr {max(0.1 * abs($transistors), 1e-3)}]
+        set worst [expr {max($worst, abs($model - $transistors) / $allowance)}]
+    }
+    return $worst
+}
+
+# records "WORD ?INDEX? NAME VALUE NAME VALUE ..." of a log, with the names that
+# each must carry; an index is kept under the name index
+proc model_fit::records {text word names} {
+    set found {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $word} {
+            continue
+        }
+        set record [dict create]
+        set pairs [lrange $fields 1 end]
+        if {[llength $pairs] % 2 != 0} {
+            if {![string is integer -strict [lindex $pairs 0]]} {
+                error "garbled $word record: $line"
+            }
+            dict set record index [lindex $pairs 0]
+            set pairs [lrange $pairs 1 end]
+        }
+        foreach {name value} $pairs {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                error "garbled $word record: $line"
+            }
+            dict set record $name $value
+        }
+        foreach name $names {
+            if {![dict exists $record $name]} {
+                error "$word record without $name: $line"
+            }
+        }
+        lappend found $record
+    }
+    if {[llength $found] == 0} {
+        error "no $word record"
+    }
+    return $found
+}
+
+# delay that puts a sine of this frequency at the phase of its transfer, in [0, 1 / frequency)
+proc model_fit::phase_delay {phase_deg frequency} {
+    set turns [expr {-$phase_deg / 360.0}]
+    set turns [expr {$turns - floor($turns)}]
+    return [expr {$turns / $frequency}]
+}
+
+# the photocurrents of benches/model_cell.sp, frame by frame:
+# {index left right up down settle}
+proc model_fit::cell_patterns {} {
+    set patterns {}
+    set index 0
+    lappend patterns [list $index 200e-12 200e-12 200e-12 200e-12 1]
+    foreach level {200e-12 1e-9 5e-9} {
+        foreach ratio {1 1.25 2 4} {
+            incr index
+            set root [expr {sqrt($ratio)}]
+            lappend patterns [list $index [expr {$level / $root}] [expr {$level * $root}] \
+                                  [expr {$level / $root}] [expr {$level * $root}] 0]
+        }
+    }
+    return $patterns
+}

@@ -1,0 +1,156 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts model_fit.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# photoreceptor log law
+test receptor-known "slope, level and dark current of a log law come back" -body {
+    set points {}
+    foreach current {1e-10 2e-10 5e-10 1e-9 2e-9 5e-9 1e-8} {
+        lappend points [list $current [expr {0.88 + 0.036 * log(($current + 6e-12) / 1e-9)}]]
+    }
+    set fit [model_fit::receptor $points]
+    list [near [dict get $fit pr_slope_v] 0.036 2e-4] [near [dict get $fit pr_at_1na_v] 0.88 1e-3] \
+        [near [dict get $fit dark_a] 6e-12 3e-12]
+} -result {1 1 1}
+
+test receptor-slope-doubled "a slope twice as steep is read as such" -body {
+    set points {}
+    foreach current {1e-10 1e-9 1e-8 3e-9} {
+        lappend points [list $current [expr {0.9 + 0.072 * log($current / 1e-9)}]]
+    }
+    near [dict get [model_fit::receptor $points] pr_slope_v] 0.072 1e-3
+} -result 1
+
+test receptor-too-few "three points are not enough" -body {
+    model_fit::receptor {{1e-10 0.8} {1e-9 0.88} {1e-8 0.96}}
+} -returnCodes error -match glob -result {*four points*}
+
+# tanh law
+proc tanh_points {kappa amplitude v0_h v0_v sign} {
+    set points {}
+    foreach difference {-0.06 -0.04 -0.02 -0.008 -0.003 0 0.003 0.008 0.02 0.04 0.06} {
+        foreach axis {h v} v0 [list $v0_h $v0_v] {
+            lappend points [list $axis $difference \
+                [expr {$v0 + $sign * $amplitude * tanh($kappa * $difference / (2 * 0.025852))}]]
+        }
+    }
+    return $points
+}
+
+test difference-known "kappa, amplitude and both V_0 come back" -body {
+    set fit [model_fit::difference [tanh_points 0.72 0.41 -0.0012 0.0007 1] 0.025852]
+    list [near [dict get $fit kappa] 0.72 1e-3] [near [dict get $fit amplitude_v] 0.41 1e-3] \
+        [near [dict get $fit v0_h_v] -0.0012 1e-5] [near [dict get $fit v0_v_v] 0.0007 1e-5]
+} -result {1 1 1 1}
+
+test difference-sign "an inverted law gives a negative amplitude" -body {
+    set fit [model_fit::difference [tanh_points 0.72 0.41 0 0 -1] 0.025852]
+    expr {[dict get $fit amplitude_v] < -0.4}
+} -result 1
+
+test difference-linear "a straight line drives kappa to the edge of its range, which fails" -body {
+    set points {}
+    foreach difference {-0.06 -0.03 0 0.03 0.06 0.01} {
+        lappend points [list h $difference [expr {4.0 * $difference}]]
+        lappend points [list v $difference [expr {4.0 * $difference + 0.001}]]
+    }
+    model_fit::difference $points 0.025852
+} -returnCodes error -match glob -result {*edge of its range*}
+
+test difference-axis "an unknown axis fails" -body {
+    model_fit::difference {{x 0 0} {h 0.01 0.1} {h 0.02 0.2} {v 0 0} {v 0.01 0.1} {v 0.02 0.2}} 0.025852
+} -returnCodes error -match glob -result {*axis 'x'*}
+
+# hold law
+test hold-known "pedestals and gain of the holds come back" -body {
+    set points {}
+    foreach level {-0.2 -0.05 0 0.05 0.2} {
+        lappend points [list h $level [expr {0.002 + 0.98 * $level}]]
+        lappend points [list v $level [expr {-0.001 + 0.98 * $level}]]
+    }
+    set fit [model_fit::hold $points]
+    list [near [dict get $fit pedestal_h_v] 0.002 1e-9] [near [dict get $fit pedestal_v_v] -0.001 1e-9] \
+        [near [dict get $fit hold_gain] 0.98 1e-9]
+} -result {1 1 1}
+
+# agreement
+test agreement-known "10 % off a large result is exactly the allowance" -body {
+    near [model_fit::agreement {{0.22 0.2}}] 1.0 1e-9
+} -result 1
+
+test agreement-floor "small results are held to 1 mV" -body {
+    near [model_fit::agreement {{0.0015 0.001}}] 0.5 1e-9
+} -result 1
+
+test agreement-factor-two "a model at half the gain fails" -body {
+    expr {[model_fit::agreement {{0.1 0.2}}] > 1}
+} -result 1
+
+test agreement-sign "a model of the wrong sign fails" -body {
+    expr {[model_fit::agreement {{-0.05 0.05}}] > 1}
+} -result 1
+
+test agreement-worst-first "the worst point is found when it comes first" -body {
+    near [model_fit::agreement {{0.13 0.1} {0.101 0.1}}] 3.0 1e-9
+} -result 1
+
+test agreement-worst-last "the worst point is found when it comes last" -body {
+    near [model_fit::agreement {{0.101 0.1} {0.13 0.1}}] 3.0 1e-9
+} -result 1
+
+test agreement-empty "nothing to compare fails" -body {
+    model_fit::agreement {}
+} -returnCodes error -match glob -result {no point*}
+
+test agreement-garbled "a word in place of a number fails" -body {
+    model_fit::agreement {{0.1 nan-ish}}
+} -returnCodes error -match glob -result {*not numeric}
+
+# supply transfer phase
+test phase-delay-lag "a 90 degree lag is a quarter period late" -body {
+    near [model_fit::phase_delay -90 1e6] 250e-9 1e-15
+} -result 1
+
+test phase-delay-lead "a 90 degree lead is three quarters of a period late" -body {
+    near [model_fit::phase_delay 90 1e6] 750e-9 1e-15
+} -result 1
+
+# records
+test records-known "a record is read by its names" -body {
+    set records [model_fit::records "x\nframe 3 grad_h 0.1 grad_v -0.2\n" frame {grad_h grad_v}]
+    dict get [lindex $records 0] grad_v
+} -result -0.2
+
+test records-index "an index before the pairs is kept" -body {
+    dict get [lindex [model_fit::records "edge 2 offset 0.001\n" edge {offset}] 0] index
+} -result 2
+
+test records-missing "a record without a name fails" -body {
+    model_fit::records "frame 3 grad_h 0.1\n" frame {grad_h grad_v}
+} -returnCodes error -match glob -result {*without grad_v*}
+
+test records-garbled "a value that is not a number fails" -body {
+    model_fit::records "frame 3 grad_h 0.1 grad_v nan\n" frame {grad_h grad_v}
+} -returnCodes error -match glob -result {garbled*}
+
+test records-none "a log without records fails" -body {
+    model_fit::records "nothing here\n" frame {grad_h}
+} -returnCodes error -match glob -result {no frame record}
+
+# the patterns match the deck's comment table
+test patterns-count "thirteen frames, the first one only settling" -body {
+    set patterns [model_fit::cell_patterns]
+    list [llength $patterns] [lindex $patterns 0 5] [lindex $patterns 1 5]
+} -result {13 1 0}
+
+test patterns-ratio "frame 4 is 4:1 right over left at 200 pA and up under down" -body {
+    lassign [lindex [model_fit::cell_patterns] 4] index left right up down
+    list [near [expr {$right / $left}] 4 1e-9] [near [expr {$down / $up}] 4 1e-9] \
+        [near [expr {sqrt($left * $right)}] 200e-12 1e-20]
+} -result {1 1 1}
+
+cleanupTests
