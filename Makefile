@@ -11,7 +11,7 @@ SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset
+.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset flow
 
 all: netlists rtl layout
 
@@ -41,6 +41,11 @@ build/layout/core.mag: layout/core.tcl
 	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q "^Error\|fingers in the schematic\|does not fit" build/layout/magic.log || [ ! -s build/layout/core.gds ]; then \
 	  echo "layout script failed, see build/layout/magic.log"; rm -f $@; exit 1; fi
+
+# the sequencer through the stock OpenROAD flow, about 2.5 minutes on 2 cores;
+# sign-off runs it as the flow bench
+flow:
+	tclsh scripts/flow.tcl
 
 # doc/core_layout.png is committed; this target renders it again from the drawn layout
 picture: build/layout/core.mag

@@ -1,0 +1,3 @@
+# A tie cell beside some cells breaks npc.2 in the kit's rules, and the
+# router does not see it, so every legalisation keeps a site free on each side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

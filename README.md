@@ -149,6 +149,7 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `spice/` | the cell and the core above the leaves, and the core's estimated wire loads for schematic runs |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `rtl/` | the frame sequencer |
+| `flow/` | the sequencer's settings and constraints for the OpenROAD flow, and the timing and check scripts run on its result (`make flow`, `doc/flow.rst`) |
 | `benches/` | ngspice testbenches and the fixture that places the cell among four neighbours |
 | `scripts/` | Tcl run, sweep and measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
