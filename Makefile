@@ -11,7 +11,7 @@ SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset
+.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset noise
 
 all: netlists rtl layout
 
@@ -67,6 +67,12 @@ unit:
 # the results are recorded in doc/comparator_offset.rst
 comparator-offset: all
 	set -o pipefail; tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
+
+# noise estimate from .noise at the three corners, about 2 CPU minutes;
+# the results are recorded in doc/noise.rst
+noise: netlists
+	@mkdir -p build
+	set -o pipefail; tclsh scripts/noise.tcl -jobs 2 | tee build/noise.txt
 
 # the whole check: sign-off of every configuration, the open items, then the script tests
 test: all

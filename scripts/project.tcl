@@ -146,6 +146,52 @@ proc project::model_lines {corner {seed ""}} {
     return $lines
 }
 
+# project includes inlined, with $ROOT set, as signoff does
+proc project::expand {text {depth 0}} {
+    if {$depth > 8} {
+        error "includes nested too deep"
+    }
+    variable root
+    set text [string map [list {$ROOT} $root] $text]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+            && [string match $root/* $path]} {
+            if {![file readable $path]} {
+                error "missing include $path"
+            }
+            set handle [open $path]
+            set inner [read $handle]
+            close $handle
+            if {$path eq "$root/spice/core.spice"} {
+                set inner [core_wires $inner]
+            }
+            lappend lines "* from $path" [expand $inner [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# the schematic of the core carries its estimated wire loads, which the drawn
+# core gets from extraction instead
+proc project::core_wires {text} {
+    variable root
+    set path [file join $root spice core_wires.inc]
+    if {![file readable $path]} {
+        error "missing $path"
+    }
+    set handle [open $path]
+    set wires [read $handle]
+    close $handle
+    set count [regsub -line {^\.ends core\s*$} $text "$wires\n.ends core" text]
+    if {$count != 1} {
+        error "spice/core.spice has no single '.ends core'"
+    }
+    return $text
+}
+
 # figures printed as "name = number"
 proc project::figures {text} {
     set figures [dict create]

@@ -8,50 +8,6 @@ proc fail {message} {
     exit 1
 }
 
-# project includes inlined, with $ROOT set, as signoff does
-proc expand {text root {depth 0}} {
-    if {$depth > 8} {
-        fail "includes nested too deep"
-    }
-    set text [string map [list {$ROOT} $root] $text]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
-            && [string match $root/* $path]} {
-            if {![file readable $path]} {
-                fail "missing include $path"
-            }
-            set handle [open $path]
-            set inner [read $handle]
-            close $handle
-            if {$path eq "$root/spice/core.spice"} {
-                set inner [core_wires $inner $root]
-            }
-            lappend lines "* from $path" [expand $inner $root [expr {$depth + 1}]]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-# the schematic of the core carries its estimated wire loads, which the drawn
-# core gets from extraction instead
-proc core_wires {text root} {
-    set path [file join $root spice core_wires.inc]
-    if {![file readable $path]} {
-        fail "missing $path"
-    }
-    set handle [open $path]
-    set wires [read $handle]
-    close $handle
-    set count [regsub -line {^\.ends core\s*$} $text "$wires\n.ends core" text]
-    if {$count != 1} {
-        fail "spice/core.spice has no single '.ends core'"
-    }
-    return $text
-}
-
 proc run_bench {bench_name corner_name overrides folder} {
     set root $project::root
     set benches [project::benches]
@@ -100,7 +56,9 @@ proc run_bench {bench_name corner_name overrides folder} {
     set body [split [read $handle] \n]
     close $handle
     set title [lindex $body 0]
-    set body [expand [join [lrange $body 1 end] \n] $root]
+    if {[catch {project::expand [join [lrange $body 1 end] \n]} body]} {
+        fail $body
+    }
 
     # ngspice folds the case of a co-simulation path, so each one gets a plain link
     set count 0
