@@ -96,7 +96,11 @@ circuit changes (the bias leaf's PBIAS capacitor and the difference circuit's
 park switch, commits b172f40, 79483af and 700117a). After them the saliency and
 frame benches were run again at the sixteen crossings: every decision right,
 but V_0 at GRAD reaches about +9 mV (2 mV referred) at fs and 70 C, which is
-open. The other sweeps were not run again. No figure comes from a model yet.
+open. The other sweeps were not run again. The noise of the decision, estimated
+from `.noise` on the schematic at the three corners (`doc/noise.rst`), is 0.50 to
+0.74 mV sigma referred to the photoreceptor difference at 1 nA, and 0.92 mV
+(2.8 mV at three sigma) at ff with the photoreceptors at 100 pA. No figure
+comes from a model yet.
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 
 ## Tools
@@ -140,6 +144,7 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `make crossed-corners` | each block's shortest bench at sixteen crossings of the ranges | `doc/crossed_corners.rst` |
 | `make frame-mismatch` | the frame bench over 30 mismatch seeds at typical | `doc/sweeps.rst` |
 | `make comparator-offset` | the edges of the four comparators over 30 mismatch seeds | `doc/comparator_offset.rst` |
+| `make noise` | the noise estimate from `.noise` at the three corners | `doc/noise.rst` |
 
 ## Layout of the repository
 
