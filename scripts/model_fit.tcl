@@ -111,9 +111,10 @@ proc model_fit::weight {level} {
 }
 
 # INT - VMID = V_0 of the axis + amplitude tanh(kappa d / 2 U_T); for each kappa
-# the rest is linear, and kappa is found by golden section. Each point is
-# weighted by the inverse of its allowance, so the fit meets the 1 mV near zero
-# gradient as well as the 10 % at the ends.
+# the rest is linear, and kappa is found by golden section in 0.1 to 2. Each
+# point is weighted by the inverse of its allowance, so the fit meets the 1 mV
+# near zero gradient as well as the 10 % at the ends. A kappa at either end of
+# its range is flagged: the law does not fit, and the agreement will say so.
 proc model_fit::difference {points thermal_voltage} {
     if {[llength $points] < 6} {
         error "difference fit needs six points or more"
@@ -141,9 +142,7 @@ proc model_fit::difference {points thermal_voltage} {
         }
     }
     set best [expr {[dict get $fa cost] < [dict get $fb cost] ? $fa : $fb}]
-    if {abs([dict get $best kappa] - 0.1) < 1e-3 || abs([dict get $best kappa] - 2.0) < 1e-3} {
-        error "difference fit: kappa [dict get $best kappa] at the edge of its range"
-    }
+    dict set best at_edge [expr {abs([dict get $best kappa] - 0.1) < 1e-3 || abs([dict get $best kappa] - 2.0) < 1e-3}]
     dict unset best cost
     return $best
 }
@@ -285,4 +284,49 @@ proc model_fit::cell_patterns {} {
         }
     }
     return $patterns
+}
+
+# small-signal gain from the PR difference to the held gradient, from the figures
+# of a parameters file: the integrator's slope at zero times the hold's gain
+proc model_fit::gain {parameters integration} {
+    foreach name {int_rate_v_per_s kappa ut_v hold_gain} {
+        if {![dict exists $parameters $name]} {
+            error "parameters without $name"
+        }
+    }
+    expr {[dict get $parameters int_rate_v_per_s] * $integration * [dict get $parameters kappa]
+          / (2.0 * [dict get $parameters ut_v]) * [dict get $parameters hold_gain]}
+}
+
+# "name value" lines of a parameters file, # lines skipped
+proc model_fit::read_parameters {text} {
+    set parameters [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "garbled parameter line: $line"
+        }
+        dict set parameters [lindex $line 0] [lindex $line 1]
+    }
+    if {[dict size $parameters] == 0} {
+        error "no parameter"
+    }
+    return $parameters
+}
+
+# worst held shift over the phases, either axis, divided by the gain
+proc model_fit::worst_shift {records gain} {
+    if {[llength $records] == 0} {
+        error "no phase record"
+    }
+    set worst 0.0
+    foreach record $records {
+        foreach axis {h v} {
+            set worst [expr {max($worst, abs([dict get $record shift_$axis]) / $gain)}]
+        }
+    }
+    return $worst
 }

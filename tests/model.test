@@ -52,14 +52,18 @@ test difference-sign "an inverted law gives a negative amplitude" -body {
     expr {[dict get $fit amplitude_v] < -0.4}
 } -result 1
 
-test difference-linear "a straight line drives kappa to the edge of its range, which fails" -body {
+test difference-linear "a straight line drives kappa to the edge of its range, which is flagged" -body {
     set points {}
     foreach difference {-0.06 -0.03 0 0.03 0.06 0.01} {
         lappend points [list h $difference [expr {4.0 * $difference}]]
         lappend points [list v $difference [expr {4.0 * $difference + 0.001}]]
     }
-    model_fit::difference $points 0.025852
-} -returnCodes error -match glob -result {*edge of its range*}
+    dict get [model_fit::difference $points 0.025852] at_edge
+} -result 1
+
+test difference-not-at-edge "a tanh law is not flagged" -body {
+    dict get [model_fit::difference [tanh_points 0.72 0.41 0 0 1] 0.025852] at_edge
+} -result 0
 
 test difference-axis "an unknown axis fails" -body {
     model_fit::difference {{x 0 0} {h 0.01 0.1} {h 0.02 0.2} {v 0 0} {v 0.01 0.1} {v 0.02 0.2}} 0.025852

@@ -23,7 +23,7 @@ module agreement_tb;
     bobgrad_receptor_model up_receptor    (.iph(up_iph),    .pr(pr_up));
     bobgrad_receptor_model down_receptor  (.iph(down_iph),  .pr(pr_down));
 
-    bobgrad_model cell (
+    bobgrad_model pixel (
         .iph(iph), .pr_left(pr_left), .pr_right(pr_right), .pr_up(pr_up), .pr_down(pr_down),
         .vdd(vdd), .vmid(vmid), .vth(vth),
         .axis(axis), .integrate(integrate), .reset(reset), .sample_h(sample_h),
