@@ -157,4 +157,41 @@ test patterns-ratio "frame 4 is 4:1 right over left at 200 pA and up under down"
         [near [expr {sqrt($left * $right)}] 200e-12 1e-20]
 } -result {1 1 1}
 
+# gain from a parameters file
+test gain-known "the gain of the fitted law" -body {
+    set parameters [dict create int_rate_v_per_s 1e5 kappa 0.7 ut_v 0.025 hold_gain 0.98]
+    near [model_fit::gain $parameters 4e-6] [expr {0.4 * 0.7 / 0.05 * 0.98}] 1e-9
+} -result 1
+
+test gain-missing "a parameters file without kappa fails" -body {
+    model_fit::gain [dict create int_rate_v_per_s 1e5 ut_v 0.025 hold_gain 1] 4e-6
+} -returnCodes error -match glob -result {*without kappa}
+
+test parameters-known "comments are skipped and values read" -body {
+    dict get [model_fit::read_parameters "# generated\nkappa 0.7\nut_v 2.5e-2\n"] ut_v
+} -result 2.5e-2
+
+test parameters-garbled "a word for a value fails" -body {
+    model_fit::read_parameters "kappa seven\n"
+} -returnCodes error -match glob -result {garbled*}
+
+test parameters-empty "an empty file fails" -body {
+    model_fit::read_parameters "# nothing\n"
+} -returnCodes error -result {no parameter}
+
+# worst ripple shift
+test worst-shift-first "the largest shift is found when it comes first, of either sign" -body {
+    set records [list [dict create shift_h -0.004 shift_v 0.001] [dict create shift_h 0.002 shift_v 0.001]]
+    near [model_fit::worst_shift $records 4.0] 0.001 1e-12
+} -result 1
+
+test worst-shift-last "the largest shift is found when it comes last, on the V axis" -body {
+    set records [list [dict create shift_h 0.002 shift_v 0.001] [dict create shift_h 0.001 shift_v 0.004]]
+    near [model_fit::worst_shift $records 4.0] 0.001 1e-12
+} -result 1
+
+test worst-shift-none "no record fails" -body {
+    model_fit::worst_shift {} 4.0
+} -returnCodes error -result {no phase record}
+
 cleanupTests
