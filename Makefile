@@ -11,7 +11,7 @@ SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset
+.PHONY: all netlists rtl sequencer layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset
 
 all: netlists rtl layout
 
@@ -32,6 +32,10 @@ rtl: $(SEQUENCER)
 build/rtl/bobgrad_sequencer.vvp: rtl/bobgrad_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# self-checking bench and reset test of the sequencer in Icarus
+sequencer:
+	tclsh scripts/sequencer.tcl
 
 layout: build/layout/core.mag
 

@@ -89,7 +89,8 @@ yet is listed in ``signoff/pending``.
      - moderate
      - CLEAR port, held by the sequencer while RST_N is low.
      - frame bench starts from VDD at 0 V with CLEAR and checks SAL low; the
-       sequencer's reset test in Icarus is not built yet.
+       sequencer's reset test in Icarus (row sequencer_failures) fails on any
+       unknown output, and its self-checking bench checks SAL low after CLEAR.
    * - R10
      - Patterns and ripple phases as separate runs add up to about 227 CPU minutes.
      - moderate

@@ -130,7 +130,9 @@ plus overrides such as `make sim BENCH=frame CORNER=ss_1v62_0C
 ARGS="iph=1e-10"`, or `ARGS="seed=7"` for one draw of the kit's mismatch. It
 simulates the schematic netlists with the core's estimated wire loads; `signoff
 sim signoff/bobgrad.toml BENCH --corner NAME` simulates the extracted core.
-`make unit` runs the script tests alone. `make layout` draws the core into
+`make unit` runs the script tests alone. `make sequencer` runs the
+sequencer's self-checking bench and its reset test in Icarus
+(`doc/sequencer.rst`). `make layout` draws the core into
 `build/layout`, and `make picture` renders `doc/core_layout.png` from it.
 
 Longer sweeps stay out of CI, and their results are recorded:
@@ -148,7 +150,7 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `xschem/` | leaf schematics and symbols: photoreceptor, bias, difference, sample_hold, comparator, saliency, drivers |
 | `spice/` | the cell and the core above the leaves, and the core's estimated wire loads for schematic runs |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
-| `rtl/` | the frame sequencer |
+| `rtl/` | the frame sequencer, and in `rtl/tb/` its self-checking bench and reset test for Icarus |
 | `benches/` | ngspice testbenches and the fixture that places the cell among four neighbours |
 | `scripts/` | Tcl run, sweep and measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
