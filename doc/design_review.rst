@@ -58,8 +58,9 @@ yet is listed in ``signoff/pending``.
      - serious
      - Model and datasheet use the tanh law with V_0. The gain for the threshold is
        measured at a difference of 5 mV or less.
-     - frame bench measures G from a 1.12:1 step (about 4 mV); the model bench is
-       not built yet.
+     - frame bench measures G from a 1.12:1 step (about 4 mV); the model bench
+       fits the tanh law with V_0 to eleven differences from -60 to +60 mV on each
+       axis and holds it to the whole cell (row model_agreement, doc/model.rst).
    * - R6
      - pfet_01v8 needs about 0.86 V source-gate at ss and 0 C. The sample-and-hold
        input tops out near 1.30 V and the mirror leaves its diode-side pair device
@@ -106,7 +107,8 @@ yet is listed in ``signoff/pending``.
      - The held gradient is GRAD minus VMID, in the model and the transistors alike,
        and both the error and the 10 % allowance are taken from it, with the 1 mV
        floor kept.
-     - model bench, not built yet; the rule stands with its pending row.
+     - model bench (row model_agreement): ``model_fit::agreement`` takes GRAD minus
+       VMID from both sides, and its tests include a model at half the gain.
 
 Second round: the first cut at crossed corners and near the threshold
 ---------------------------------------------------------------------
