@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # model bench: block runs at the corner, the model's fit, the model in Icarus, and its agreement
 
+source [file join [file dirname [file normalize [info script]]] project.tcl]
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 
 proc fail {message} {
@@ -24,25 +25,6 @@ proc write_text {path text} {
     close $handle
 }
 
-# project includes inlined with $ROOT set; the core itself comes from the netlist
-proc expand {text} {
-    set root $::root
-    set text [string map [list {$ROOT} $root] $text]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
-            && [string match $root/* $path]} {
-            if {$path eq "$root/spice/core.spice"} {
-                fail "a model deck must take the core from the sign-off netlist"
-            }
-            lappend lines "* from $path" [expand [read_text $path]]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
 # one deck in its own folder under the run folder; returns its log
 proc simulate {name includes parameters} {
     set folder [file join $::run_folder $name]
@@ -56,20 +38,14 @@ proc simulate {name includes parameters} {
         lappend text ".include \$ROOT/$include"
     }
     lappend text {*}[lrange $body 1 end]
-    set text [expand [join $text \n]]
+    if {[catch {project::expand [join $text \n]} text]} {
+        fail $text
+    }
+    if {[string first "* from $::root/spice/core.spice" $text] >= 0} {
+        fail "$name takes the core's schematic; a model deck must take it from the sign-off netlist"
+    }
     foreach {parameter value} $parameters {
         set text [string map [list "\n.end\n" "\n.param $parameter=$value\n.end\n"] $text]
-    }
-
-    # ngspice folds the case of a co-simulation path, so it gets a plain link
-    set count 0
-    while {[regexp {sim_args=\["(/[^"]*)"\]} $text -> target]} {
-        if {![file readable $target]} {
-            fail "missing co-simulation file $target (run make rtl)"
-        }
-        incr count
-        file link -symbolic [file join $folder cosim$count] $target
-        set text [string map [list "\"$target\"" "\"./cosim$count\""] $text]
     }
     write_text [file join $folder run.sp] $text
 
@@ -95,7 +71,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEM
         fail "$name is not set; run this bench through signoff"
     }
 }
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root $project::root
 set run_folder [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set thermal_voltage [expr {1.380649e-23 * ($::env(SIGNOFF_TEMP) + 273.15) / 1.602176634e-19}]
