@@ -11,7 +11,7 @@ SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl sequencer layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset flow noise model-parameters model-records
+.PHONY: all netlists rtl sequencer layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset flow noise model-parameters model-records offset-split
 
 all: netlists rtl layout
 
@@ -82,6 +82,12 @@ comparator-offset: all
 noise: netlists
 	@mkdir -p build
 	set -o pipefail; tclsh scripts/noise.tcl -jobs 2 | tee build/noise.txt
+
+# threshold sensitivity of every matched device at the three corners, about
+# 15 CPU minutes; the results are recorded in doc/error_budget.rst
+offset-split: netlists
+	@mkdir -p build
+	set -o pipefail; tclsh scripts/offset_split.tcl -jobs 2 | tee build/offset_split.txt
 
 # the sequencer bench reads the model's figures at typical from a committed
 # copy; this target makes them again with the model bench on the extracted core
