@@ -84,7 +84,7 @@ noise: netlists
 	set -o pipefail; tclsh scripts/noise.tcl -jobs 2 | tee build/noise.txt
 
 # threshold sensitivity of every matched device at the three corners, about
-# 15 CPU minutes; the results are recorded in doc/error_budget.rst
+# 13 minutes on two cores; the results are recorded in doc/error_budget.rst
 offset-split: netlists
 	@mkdir -p build
 	set -o pipefail; tclsh scripts/offset_split.tcl -jobs 2 | tee build/offset_split.txt

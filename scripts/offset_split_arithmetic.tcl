@@ -1,4 +1,4 @@
-# Arithmetic of the offset split: gate shift sources, Pelgrom sigmas, records
+# Arithmetic of the offset split
 
 namespace eval offset_split {
     # threshold matching AVT in mV um, from the kit's models_global.spice
@@ -169,18 +169,4 @@ proc offset_split::worst {values} {
         }
     }
     return [list $name [dict get $values $name]]
-}
-
-# Scales each block's estimate by one factor so that their root sum of squares
-# meets a measured total; returns the dict of scaled values.
-proc offset_split::scale_to {values total} {
-    set sum [rss [dict values $values]]
-    if {$sum <= 0} {
-        error "estimates sum to zero"
-    }
-    set scaled [dict create]
-    dict for {key value} $values {
-        dict set scaled $key [expr {$value * $total / $sum}]
-    }
-    return $scaled
 }

@@ -127,9 +127,4 @@ test worst-last "largest magnitude last in the dict" -body {
 test worst-empty "nothing to pick from fails" -body {
     offset_split::worst {}
 } -returnCodes error -result "no values to pick the worst from"
-test scale-known "3 and 4 scaled to a total of 10" -body {
-    set scaled [offset_split::scale_to {receptors 3 difference 4} 10]
-    list [near [dict get $scaled receptors] 6.0 1e-12] [near [dict get $scaled difference] 8.0 1e-12]
-} -result {ok ok}
-
 cleanupTests

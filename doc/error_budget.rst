@@ -1,0 +1,413 @@
+Decision error budget
+=====================
+
+The salient bit is set when both held gradients lie outside the window
+VMID plus or minus VTH - VMID, where VTH - VMID is 20 mV times the
+small-signal gain G. We refer every error to the photoreceptor (PR)
+difference through G, as the threshold itself is referred, and compare it with
+the room that the 4:1 patterns leave.
+
+The decision can go wrong in two ways:
+
+- Set side. A 4:1 photocurrent ratio on both axes must set the bit. It fails
+  when an error pulls the weaker axis back inside the window, so the margin is
+  the smaller of the two axes' 4:1 signals minus the threshold.
+- Clear side. A 4:1 ratio on one axis alone must leave the bit low. The other
+  axis sits at 1:1, and the bit is wrongly set when the offset of that axis
+  reaches the threshold, so the margin is the threshold minus that offset.
+
+The same sources act on both sides. The random ones are the mismatch of the
+photoreceptors, the difference circuit and the sample-and-hold, the offset of
+the comparator edge, and noise. We take them at three sigma, as one root sum of
+squares. The systematic ones are the integrator's zero-gradient offset V_0, the
+hold pedestal, the trip points of the window edges with nominal devices, and
+the supply ripple, and we add their magnitudes linearly to the random part.
+
+Sources of the figures
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Figure
+     - Run
+     - Netlist
+   * - Mismatch split by device, all corners
+     - ``make offset-split`` on commit 00a2c56 (below)
+     - schematic leaves with the core's estimated wire loads
+   * - Gradient offset sigma before trim, 3.40 (H) and 3.06 (V) mV
+     - offset bench, 30 seeds at tt, CI run of commit 700117a ("bobgrad", Results)
+     - extracted core, schematic photoreceptors, bias and drivers
+   * - Comparator offset sigma, 1.04 to 1.31 mV at G = 4.662
+     - ``make comparator-offset``, 30 seeds at tt ("Comparator offset", Results)
+     - schematic, before the park switch was removed
+   * - G, V_0, hold pedestal, window edges, PR difference at 4:1
+     - model bench, ``make model-records`` on commit 002520b, each corner
+     - extracted core, schematic photoreceptors, bias, drivers and saliency
+   * - Hold pedestal at 70 C
+     - hold bench, CI run of commit 700117a ("bobgrad", Results)
+     - extracted core
+   * - Held shift under 20 mV ripple, referred
+     - ripple bench, CI run of commit 700117a ("bobgrad", Results)
+     - extracted core
+   * - Noise, photoreceptors at 100 pA
+     - ``make noise`` on commit c9bf5f5 ("Noise estimate", Results)
+     - schematic, an estimate from ``.noise``
+
+The model bench gave G = 4.337, 4.292 and 4.315 at tt, ss and ff from its law
+fit, and every figure at GRAD below is divided by the G of its own corner.
+
+Offset split by device
+----------------------
+
+The offset bench measures the whole mismatch of the held gradient at once. To
+see which devices set it, ``make offset-split`` (``tclsh
+scripts/offset_split.tcl -jobs 2``) puts a voltage source in series with the
+gate of one matched device at a time and measures how far the decision moves.
+The shift stands for a threshold shift of that device alone. Each slope is
+multiplied by the device's Pelgrom sigma, AVT / sqrt(W L), with AVT of 3.4,
+5.9, 5.5 and 10.9 mV um for nfet_01v8, pfet_01v8, nfet_01v8_lvt and
+pfet_01v8_lvt. W is the total width over the fingers, since the fingers of one
+instance share one draw, and no matched device uses m. The decks are
+``benches/offset_split_dc.sp`` and ``benches/offset_split_edge.sp``, and the
+arithmetic is tested in ``tests/offset_split.test``.
+
+- Photoreceptor. An operating point of one receptor with the load of four
+  pairs at 100 pA, 1 nA and 5 nA, with plus and minus 2 mV at the gate. The
+  slope is the shift of PR itself, which is already the PR difference. Two
+  receptors form each axis, so their sum is sqrt(2) times one receptor.
+- Difference circuit. An operating point of the core in the integrating phase
+  with the trim at code 00000, INT held at VMID by a source and the pair inputs
+  at the level of a 1 nA receptor. The offset shows as the current into INT,
+  and it is divided by the current that the same shift gives on the pair's own
+  input device. The pair therefore reads exactly 1, and the others are
+  referred by the transconductance of the same run.
+- Sample-and-hold. The same operating point with the loop sampling. The shift
+  of GRAD is divided by G.
+- Comparator. The trip point of the upper H edge, found by eight halvings of
+  plus and minus 6 mV at GRAD (0.047 mV resolution), nominal and with 4 mV at
+  one gate, divided by G. The saliency block runs one decision per transient,
+  with 0.5 ns breakpoints over the 60 ns around FIRE, and each run checks that
+  FIRE fell inside them.
+
+The run took 755 s on two cores (three corners, 9 ngspice runs). Each cell
+below gives the slope (referred mV per mV at the gate) and, after the slash,
+the referred sigma in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 14 16 16 16
+
+   * - Device
+     - Model, W by L (um)
+     - Sigma (mV)
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, 0 C
+     - ff, 1.98 V, 70 C
+   * - Receptor feedback Mfb
+     - nfet_01v8, 4 by 4
+     - 0.850
+     - -0.993 / 0.844
+     - -0.993 / 0.844
+     - -0.993 / 0.844
+   * - Receptor amplifier Mamp
+     - nfet_01v8, 6 by 2.7
+     - 0.845
+     - -1.213 / 1.024
+     - -1.204 / 1.017
+     - -1.226 / 1.035
+   * - Receptor load Mload1
+     - pfet_01v8, 0.5 by 16
+     - 2.086
+     - -0.099 / 0.206
+     - -0.089 / 0.186
+     - -0.110 / 0.228
+   * - Receptor load Mload2
+     - pfet_01v8, 0.5 by 16
+     - 2.086
+     - -0.206 / 0.429
+     - -0.187 / 0.391
+     - -0.226 / 0.472
+   * - Pair MRIGHT, MLEFT (each)
+     - nfet_01v8, 8 by 2, nf 2
+     - 0.850
+     - 1.000 / 0.850
+     - 1.000 / 0.850
+     - 1.000 / 0.850
+   * - Mirror MLOAD, MOUT (each)
+     - pfet_01v8_lvt, 1 by 16
+     - 2.725
+     - 0.358 / 0.976
+     - 0.356 / 0.971
+     - 0.370 / 1.007
+   * - Cascodes MCASA, MCASB (each)
+     - nfet_01v8_lvt, 8 by 0.5, nf 2
+     - 2.750
+     - 0.008 / 0.021
+     - 0.009 / 0.026
+     - 0.007 / 0.019
+   * - Trim diode, reference and bits
+     - nfet_01v8 and pfet_01v8
+     - 0.62 to 3.40
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Hold OTA pair MINP, MINN (each)
+     - nfet_01v8, 4 by 2, nf 2
+     - 1.202
+     - 0.229 / 0.275
+     - 0.231 / 0.278
+     - 0.230 / 0.277
+   * - Hold OTA loads MLOADA, MLOADB, MCOPYA, MCOPYB (each)
+     - pfet_01v8_lvt, 1 by 4
+     - 5.450
+     - 0.122 to 0.125 / 0.67 to 0.68
+     - 0.124 to 0.127 / 0.67 to 0.69
+     - 0.126 to 0.129 / 0.69 to 0.70
+   * - Hold OTA sinks MSINKD, MSINK (each)
+     - nfet_01v8, 2 by 4, nf 2
+     - 1.202
+     - 0.208 / 0.251
+     - 0.209 / 0.252
+     - 0.213 / 0.256
+   * - Hold follower MFOLLOW
+     - pfet_01v8_lvt, 2 by 0.5
+     - 10.900
+     - 0.002 / 0.019
+     - 0.002 / 0.019
+     - 0.002 / 0.019
+   * - Comparator pair MI_x, MI_y (each)
+     - nfet_01v8, 4 by 0.5, nf 2
+     - 2.404
+     - 0.262 / 0.630 to 0.637
+     - 0.262 / 0.630
+     - 0.272 / 0.653 to 0.660
+   * - Comparator latch MN_p, MN_q (each)
+     - nfet_01v8, 1 by 0.3
+     - 6.208
+     - 0.022 / 0.134 to 0.151
+     - 0.033 / 0.203
+     - 0.022 / 0.135
+   * - Comparator latch MP_p, MP_q (each)
+     - pfet_01v8_lvt, 1 by 0.35
+     - 18.424
+     - 0.019 / 0.349 to 0.398
+     - 0.008 / 0.151
+     - 0.027 / 0.500
+   * - Comparator plate switches MS_xe, MS_ye, MS_xt, MS_yt (each)
+     - pfet_01v8_lvt, 0.42 by 0.35
+     - 28.429
+     - 0.003 to 0.005 / 0.08 to 0.15
+     - 0.003 to 0.006 / 0.08 to 0.16
+     - 0.005 / 0.15
+   * - Comparator precharge and tracking switches (8)
+     - pfet_01v8 and lvt devices, 0.42 wide
+     - 21.9 to 28.4
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+The V axis gives the same figures as the H axis to the third decimal, since
+its pair, sample-and-hold and mirror are the same devices or copies of them.
+The trim reads zero because at code 00000 no trim current flows. The
+comparator's switches move the trip by less than one step of the search
+(0.0027 referred per mV at the gate), so a zero there means under about
+0.08 mV, and the switches that read one or two steps are at the resolution
+of the run.
+
+Block sums, root sums of squares of the column above, in mV sigma referred to
+the PR difference:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - tt
+     - ss
+     - ff
+   * - One photoreceptor, 1 nA (100 pA and 5 nA within 0.01 mV)
+     - 1.410
+     - 1.391
+     - 1.435
+   * - Two photoreceptors of one axis
+     - 1.994
+     - 1.967
+     - 2.029
+   * - Difference circuit, one axis
+     - 1.830
+     - 1.824
+     - 1.862
+   * - Sample-and-hold, one axis
+     - 1.447
+     - 1.465
+     - 1.487
+   * - Held gradient, estimate
+     - 3.069
+     - 3.056
+     - 3.130
+   * - Held gradient, offset bench (30 seeds)
+     - 3.40 (H), 3.06 (V)
+     - not run
+     - not run
+   * - Upper H comparator edge, estimate
+     - 1.087
+     - 1.000
+     - 1.222
+   * - Comparator edges, comparator-offset run
+     - 1.04 to 1.31 at G = 4.662
+     - not run
+     - not run
+
+The estimate of the held gradient is within 10 % of both measured axes, well
+inside the spread of a 30-seed sigma (about 13 %). Three findings stand out.
+The receptor amplifier and feedback devices, not the PMOS load, set the
+receptor's share, because the long load reaches PR with a slope of only 0.1 to
+0.2. The lvt mirror contributes as much as the pair, because its 16 um2 of
+pfet_01v8_lvt has a sigma of 2.7 mV and still reaches the output with a third
+of its gate shift. The sample-and-hold, which the planned budget leaves out, adds
+1.45 mV through the lvt loads of its OTA. In the comparator the input pair
+carries most of the offset, and the latch PMOS add up to 0.5 mV at ff. The
+estimate for the edge (1.09 mV at tt) lies inside the measured 1.04 to 1.31 mV,
+and it leaves out the mismatch of the sampling capacitors.
+
+Budget
+------
+
+The split sets the shares, and the measured totals set the size. The three
+mismatch rows are the split's figures times 3.40 / 3.069 = 1.108, so that
+together they give the 3.40 mV of the worse axis in the offset bench. No
+mismatch run exists at ss and ff, so the same factor is used there. The
+comparator row is the worst edge of the comparator-offset run, 1.31 mV at
+G = 4.662, that is 6.11 mV at GRAD, referred again through the model bench's
+G of 4.337, and at ss and ff scaled by the split's ratio of that corner to tt.
+The noise row is the total of the noise estimate with the photoreceptors at
+100 pA. The systematic rows take the larger of the H and V axes, and for the
+pedestal the larger of the model bench at the corner and the hold bench at
+70 C. The window edges are the largest of the four trip offsets with nominal
+devices.
+
+All figures are in mV referred to the PR difference. Random rows give sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, 0 C
+     - ff, 1.98 V, 70 C
+   * - Photoreceptor mismatch, two receptors
+     - 2.21
+     - 2.18
+     - 2.25
+   * - Difference offset
+     - 2.03
+     - 2.02
+     - 2.06
+   * - Sample-and-hold offset
+     - 1.60
+     - 1.62
+     - 1.65
+   * - Comparator offset
+     - 1.41
+     - 1.30
+     - 1.58
+   * - Noise (estimate from ``.noise``)
+     - 0.75
+     - 0.65
+     - 0.92
+   * - Random, root sum of squares
+     - 3.76
+     - 3.68
+     - 3.92
+   * - Random, 3 sigma
+     - 11.27
+     - 11.05
+     - 11.77
+   * - V_0 of the integrator (0.44, 0.67, 2.16 mV at GRAD)
+     - 0.10
+     - 0.16
+     - 0.50
+   * - Hold pedestal (2.11, 1.17, 3.22 mV at GRAD)
+     - 0.49
+     - 0.27
+     - 0.75
+   * - Window edges, nominal devices (1.19, 3.94, 0.69 mV at GRAD)
+     - 0.27
+     - 0.92
+     - 0.16
+   * - Supply ripple, 20 mV at 1 MHz
+     - 0.16
+     - 0.16
+     - 0.18
+   * - Systematic, sum
+     - 1.02
+     - 1.51
+     - 1.59
+   * - Total, 3 sigma plus systematic
+     - 12.29
+     - 12.56
+     - 13.35
+   * - Smallest PR difference at 4:1 (200 pA, 1 nA, 5 nA)
+     - 48.47
+     - 43.86
+     - 53.88
+   * - Set side, margin from the PR difference
+     - 28.47
+     - 23.86
+     - 33.88
+   * - Set side, margin from the held 4:1 gradient through G
+     - 23.44
+     - 19.28
+     - 26.89
+   * - Clear side, margin
+     - 20.00
+     - 20.00
+     - 20.00
+   * - Left on the set side (held gradient)
+     - 11.15
+     - 6.72
+     - 13.54
+   * - Left on the clear side
+     - 7.71
+     - 7.44
+     - 6.65
+
+The held gradient follows a tanh, so a 4:1 pattern gives less at GRAD than G
+times its PR difference. We therefore also read the set side from the held 4:1
+gradient of the weaker axis divided by G (188.4, 168.6 and 202.4 mV at GRAD in
+the model bench's whole-cell run), which is the tighter of the two and is the
+one the table leaves over. Errors that enter at the photoreceptors see only
+0.64 of G at 4:1, so this reading is conservative for them. The clear side is
+the tightest at tt and ff, and the set side at ss, where the 4:1 signal is
+smallest. Every corner keeps at least 6.6 mV, a third of the threshold.
+
+Against the planned budget in section "Decision error budget" of "bobgrad
+architecture" (9.3 mV random plus 3 mV) the random part is about 2 mV larger,
+mostly from the sample-and-hold offset that it leaves out, from noise and from the
+comparator. The comparator's sigma of 1.30 to 1.58 mV is above the 1 mV that
+the planned budget allots to it, and the row comparator_offset stays open in
+``signoff/pending``.
+
+Not covered
+-----------
+
+- Crossed corners. V_0 at GRAD reaches about 9 mV (2 mV referred) at fs and
+  70 C on the schematic, which would add about 1.5 mV to the systematic sum
+  there (row v0_crossed in ``signoff/pending``).
+- Mismatch away from tt. The offset bench and the comparator-offset run are at
+  tt only, and ss and ff use the tt scale factor on their own split.
+- The trim. The budget is before trim. The split reads the trim devices at
+  code 00000, where they carry no current, so the mismatch of the trim steps
+  themselves is not in it.
+- Gain mismatch. VTH is common to the array, so a cell whose G differs from
+  the nominal one sees a different referred threshold. The frame bench's 30
+  seeds gave a G sigma of 0.24 (about 5 %), that is about 1 mV at the
+  threshold, which the table does not include.
+- The mismatch of capacitors (C_int, C_hold and the comparator's plates), of
+  the bias leaf and of the tail devices, which the split does not shift. The
+  offset bench and the comparator-offset run include them.
+- Noise below 1 Hz and the other items listed as not estimated in the noise
+  estimate.
