@@ -268,7 +268,7 @@ receptor's share, because the long load reaches PR with a slope of only 0.1 to
 pfet_01v8_lvt has a sigma of 2.7 mV and still reaches the output with a third
 of its gate shift. The sample-and-hold, which the planned budget leaves out, adds
 1.45 mV through the lvt loads of its OTA. In the comparator the input pair
-carries most of the offset, and the latch PMOS add up to 0.5 mV at ff. The
+carries most of the offset, and each latch PMOS reaches 0.5 mV at ff. The
 estimate for the edge (1.09 mV at tt) lies inside the measured 1.04 to 1.31 mV,
 and it leaves out the mismatch of the sampling capacitors.
 
@@ -382,7 +382,7 @@ the model bench's whole-cell run), which is the tighter of the two and is the
 one the table leaves over. Errors that enter at the photoreceptors see only
 0.64 of G at 4:1, so this reading is conservative for them. The clear side is
 the tightest at tt and ff, and the set side at ss, where the 4:1 signal is
-smallest. Every corner keeps at least 6.6 mV, a third of the threshold.
+smallest. Every corner keeps at least 6.6 mV, about a third of the threshold.
 
 Against the planned budget in section "Decision error budget" of "bobgrad
 architecture" (9.3 mV random plus 3 mV) the random part is about 2 mV larger,
