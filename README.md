@@ -111,11 +111,15 @@ row. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 `signoff/pending` has rows the verdict is SIGNOFF OPEN.
 
 It also needs ngspice 45 with XSPICE and the Icarus co-simulation library
-(`ivlng`), xschem, Icarus Verilog, Magic, Netgen and KLayout (which `signoff`
-runs for the drawn core), `tclsh` with tcltest, GNU make and the sky130A kit
-under `$PDK_ROOT`. `make picture` also needs a Python with the klayout module
-(`$PYTHON_EXE`). `.ci/run` installs the Debian packages among these and stops
-with a message when one of the others is missing.
+(`ivlng`), xschem, Icarus Verilog with SystemVerilog (`-g2012`) for the
+sequencer and the real-number model, Magic, Netgen and KLayout (which `signoff`
+runs for the drawn core), OpenROAD and Yosys with its built-in slang front end
+and the stock OpenROAD flow scripts under `$FLOW_HOME` (the `flow` bench),
+`tclsh` with tcltest, GNU make and the sky130A kit under `$PDK_ROOT`. `make
+picture` also needs a Python with the klayout module (`$PYTHON_EXE`), and `make
+model-records` a Python 3 with matplotlib for the datasheet curves. `.ci/run`
+installs the Debian packages among these and stops with a message when one of
+the others is missing; it does not make the curves.
 
 ## Commands
 
@@ -147,6 +151,8 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `make frame-mismatch` | the frame bench over 30 mismatch seeds at typical | `doc/sweeps.rst` |
 | `make comparator-offset` | the edges of the four comparators over 30 mismatch seeds | `doc/comparator_offset.rst` |
 | `make noise` | the noise estimate from `.noise` at the three corners | `doc/noise.rst` |
+| `make offset-split` | the threshold sensitivity of every matched device, for the error budget | `doc/error_budget.rst` |
+| `make model-records` | the model bench at the three corners, the model over 36 phases of a supply sine, the datasheet curves and the model figures that the sequencer bench reads | `doc/model.rst`, `doc/datasheet.rst` |
 
 ## Layout of the repository
 
@@ -156,9 +162,10 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `spice/` | the cell and the core above the leaves, and the core's estimated wire loads for schematic runs |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `rtl/` | the frame sequencer, and in `rtl/tb/` its self-checking bench and reset test for Icarus |
+| `model/` | the real-number SystemVerilog model of the pixel, its benches in `model/bench/`, and the figures at typical in `model/parameters/` |
 | `flow/` | the sequencer's settings and constraints for the OpenROAD flow, and the timing and check scripts run on its result (`make flow`, `doc/flow.rst`) |
 | `benches/` | ngspice testbenches and the fixture that places the cell among four neighbours |
 | `scripts/` | Tcl run, sweep and measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | tcltest tests of the scripts, their own cases, and the planted faults |
-| `doc/` | the design review table, the layout, the sweeps, and notes on each design failure |
+| `doc/` | the datasheet, the model, the error budget, the design review table, the layout, the sequencer and its flow, the noise estimate, the sweeps, and notes on each design failure |
