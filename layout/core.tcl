@@ -7,7 +7,6 @@ foreach cell {core difference sample_hold} { file delete -force $cell.mag }
 # device sizes as in the schematics: kind, total W, L, fingers
 array set size {
     difference.XMTAIL     {nfet_01v8 1 4 1}
-    difference.XMGATE     {nfet_01v8 0.42 0.15 1}
     difference.XMSTEERH   {nfet_01v8 1 0.15 1}
     difference.XMSTEERV   {nfet_01v8 1 0.15 1}
     difference.XMRIGHT    {nfet_01v8 8 2 2}
@@ -390,14 +389,14 @@ set G1 9.2; set G2 9.7; set G3 10.2; set G4 10.7; set G5 11.2
 set yT 12.3; set yv 13.0
 set SA 13.6; set SB 14.1; set SE 14.6; set SD 15.1; set SC 15.6
 foreach {name device x} {tinth XMTINTH 10.0 taxh XMTAXH 11.0 tposh XMTPOSH 12.0 tnegh XMTNEGH 13.0 invnh XMINVNH 14.0
-        steerh XMSTEERH 18.0 steerv XMSTEERV 19.0 gate XMGATE 20.0
+        steerh XMSTEERH 18.0 steerv XMSTEERV 19.0
         invnv XMINVNV 26.0 tnegv XMTNEGV 27.0 tposv XMTPOSV 28.0 taxv XMTAXV 29.0 tintv XMTINTV 30.0} {
     strip $name $x $yT [in difference $device] topc 0 botc 1
 }
 strip tail 23.0 $yT [in difference XMTAIL] topc 0 botc 1
 
 # gates down to the levels under the row
-foreach {name lvl} [list tinth $G1 gate $G1 tintv $G1 taxh $G2 steerh $G2 steerv $G2 taxv $G2 \
+foreach {name lvl} [list tinth $G1 tintv $G1 taxh $G2 steerh $G2 steerv $G2 taxv $G2 \
         tnegh $G3 invnh $G3 invnv $G3 tnegv $G3 tail $G4 tposv $G4 tposh $G5] {
     stub [gx $name 0] [expr {[padb $name] - 0.1}] $lvl
 }
@@ -409,11 +408,11 @@ path metal1 [list [gx invnv 0] $G3 41.0 $G3]
 path metal1 [list -0.2 $G4 [gx tail 0] $G4]
 
 # bridges between neighbouring columns, then stubs up to the tracks above the row
-foreach {a b} {tinth taxh tposh tnegh steerh steerv gate tail tnegv tposv taxv tintv} {
+foreach {a b} {tinth taxh tposh tnegh steerh steerv tnegv tposv taxv tintv} {
     path metal1 [list [col $a 1] $yT [col $b 0] $yT] 0.23
 }
 foreach {name k lvl} [list tinth 0 $SB taxh 1 $SE tposh 0 $SC tnegh 0 $SE tnegh 1 $SD invnh 0 $SA \
-        steerh 0 $SA steerh 1 $SB gate 0 $SB steerv 1 $SA invnv 1 $SE tnegv 0 $SD tposv 0 $SB tposv 1 $SC \
+        steerh 0 $SA steerh 1 $SB tail 0 $SB steerv 1 $SA invnv 1 $SE tnegv 0 $SD tposv 0 $SB tposv 1 $SC \
         taxv 0 $SB tintv 1 $SA] {
     ext $name $k $yv
     stub [col $name $k] $yv $lvl
@@ -429,7 +428,7 @@ path metal1 [list $pc3 $SA [col steerh 0] $SA]
 path metal1 [list [col steerv 1] $SA $pc5 $SA]
 path metal1 [list [col tintv 1] $SA $xsv $SA]
 path metal1 [list [col tinth 0] $SB $xrsh $SB]
-path metal1 [list [col steerh 1] $SB [col gate 0] $SB]
+path metal1 [list [col steerh 1] $SB [col tail 0] $SB]
 path metal1 [list [col tposv 0] $SB [col taxv 0] $SB]
 path metal1 [list [col taxh 1] $SE [col tnegh 0] $SE]
 path metal1 [list $xrsv $SE $xsbv $SE]

@@ -44,30 +44,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -1230 0 0 {name=l1 lab=TAIL}
+C {lab_pin.sym} 220 -1230 0 0 {name=l1 lab=STEER}
 C {lab_pin.sym} 180 -1200 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 220 -1170 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -1200 0 0 {name=l4 lab=VSS}
-T {one bias unit: 100 nA tail} 140 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MGATE
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -1230 0 0 {name=l5 lab=STEER}
-C {lab_pin.sym} 580 -1200 0 0 {name=l6 lab=INTEGRATE_T}
-C {lab_pin.sym} 620 -1170 0 0 {name=l7 lab=TAIL}
-C {lab_pin.sym} 620 -1200 0 0 {name=l8 lab=VSS}
-T {tail gate: small drop at 100 nA} 540 -1155 0 0 0.2 0.2 {}
+T {one bias unit: 100 nA tail, on between integrations too so that the mirror never floats} 140 -1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=MSTEERH
 W=1
 L=0.15
