@@ -230,6 +230,19 @@ Cases found later, while the changes were made, follow the first seven.
      - The park switch is removed; the INT switch of C6 already keeps the
        mirror's discharge of R8 off C_int. G is about 5 % lower, without the
        part that came from the mirror's settling. At fs and 70 C (crossed
-       corners, schematic) V_0 now reaches about 2 mV referred, which is
-       open.
+       corners, schematic) V_0 then reached about 2 mV referred, which C13
+       mends.
      - frame bench (V_0 and G at every corner) on the extracted core.
+   * - C13
+     - With the park switch gone the mirror gate floated while the tail was off,
+       and at fs and 70 C it drifted before each integration: V_0 at GRAD
+       reached +8.2 to +9.0 mV (about 2 mV referred) at fs, 1.62 and 1.98 V,
+       70 C, and the decisions 3 mV from the threshold kept only 0.39 and
+       0.59 mV of margin (crossed corners, schematic).
+     - moderate
+     - The tail gate switch is removed, so the tail stays on between
+       integrations and the mirror keeps its operating point (about 100 nA more
+       mean supply current). V_0 at fs, 1.98 V, 70 C is +0.49 mV (frame bench)
+       and the decision margin 1.92 mV (saliency bench).
+     - saliency and frame benches at the sixteen crossings; frame bench V_0 and
+       power bench at the locked corners on the extracted core.

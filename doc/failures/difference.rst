@@ -111,3 +111,23 @@ the candidate. An analysis run of the crossed saliency deck at fs, 1.98 V,
 70 C with the difference netlist's tail switch gate tied to VDD (schematic,
 not the design as committed) gave V_0 of +0.54 and +0.73 mV at GRAD and a
 decision margin of 1.92 mV, against +8.8 and +9.0 mV and 0.39 mV as committed.
+
+V_0 at the hot fs crossings
+---------------------------
+
+Cause: with the tail switched off between integrations, nothing held the
+mirror gate once the park switch was gone. At fs and 70 C it drifted with the
+leakage of its devices before each integration, and the mirror's charge that
+came back with the tail reached INT as V_0.
+
+Fix: the tail gate switch is removed from the schematic and the layout, so the
+tail keeps its 100 nA through whichever pair AXIS selects between
+integrations, and the mirror never leaves its operating point. The INT switch
+still opens on INTEGRATE, so the mirror's current does not reach C_int between
+integrations. It costs about 100 nA of mean supply current. At fs, 1.98 V,
+70 C on the schematic V_0 at GRAD went from +8.2 to +0.49 mV in the frame
+bench and from +8.8 / +9.0 to +0.54 / +0.73 mV (H / V) in the saliency bench,
+whose smallest decision margin went from 0.39 to 1.92 mV referred (``make sim``
+of each bench at that crossing). The locked corners on the extracted core and
+the crossed corners are in the README and in the crossed-corner record.
+
