@@ -39,68 +39,75 @@ starts with every hold node at VSS and is not valid; the array discards it.
 
 ## Results
 
-All figures below come from the CI run of commit 700117a in a clean clone
-(`.ci/run` with an empty HOME, 43 minutes on 8 cores), which ran `signoff run`
-on `signoff/core.toml` (SIGNOFF PASS) and on `signoff/bobgrad.toml` (SIGNOFF
-OPEN: every row below met, the model, sequencer and flow rows not built). In
-every bench that holds the core, the core is its netlist extracted from the
-Magic layout (capacitance only); the photoreceptor, bias, drivers and saliency
-leaves are their schematic netlists. `signoff` prints "met on the schematic"
-for these rows because some leaves are still schematics. The mismatch rows use
-30 fixed seeds at typical.
+The figures below come from `signoff run signoff/core.toml` (SIGNOFF PASS) and
+`signoff run signoff/bobgrad.toml` (SIGNOFF PASS, every row met and the three
+planted faults caught, 60 minutes on 8 cores beside other runs) on commit
+96c3477 in its working tree, after the tail gate switch was removed. That run
+was not in a clean clone; CI runs the same two commands there. In every bench
+that holds the core, the core is its netlist extracted from the Magic layout
+(capacitance only); the photoreceptor, bias, drivers and saliency leaves are
+their schematic netlists. `signoff` prints "met on the schematic" for these
+rows because some leaves are still schematics. The mismatch rows use 30 fixed
+seeds at typical.
 
 | row | limit | tt, 1.80 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C |
 |---|---|---|---|---|
 | wrong salient bits, 100 pA / 1 nA / 2.5 nA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | wrong decisions 3 mV either side of the threshold (project row) | 0 | 0 | 0 | 0 |
-| held shift under 20 mV ripple, referred | 1 mV | 0.157 mV | 0.163 mV | 0.184 mV |
-| held shift under 100 mV ripple (stretch) | 1 mV | 0.654 mV | 0.803 mV | 0.909 mV |
-| gradient offset sigma before trim, H / V | 4 mV | 3.40 / 3.06 mV | | |
-| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.42 / 0.37 mV | | |
+| held shift under 20 mV ripple, referred | 1 mV | 0.153 mV | 0.159 mV | 0.144 mV |
+| held shift under 100 mV ripple (stretch) | 1 mV | 0.641 mV | 0.814 mV | 0.720 mV |
+| gradient offset sigma before trim, H / V | 4 mV | 2.90 / 2.77 mV | | |
+| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.37 / 0.30 mV | | |
 | settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.1 us |
-| droop over 1 ms at 70 C | 2 mV | 0.629 mV | 0.555 mV | 0.705 mV |
-| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.128 uA | | |
+| droop over 1 ms at 70 C | 2 mV | 0.513 mV | 0.338 mV | 0.664 mV |
+| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.250 uA | | |
 | photoreceptor phase margin, 100 pA / 10 nA | 45 deg | 89.6 / 60.9 deg | 89.8 / 62.1 deg | 89.2 / 60.0 deg |
 | sample-and-hold phase margin | 45 deg | 73.5 deg | 75.4 deg | 71.6 deg |
-| model agreement | 1 | not built | | |
-| sequencer bench failures, flow violations and slack | 0 | not built | | |
+| model agreement on GRAD - VMID (model bench) | 1 | 0.50 | 0.27 | 0.60 |
+| sequencer bench and reset test failures | 0 | 0 | | |
+| flow violations; worst setup / hold slack at slow and fast, 5 % derate | 0; 0 ns | 0; 9.27 / 0.113 ns | | |
 
-The drawn core alone (`signoff/core.toml`, same run): no DRC violation in
-Magic's full rules or the kit's KLayout deck (antenna and density rules not
-run), LVS match of 85 devices and 34 ports, 2520 um2 (46.6 by 54.1 um),
-612.6 fF of extracted wiring, droop 0.629 / 0.555 / 0.705 mV (tt / ss / ff,
-limit 2 mV), and the planted layout fault caught by LVS.
+The planted faults of the same run: the photoreceptor amplifier ten times too
+wide (receptor phase margin 30.6 degrees at ff and 10 nA), the integration one
+cycle short in the sequencer (96 failed checks), and one stack of the bias
+leaf's reference diode (model agreement 1.84 at ss). The drawn core alone
+(`signoff/core.toml`): no DRC violation in Magic's full rules or the kit's
+KLayout deck (antenna and density rules not run), LVS match of 84 devices and
+34 ports, 2520 um2 (46.6 by 54.1 um), 611.7 fF of extracted wiring, droop
+0.513 / 0.338 / 0.664 mV (tt / ss / ff, limit 2 mV), and the planted layout
+fault caught by LVS.
 
 Other figures of the same run (extracted core):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain G at 1 nA, from a 1.12:1 step | 4.49 | 4.40 | 4.52 |
-| GRAD at 4:1, bright right / bright left, 1 nA | 1.293 / 0.902 V | 1.274 / 0.923 V | 1.323 / 0.881 V |
-| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -1.66 mV (-0.37) | -1.14 mV (-0.26) | +0.65 mV (+0.14) |
-| smallest margin of the decisions 3 mV from the threshold, referred | 2.12 mV | 0.71 mV | 1.54 mV |
-| PR at 100 pA / 10 nA (receptor_loop bench) | 0.80 / 0.96 V | 0.91 / 1.06 V | 0.64 / 0.83 V |
+| gain G at 1 nA, from a 1.12:1 step | 4.43 | 4.36 | 4.28 |
+| GRAD at 4:1, bright right / bright left, 1 nA | 1.296 / 0.903 V | 1.276 / 0.923 V | 1.325 / 0.884 V |
+| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -1.07 mV (-0.24) | -0.66 mV (-0.15) | -0.31 mV (-0.07) |
+| smallest margin of the decisions 3 mV from the threshold, referred | 2.08 mV | 0.70 mV | 2.24 mV |
 | PD at 1 nA | 0.45 V | 0.49 V | 0.39 V |
-| integration time, RESET fall to INTEGRATE fall | 4.00 us | 4.00 us | 4.00 us |
-| hold pedestal at GRAD (hold bench, 70 C) | 1.63 mV | 1.17 mV | 3.22 mV |
-| VDD to GRAD at 1 MHz, sampling / holding | -30.4 / -37.1 dB | -31.4 / -37.6 dB | -29.5 / -36.6 dB |
-| comparator delay from STROBE, saliency bench | 110 ns | 168 ns | 83 ns |
+| hold pedestal at GRAD (hold bench, 70 C) | 1.14 mV | 0.87 mV | 2.71 mV |
+| VDD to GRAD at 1 MHz, sampling / holding | -30.5 / -37.1 dB | -31.4 / -37.7 dB | -29.6 / -36.6 dB |
+| comparator delay from STROBE, saliency bench | 108 ns | 165 ns | 81 ns |
 
-Longer runs outside CI, all on the schematic netlists with the core's estimated
-wire loads, are recorded in `doc/`: each block's shortest bench at sixteen
-crossings of the ranges (`doc/crossed_corners.rst`), the frame bench over 30
-mismatch seeds (`doc/sweeps.rst`, no wrong bit), and the comparator offset over
-30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above the 1 mV
-that the decision error budget gives it). All three ran before the last two
-circuit changes (the bias leaf's PBIAS capacitor and the difference circuit's
-park switch, commits b172f40, 79483af and 700117a). After them the saliency and
-frame benches were run again at the sixteen crossings: every decision right,
-but V_0 at GRAD reaches about +9 mV (2 mV referred) at fs and 70 C, which is
-open. The other sweeps were not run again. The noise of the decision, estimated
-from `.noise` on the schematic at the three corners (`doc/noise.rst`), is 0.50 to
-0.74 mV sigma referred to the photoreceptor difference at 1 nA, and 0.92 mV
-(2.8 mV at three sigma) at ff with the photoreceptors at 100 pA. No figure
-comes from a model yet.
+The model (`doc/model.rst`) takes its figures from block runs on the extracted
+core at each corner and is held to the whole cell with its photoreceptors at
+200 pA, 1 nA and 5 nA; the datasheet (`doc/datasheet.rst`) gathers the cell's
+pins, timing, results and curves, and the decision error budget
+(`doc/error_budget.rst`) leaves at least 6.6 mV of the 20 mV threshold at every
+locked corner. The sequencer bench (`doc/sequencer.rst`) and the flow
+(`doc/flow.rst`) have their own records.
+
+Longer runs outside CI are recorded in `doc/`: each block's shortest bench at
+sixteen crossings of the ranges (`doc/crossed_corners.rst`), the frame bench
+over 30 mismatch seeds (`doc/sweeps.rst`, no wrong bit), the comparator offset
+over 30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above
+the 1 mV that the planned budget gives it), the noise estimate from `.noise`
+(`doc/noise.rst`, 0.50 to 0.74 mV sigma referred at 1 nA and 0.92 mV at ff and
+100 pA), and the offset split by device (`doc/error_budget.rst`). The frame
+mismatch and comparator offset sweeps ran before the park switch and the tail
+gate switch left the difference circuit and before the bias leaf's PBIAS
+capacitor grew, and were not run again.
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 
 ## Tools
