@@ -25,8 +25,9 @@ vclear clear_source 0 pwl(0 {vdd} 0.15u {vdd} 0.152u 0)
 * fine steps from the strobe on
 * A StrongARM near balance regenerates within a nanosecond, and a longer step can
 * leave it at its midpoint, so this unloaded train puts a breakpoint every 0.5 ns
-* over the 150 ns after the strobe.
-vfine fine 0 pulse(0 1m 1.3u 0.5n 0.5n 0.5n 2n 75)
+* over the 300 ns after the strobe. FIRE comes about 165 ns after the strobe at
+* ss, and each run checks that it fell inside the train.
+vfine fine 0 pulse(0 1m 1.3u 0.5n 0.5n 0.5n 2n 150)
 raxis axis_source axis 10k
 rsample_v sample_v_source sample_v 10k
 rstrobe strobe_source strobe 10k
@@ -39,7 +40,7 @@ cwire_h grad_h 0 3f
 cwire_v grad_v 0 3f
 
 .control
-save v(sal) v(vmid) v(vth)
+save v(sal) v(vmid) v(vth) v(xsaliency.fire)
 let half = supply / 2
 let far = width + 0.04
 let edge = 1
@@ -67,6 +68,10 @@ while edge < 5
     alter vgrad_v dc = $&gv
     tran 1n 2.2u 0 20n
     meas tran level find v(sal) at=2.15u
+    meas tran fired when v(xsaliency.fire)=half rise=1 td=1.3u
+    if fired > 1.59u
+      echo "late edge $&edge step $&step fired $&fired"
+    end
     if level > half
       let high = offset
     else

@@ -151,6 +151,9 @@ set gain [expr {[dict get $law amplitude_v] * [dict get $law kappa] / (2.0 * $th
                 * [dict get $hold hold_gain]}]
 set width [expr {0.02 * $gain}]
 set log [simulate model_edges {} [list width $width]]
+if {[regexp {late edge \S+ step \S+ fired \S+} $log late]} {
+    fail "a window edge decided outside its fine steps ($late)"
+}
 set edges {}
 foreach record [model_fit::records $log edge {offset}] {
     dict set edges [dict get $record index] [dict get $record offset]
