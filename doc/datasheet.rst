@@ -10,11 +10,11 @@ Orthogonal Gradient Detector, so a corner is found in the pixel and the raw
 frame need not leave the die. A frame sequencer in the array periphery drives
 the control lines of every pixel from a 1 MHz clock.
 
-Unless a line says otherwise, the figures come from the CI run of commit
-700117a (``signoff run`` on ``signoff/bobgrad.toml``), in which the difference
-circuit and both sample-and-holds are their netlist extracted from the layout
-and the photoreceptor, bias, drivers and saliency leaves are schematics. The
-circuits have not changed since. Model figures come from ``make
+Unless a line says otherwise, the figures come from ``signoff run`` on
+``signoff/bobgrad.toml`` at commit 96c3477 (in its working tree, SIGNOFF
+PASS), in which the difference circuit and both sample-and-holds are their
+netlist extracted from the layout and the photoreceptor, bias, drivers and
+saliency leaves are schematics. Model figures come from ``make
 model-records`` (``doc/model.rst``).
 
 Pins
@@ -199,7 +199,7 @@ held gradient follows the tanh law of a weak-inversion pair::
 
 A 4:1 photocurrent ratio gives a PR difference of 44 to 47 mV at ss, 48 to
 51 mV at tt and 54 to 58 mV at ff (200 pA to 5 nA, model bench), and moves
-GRAD by 169 to 229 mV over the corners. The small-signal gain G is 4.3 to 4.5.
+GRAD by 166 to 230 mV over the corners. The small-signal gain G is 4.2 to 4.4.
 To set the threshold at 20 mV of PR difference, VTH is VMID plus 20 mV times
 G, with G measured at the array's own corner from a PR difference of 5 mV or
 less. Each trim step moves the gradient by 0.70 to 1.38 mV referred to the PR
@@ -217,17 +217,17 @@ difference.
      - 0.986 V, 33.2 mV
      - 0.731 V, 41.7 mV
    * - swing I_tail T_int / C_int, kappa
-     - 362 mV, 0.632
-     - 326 mV, 0.635
-     - 402 mV, 0.637
+     - 360 mV, 0.634
+     - 324 mV, 0.636
+     - 423 mV, 0.591
    * - hold pedestal P at GRAD, H / V
-     - -2.11 / -1.86 mV
-     - -0.32 / -0.38 mV
-     - -0.74 / -0.10 mV
+     - -2.25 / -2.03 mV
+     - -0.33 / -0.40 mV
+     - -2.54 / -2.00 mV
    * - small-signal gain G (fit)
-     - 4.34
-     - 4.29
-     - 4.31
+     - 4.32
+     - 4.28
+     - 4.18
 
 Results
 -------
@@ -258,25 +258,25 @@ schematic leaves around it, as described above.
      - extracted, saliency bench
    * - held shift under a 20 mV, 1 MHz supply sine, referred
      - 1 mV
-     - 0.157 mV
-     - 0.163 mV
-     - 0.184 mV
+     - 0.153 mV
+     - 0.159 mV
+     - 0.144 mV
      - extracted, ripple bench
    * - the same with 100 mV (stretch)
      - 1 mV
-     - 0.654 mV
-     - 0.803 mV
-     - 0.909 mV
+     - 0.641 mV
+     - 0.814 mV
+     - 0.720 mV
      - extracted, ripple bench
    * - gradient offset sigma before trim, H / V
      - 4 mV
-     - 3.40 / 3.06 mV
+     - 2.90 / 2.77 mV
      -
      -
      - extracted, offset bench, 30 seeds
    * - gradient offset sigma after trim, H / V (stretch)
      - 1 mV
-     - 0.42 / 0.37 mV
+     - 0.37 / 0.30 mV
      -
      -
      - extracted, trim bench, 30 seeds
@@ -288,13 +288,13 @@ schematic leaves around it, as described above.
      - schematic, step bench
    * - droop over 1 ms at 70 C
      - 2 mV
-     - 0.629 mV
-     - 0.555 mV
-     - 0.705 mV
+     - 0.513 mV
+     - 0.338 mV
+     - 0.664 mV
      - extracted, hold bench
    * - supply current with IREF, 1 nA, 1 kHz frames
      - 2.2 uA
-     - 1.128 uA
+     - 1.250 uA
      -
      -
      - extracted, power bench
@@ -313,9 +313,9 @@ schematic leaves around it, as described above.
    * - model agreement on GRAD - VMID
      - 1
      - 0.50
-     - 0.37
-     - 0.56
-     - model against extracted, model bench (``make model-records``)
+     - 0.27
+     - 0.60
+     - model against extracted, model bench
    * - sequencer bench and reset test failures
      - 0
      - 0
@@ -329,10 +329,10 @@ schematic leaves around it, as described above.
      -
      - OpenROAD flow on sky130hd (``doc/flow.rst``)
 
-Other figures: the zero-gradient offset V_0 at GRAD is -1.66 / -1.14 /
-+0.65 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
-70 C is 1.63 / 1.17 / 3.22 mV (hold bench, extracted), the comparators decide
-110 / 168 / 83 ns after STROBE (saliency bench, extracted), and the noise of
+Other figures: the zero-gradient offset V_0 at GRAD is -1.07 / -0.66 /
+-0.31 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
+70 C is 1.14 / 0.87 / 2.71 mV (hold bench, extracted), the comparators decide
+108 / 165 / 81 ns after STROBE (saliency bench, extracted), and the noise of
 the decision is 0.50 to 0.74 mV sigma referred at 1 nA and 0.92 mV at ff and
 100 pA (``doc/noise.rst``, an estimate from ``.noise`` on the schematic).
 
@@ -352,7 +352,7 @@ points of the whole cell and of the difference circuit with its holds
 
 The held shift under a 1 MHz supply sine against its phase at the start of
 the frame, from the model over 36 phases (``make model-records``). The model
-reads 10 to 50 % above the ripple bench on the transistors (``doc/model.rst``):
+reads 10 to 55 % above the ripple bench on the transistors (``doc/model.rst``):
 
 .. image:: ripple.png
 
@@ -363,14 +363,11 @@ The drawn core, 46.6 by 54.1 um (``doc/layout.rst``):
 Known limits
 ------------
 
-- V_0 at GRAD reaches about +9 mV (2 mV referred) at fs, 1.98 V, 70 C in the
-  crossed-corner runs on the schematic, while every decision there stays right
-  (``doc/crossed_corners.rst``).
 - The comparator offset sigma is 1.04 to 1.31 mV referred (30 seeds at tt,
   schematic, ``doc/comparator_offset.rst``), above the 1 mV that the plan gave
   it in the decision error budget (``doc/error_budget.rst``).
-- At ss the V window of the comparators sits about 0.9 mV referred above VMID
-  on nominal devices (model bench).
+- The trim step is 0.70, 0.98 and 1.38 mV referred at ss, tt and ff (model
+  bench), so a trim code found at one corner does not hold at another.
 - The core is 54.1 um high, above the 50 um that the pixel pitch gives it in
   the plan.
 - Crossed corners were run on the schematic only, and mismatch at typical

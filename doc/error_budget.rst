@@ -58,6 +58,14 @@ Sources of the figures
 The model bench gave G = 4.337, 4.292 and 4.315 at tt, ss and ff from its law
 fit, and every figure at GRAD below is divided by the G of its own corner.
 
+These runs predate commit 96c3477, which keeps the difference circuit's tail
+on between integrations. Its sign-off run gave a smaller offset sigma (2.90 and
+2.77 mV against 3.40 and 3.06 mV), V_0 at INT of at most 0.68, 0.44 and
+2.06 mV at GRAD (tt, ss, ff, model bench at commits 604fc0d and fefab57), and
+held shifts under ripple of 0.153, 0.159 and 0.144 mV. The budget below was
+not worked out again with them; with the smaller offset its random part would
+shrink by about 1.5 mV at three sigma.
+
 Offset split by device
 ----------------------
 
@@ -394,9 +402,11 @@ the planned budget allots to it, and the row comparator_offset stays open in
 Not covered
 -----------
 
-- Crossed corners. V_0 at GRAD reaches about 9 mV (2 mV referred) at fs and
-  70 C on the schematic, which would add about 1.5 mV to the systematic sum
-  there (row v0_crossed in ``signoff/pending``).
+- Crossed corners. Before commit 96c3477 V_0 at GRAD reached about 9 mV
+  (2 mV referred) at fs and 70 C on the schematic. With the tail kept on it
+  stays within -3.5 to +0.7 mV at GRAD (0.6 mV referred) at the sixteen
+  crossings of the saliency bench (``doc/crossed_corners.rst``); the budget was
+  not worked out at the crossings.
 - Mismatch away from tt. The offset bench and the comparator-offset run are at
   tt only, and ss and ff use the tt scale factor on their own split.
 - The trim. The budget is before trim. The split reads the trim devices at

@@ -106,9 +106,10 @@ with GRAD - VMID on both sides, so that VMID never sits inside the allowance.
 Figures at the three corners
 ----------------------------
 
-From ``make model-records`` at commit 38c5358 (``signoff sim`` of the model
-bench at each corner, extracted core). Voltages at GRAD unless the name says
-otherwise.
+From ``make model-records`` at commit 604fc0d for tt and ff, and its ss corner
+run again at commit fefab57 after the window edges' fix below (``signoff sim``
+of the model bench at each corner, extracted core). Voltages at GRAD unless the
+name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -130,64 +131,69 @@ otherwise.
      - 12 pA
      - 18 pA
    * - kappa
-     - 0.632
-     - 0.635
-     - 0.637
+     - 0.634
+     - 0.636
+     - 0.591
    * - swing I_tail T_int / C_int
-     - 362 mV
-     - 326 mV
-     - 402 mV
+     - 360 mV
+     - 324 mV
+     - 423 mV
    * - V_0 at INT, H / V
-     - +0.23 / +0.44 mV
-     - -0.67 / -0.56 mV
-     - +1.83 / +2.16 mV
+     - +0.62 / +0.68 mV
+     - -0.44 / -0.38 mV
+     - +1.98 / +2.06 mV
    * - largest residual of the law
+     - 2.4 mV
      - 2.1 mV
-     - 1.8 mV
-     - 5.1 mV
+     - 5.4 mV
    * - hold pedestal P, H / V
-     - -2.11 / -1.86 mV
-     - -0.32 / -0.38 mV
-     - -0.74 / -0.10 mV
+     - -2.25 / -2.03 mV
+     - -0.33 / -0.40 mV
+     - -2.54 / -2.00 mV
    * - hold gain g
      - 0.981
      - 0.978
-     - 0.995
+     - 0.987
    * - small-signal gain G
-     - 4.34
-     - 4.29
-     - 4.31
+     - 4.32
+     - 4.28
+     - 4.18
    * - trim step, referred
      - 0.98 mV
      - 0.70 mV
      - 1.38 mV
    * - droop in hold
-     - 0.47 mV/ms
-     - 0.61 mV/ms
-     - 0.04 mV/ms
+     - 0.40 mV/ms
+     - 0.56 mV/ms
+     - 0.09 mV/ms
    * - VDD to GRAD at 1 MHz, sampling (phase) / holding
-     - -30.4 dB (+31 deg) / -37.1 dB
-     - -31.4 dB (+33 deg) / -37.6 dB
-     - -29.5 dB (+27 deg) / -36.6 dB
+     - -30.5 dB (+31 deg) / -37.1 dB
+     - -31.4 dB (+33 deg) / -37.7 dB
+     - -29.6 dB (+27 deg) / -36.6 dB
    * - window edges hh / hl / vh / vl
      - -0.06 / +1.19 / -0.19 / +1.06 mV
-     - +0.31 / +2.31 / +3.81 / -3.94 mV
-     - -0.06 / +0.69 / -0.06 / +0.56 mV
+     - -0.06 / +1.31 / -0.19 / +1.31 mV
+     - -0.06 / +0.56 / -0.06 / +0.56 mV
    * - agreement (row model_agreement, limit 1)
      - 0.50
-     - 0.37
-     - 0.56
+     - 0.27
+     - 0.60
 
-At every corner the worst point is a zero-gradient frame, where the 1 mV floor
-applies (at typical the model gives -1.9 mV and the cell -2.4 mV). The largest
-relative error is at 4:1 and 5 nA, where the receptors' slope is steeper than
-the single slope of the fit (221.8 mV from the model against 229.2 mV from the
-cell at ff, 3 %).
-The droop here is read over 350 us at the held levels of the last frame, so it
-is not the worst over the held range that the droop row takes. At ss the two
-V edges are shifted the same way by about 3.9 mV, so the V window sits about
-0.9 mV (referred) off VMID there. The trim step runs from 0.70 to 1.38 mV over
-the corners against the 1 mV of the plan.
+The worst points lie at 5 nA, where the receptors' slope is steeper than the
+single slope of the fit, so the model falls short of the cell at 2:1 and 4:1
+(at ff 216.4 mV from the model against 230.3 mV from the cell at 4:1, 6 %). At
+zero gradient the model and the cell stay within 0.4 mV of each other at every
+corner. The droop here is read over 350 us at the held levels of the last
+frame, so it is not the worst over the held range that the droop row takes.
+The trim step runs from 0.70 to 1.38 mV over the corners against the 1 mV of
+the plan.
+
+The first records of this bench gave window edges at ss that moved by several
+millivolts from one run to the next (hh +0.31 and then +4.94 mV). The
+comparators there fire about 165 ns after the strobe, after the 150 ns of fine
+steps that the edge deck then had, so a decision could fall on a long step.
+The fine steps now cover 300 ns, and each decision checks that FIRE fell
+inside them, or the bench fails.
 
 The held gradient against the PR difference, with the model over the points
 of both transistor runs (``doc/gradient.png``), and PR against photocurrent
@@ -218,21 +224,21 @@ without the sine and referred through G.
      - 0.20 mV
      - 0.18 mV
      - 0.22 mV
-   * - transistors, 20 mV peak (ripple row, CI run of 700117a)
-     - 0.157 mV
-     - 0.163 mV
-     - 0.184 mV
+   * - transistors, 20 mV peak (ripple row, sign-off run of 96c3477)
+     - 0.153 mV
+     - 0.159 mV
+     - 0.144 mV
    * - model, 100 mV peak
-     - 0.99 mV
+     - 0.98 mV
      - 0.90 mV
-     - 1.09 mV
-   * - transistors, 100 mV peak (stretch row, CI run of 700117a)
-     - 0.654 mV
-     - 0.803 mV
-     - 0.909 mV
+     - 1.12 mV
+   * - transistors, 100 mV peak (stretch row, sign-off run of 96c3477)
+     - 0.641 mV
+     - 0.814 mV
+     - 0.720 mV
 
 The model's transfer is linear and takes all of its supply feedthrough from
-the hold, so it reads 10 to 50 % above the transistors, most at 100 mV. Its
+the hold, so it reads 10 to 55 % above the transistors, most at 100 mV. Its
 curve (``doc/ripple.png``) shows where the worst phase lies: a frame whose
 sine starts near 70 or 250 degrees.
 
@@ -244,9 +250,9 @@ Planted fault
 ``tests/faults/bias_reference_stacks.patch`` keeps one of the three stacks
 of the bias leaf's reference diode. Every current copied from NBIAS triples,
 the swing with it, and the held gradients leave their range at 4:1 and at the
-ends of the sweep. On the model bench at ss this gave an agreement of 1.82
-(analysis run on a copy of the netlist with the six devices removed); in
-``signoff/bobgrad.toml`` it is a ``[[fault]]`` that must fail model_agreement.
+ends of the sweep. In the sign-off run of commit 96c3477 it failed
+model_agreement at ss (1.84), while tt and ff stayed inside (0.58); a
+``[[fault]]`` of ``signoff/bobgrad.toml`` needs one corner to fail.
 
 The sequencer bench (``doc/sequencer.rst``) runs the model with the figures
 at typical from ``model/parameters/tt_1v80_27C.txt``, which ``make
