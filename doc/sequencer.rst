@@ -183,13 +183,14 @@ one cycle early on both axes, so each axis integrates for three periods.
 Results
 -------
 
-Both benches were run on commit 1f191ab by ``signoff sim signoff/bobgrad.toml
-sequencer --corner tt_1v80_27C`` (the corner only names the run, since the
-benches do not depend on it). The SAL checks come from the real-number model
-with the provisional typical parameters of
-``model/parameters/tt_1v80_27C.txt``, not from transistors. With them G is
-5.416 and VTH is 1.2083 V, and a 4:1 pattern holds GRAD 233 to 237 mV from
-VMID against the window of 108 mV.
+Both benches were first run on commit 1f191ab by ``signoff sim
+signoff/bobgrad.toml sequencer --corner tt_1v80_27C`` (the corner only names
+the run, since the benches do not depend on it), with provisional figures in
+``model/parameters/tt_1v80_27C.txt``. That file now holds the model's figures
+at typical that ``make model-records`` writes from the model bench on the
+extracted core (commit 604fc0d). With them G is 4.32 and VTH is 1.1864 V, and
+``tclsh scripts/sequencer.tcl`` on commit 70ec8e1 gave the same checks and no
+failure. The SAL checks come from the real-number model, not from transistors.
 
 .. list-table::
    :header-rows: 1

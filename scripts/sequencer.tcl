@@ -4,8 +4,7 @@
 namespace eval sequencer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # The parameter file is the provisional one at typical; the model bench
-    # will write it again under the same names.
+    # the model's figures at typical, written by make model-records
     variable parameters model/parameters/tt_1v80_27C.txt
 
     variable benches {
