@@ -359,8 +359,7 @@ every crossing (frame bench, the table above), and now it reaches +8.8 and
 2.0 and 1.9 mV referred, with the smallest decision margins of the sweep
 (0.39 and 0.59 mV) beside them. The likely cause is the mirror gate, which
 floats while the tail is off and drifts with the leakage of the hot corners
-before each integration; no run has shown that yet. It is listed in
-signoff/pending (v0_crossed).
+before each integration; no run has shown that yet. The section below mends it.
 
 The frame bench at 100 pA, 1 nA and 2.5 nA (wrong bits out of 11 decisions,
 G and V_0 at GRAD in mV at 1 nA). The sweep printed "cases: 64, failed or
@@ -442,6 +441,217 @@ All 48 frame runs decided every bit right. V_0 at GRAD reaches +8.2 mV at fs,
 1.98 V, 70 C (1.9 mV referred) and +7.3 mV at fs, 1.62 V, 70 C, as in the
 saliency runs.
 
+
+After keeping the tail on
+-------------------------
+
+Commit 96c3477 removed the difference circuit's tail gate switch, so that the
+tail stays on between integrations and the mirror gate never floats (design
+review C13). The saliency and frame benches were run again at the sixteen
+crossings on that commit, on the schematic netlists with the core's estimated
+wire loads. The saliency cases ran in ``make crossed-corners BENCHES="saliency
+frame" JOBS=3``, which was stopped once they had finished, to free cores. The
+frame cases were then run one by one with the same command that the sweep
+uses, ``tclsh scripts/run_bench.tcl -out FOLDER frame CROSSING iph=I``, the
+1 nA cases of the hot and skewed crossings first.
+
+The saliency bench, one run a crossing (V_0 at GRAD in mV, the mean of the two
+gain frames):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wrong decisions
+     - decision margin
+     - G
+     - V_0, H
+     - V_0, V
+   * - ff_1v62_0C
+     - 0
+     - 1.24
+     - 5.37
+     - -2.54
+     - -1.81
+   * - ff_1v62_70C
+     - 0
+     - 2.65
+     - 4.21
+     - -1.88
+     - -1.74
+   * - ff_1v98_0C
+     - 0
+     - 2.05
+     - 5.24
+     - -1.36
+     - -1.29
+   * - ff_1v98_70C_rchigh
+     - 0
+     - 2.53
+     - 3.77
+     - -1.12
+     - -1.04
+   * - fs_1v62_0C
+     - 0
+     - 2.29
+     - 5.17
+     - -1.57
+     - -1.46
+   * - fs_1v62_70C
+     - 0
+     - 2.26
+     - 4.22
+     - -0.79
+     - -0.60
+   * - fs_1v98_70C
+     - 0
+     - 1.92
+     - 4.20
+     - +0.54
+     - +0.73
+   * - sf_1v62_0C
+     - 0
+     - 0.32
+     - 5.63
+     - -3.46
+     - -1.86
+   * - sf_1v62_70C
+     - 0
+     - 1.91
+     - 4.22
+     - -2.41
+     - -2.35
+   * - sf_1v98_70C
+     - 0
+     - 2.08
+     - 4.23
+     - -1.84
+     - -1.75
+   * - ss_1v62_0C_rclow
+     - 0
+     - 2.00
+     - 5.85
+     - -1.31
+     - -1.26
+   * - ss_1v62_70C
+     - 0
+     - 2.04
+     - 4.20
+     - -1.92
+     - -1.81
+   * - ss_1v98_0C
+     - 0
+     - 0.78
+     - 5.54
+     - -1.92
+     - -0.50
+   * - ss_1v98_70C
+     - 0
+     - 2.21
+     - 4.22
+     - -1.29
+     - -1.23
+   * - tt_1v62_27C
+     - 0
+     - 1.93
+     - 4.78
+     - -1.86
+     - -1.76
+   * - tt_1v98_27C
+     - 0
+     - 2.11
+     - 4.80
+     - -1.19
+     - -1.23
+
+Every crossing decided right 3 mV either side of the threshold. V_0 stays
+within -3.46 to +0.73 mV at GRAD, where it reached +9.0 mV before; the largest,
+-3.46 mV at sf, 1.62 V, 0 C, is 0.61 mV referred through that crossing's G of
+5.63, under the 1 mV aim of review case C6. That crossing also keeps the
+smallest margin, 0.32 mV, as it did before this change (0.34 mV and -3.30 mV),
+so its V_0 does not come from the tail. The fs crossings went from +3.4 to
++9.0 mV to -1.57 to +0.73 mV, and ff, 1.98 V, 70 C with high resistance and
+capacitance from +4.5 to -1.1 mV.
+
+The frame bench (wrong bits out of 11 decisions at 100 pA, 1 nA and 2.5 nA,
+and G and V_0 at GRAD in mV at 1 nA); a dash is a case that had not finished
+when this record was written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wrong bits, 100 pA / 1 nA / 2.5 nA
+     - G
+     - V_0
+   * - ss_1v62_70C
+     - 0 / 0 / 0
+     - 4.16
+     - -1.95
+   * - ss_1v98_70C
+     - 0 / 0 / 0
+     - 4.17
+     - -1.34
+   * - ss_1v98_0C
+     - 0 / 0 / 0
+     - 5.29
+     - -0.61
+   * - ss_1v62_0C_rclow
+     - - / - / -
+     - -
+     - -
+   * - ff_1v62_0C
+     - 0 / 0 / 0
+     - 5.25
+     - -1.93
+   * - ff_1v98_0C
+     - 0 / 0 / 0
+     - 5.27
+     - -1.37
+   * - ff_1v62_70C
+     - 0 / 0 / 0
+     - 4.18
+     - -1.96
+   * - ff_1v98_70C_rchigh
+     - - / 0 / -
+     - 3.70
+     - -1.20
+   * - sf_1v62_70C
+     - - / - / -
+     - -
+     - -
+   * - sf_1v98_70C
+     - - / - / -
+     - -
+     - -
+   * - sf_1v62_0C
+     - - / 0 / -
+     - 5.25
+     - -1.89
+   * - fs_1v62_0C
+     - - / 0 / -
+     - 5.28
+     - -1.61
+   * - fs_1v62_70C
+     - - / 0 / -
+     - 4.33
+     - -0.89
+   * - fs_1v98_70C
+     - - / 0 / -
+     - 4.23
+     - +0.49
+   * - tt_1v62_27C
+     - 0 / 0 / 0
+     - 4.79
+     - -1.87
+   * - tt_1v98_27C
+     - 0 / 0 / 0
+     - 4.80
+     - -1.23
+
+No case that ran gave a wrong bit, and V_0 at 1 nA stays within -1.96 to
++0.49 mV at GRAD, 0.47 mV referred at the most. The frame cases with a dash
+were not run to the end before this record.
 
 What failed on the way
 ----------------------
