@@ -574,8 +574,7 @@ so its V_0 does not come from the tail. The fs crossings went from +3.4 to
 capacitance from +4.5 to -1.1 mV.
 
 The frame bench (wrong bits out of 11 decisions at 100 pA, 1 nA and 2.5 nA,
-and G and V_0 at GRAD in mV at 1 nA); a dash is a case that had not finished
-when this record was written:
+and G and V_0 at GRAD in mV at 1 nA), all 48 cases:
 
 .. list-table::
    :header-rows: 1
@@ -597,9 +596,9 @@ when this record was written:
      - 5.29
      - -0.61
    * - ss_1v62_0C_rclow
-     - - / - / -
-     - -
-     - -
+     - 0 / 0 / 0
+     - 5.96
+     - -1.40
    * - ff_1v62_0C
      - 0 / 0 / 0
      - 5.25
@@ -613,31 +612,31 @@ when this record was written:
      - 4.18
      - -1.96
    * - ff_1v98_70C_rchigh
-     - - / 0 / -
+     - 0 / 0 / 0
      - 3.70
      - -1.20
    * - sf_1v62_70C
-     - - / - / -
-     - -
-     - -
+     - 0 / 0 / 0
+     - 4.12
+     - -2.42
    * - sf_1v98_70C
-     - - / - / -
-     - -
-     - -
+     - 0 / 0 / 0
+     - 4.13
+     - -1.90
    * - sf_1v62_0C
-     - - / 0 / -
+     - 0 / 0 / 0
      - 5.25
      - -1.89
    * - fs_1v62_0C
-     - - / 0 / -
+     - 0 / 0 / 0
      - 5.28
      - -1.61
    * - fs_1v62_70C
-     - - / 0 / -
+     - 0 / 0 / 0
      - 4.33
      - -0.89
    * - fs_1v98_70C
-     - - / 0 / -
+     - 0 / 0 / 0
      - 4.23
      - +0.49
    * - tt_1v62_27C
@@ -649,9 +648,10 @@ when this record was written:
      - 4.80
      - -1.23
 
-No case that ran gave a wrong bit, and V_0 at 1 nA stays within -1.96 to
-+0.49 mV at GRAD, 0.47 mV referred at the most. The frame cases with a dash
-were not run to the end before this record.
+No case gave a wrong bit, and V_0 at 1 nA stays within -2.42 to +0.49 mV at
+GRAD, 0.59 mV referred at the most (sf, 1.62 V, 70 C), where the fs crossings
+had reached +3.0 to +8.2 mV before. Only the saliency and frame benches were
+run again after this change.
 
 What failed on the way
 ----------------------

@@ -100,8 +100,8 @@ locked corner. The sequencer bench (`doc/sequencer.rst`) and the flow
 
 Longer runs outside CI are recorded in `doc/`: each block's shortest bench at
 sixteen crossings of the ranges (`doc/crossed_corners.rst`; after the tail
-change the saliency bench at all sixteen and the frame bench at most of them,
-every decision right and V_0 within 0.61 mV referred), the frame bench
+change the saliency and frame benches at all sixteen, every decision right and
+V_0 within 0.61 mV referred), the frame bench
 over 30 mismatch seeds (`doc/sweeps.rst`, no wrong bit), the comparator offset
 over 30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above
 the 1 mV that the planned budget gives it), the noise estimate from `.noise`
