@@ -188,7 +188,7 @@ T {reference diode} -140 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 300 0 0 {name=Cn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} -600 270 0 1 {name=l39 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} -600 330 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {about 200 fF: steadies NBIAS against tail switch kicks} -540 280 0 0 0.2 0.2 {}
+T {about 200 fF: steadies NBIAS against the steering switch kicks} -540 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mnp
 L=4
 W=1
