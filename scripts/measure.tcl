@@ -226,3 +226,58 @@ proc measure::statistics {values} {
     set sigma [expr {sqrt($squares / ($count - 1))}]
     return [list $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
+
+# raw measures "raw NAME VALUE" that a deck echoes for its post; every name must
+# appear exactly once, as a finite number
+proc measure::raw {text names} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*raw\s} $line]} {
+            continue
+        }
+        if {![regexp {^\s*raw\s+(\w+)\s+(\S+)\s*$} $line -> name value] || ![finite $value]} {
+            error "garbled raw measure: [string trim $line]"
+        }
+        if {[dict exists $values $name]} {
+            error "raw measure $name printed twice"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "missing raw measure $name"
+        }
+    }
+    return $values
+}
+
+# the count "expect NAME COUNT" that a deck prints before its records, so that a
+# log cut short of them fails
+proc measure::expected {text name} {
+    set count ""
+    foreach line [split $text \n] {
+        if {![regexp "^\\s*expect\\s+$name\\M" $line]} {
+            continue
+        }
+        if {![regexp "^\\s*expect\\s+$name\\s+(\\d+)\\s*\$" $line -> value]} {
+            error "garbled count: [string trim $line]"
+        }
+        if {$count ne ""} {
+            error "count of $name printed twice"
+        }
+        set count $value
+    }
+    if {$count eq ""} {
+        error "the log gives no expected count of $name"
+    }
+    return $count
+}
+
+# fails unless FOUND records of NAME match the count that the log expects
+proc measure::check_count {text name found} {
+    set count [expected $text $name]
+    if {$found != $count} {
+        error "$found $name in the log, expected $count"
+    }
+    return $count
+}

@@ -191,4 +191,37 @@ test statistics-garbled "a value that is no number fails" -body {
     measure::statistics {1 x 3}
 } -returnCodes error -result {'x' is not a number}
 
+# raw measures and expected counts
+test raw-known "raw measures are read by name" -body {
+    measure::raw "ngspice\nraw droop 5.13e-4\nraw level -0.8\n" {droop level}
+} -result {droop 5.13e-4 level -0.8}
+
+test raw-missing "a raw measure that the post needs and the log lacks fails" -body {
+    measure::raw "raw droop 5.13e-4\n" {droop level}
+} -returnCodes error -result {missing raw measure level}
+
+test raw-garbled "a raw measure that is no number fails" -body {
+    measure::raw "raw droop nan\n" {droop}
+} -returnCodes error -match glob -result {garbled raw measure*}
+
+test raw-twice "a raw measure printed twice fails" -body {
+    measure::raw "raw droop 1\nraw droop 2\n" {droop}
+} -returnCodes error -result {raw measure droop printed twice}
+
+test count-known "a full log passes its count" -body {
+    measure::check_count "expect frames 10\n" frames 10
+} -result 10
+
+test count-short "a log cut short of its records fails" -body {
+    measure::check_count "expect frames 10\n" frames 1
+} -returnCodes error -result {1 frames in the log, expected 10}
+
+test count-missing "a log without its count fails" -body {
+    measure::check_count "frame 0 expected 1 sal 1.79 fine 1\n" frames 1
+} -returnCodes error -result {the log gives no expected count of frames}
+
+test count-garbled "a garbled count fails" -body {
+    measure::check_count "expect frames ten\n" frames 10
+} -returnCodes error -match glob -result {garbled count*}
+
 cleanupTests
