@@ -20,16 +20,19 @@ Method
 ``make comparator-offset`` runs ``tclsh scripts/comparator_offset.tcl -samples
 30 -jobs 2`` on the schematic netlists at the typical corner (tt, 1.80 V,
 27 C). It first runs the saliency bench at that corner without mismatch to get
-G, and sets the window to 20 mV times G at GRAD. Then, for seeds 1 to 30 of
-the kit's mismatch, it simulates the saliency block behind the two real
-sample-and-holds. Each seed walks a staircase of held gradients: 27 levels
-2 mV apart at GRAD across each edge, sampled, held, tracked for 1 us and
-strobed as in cycles 15 and 16, 54 strobes in all. The trip of an edge is the
-midpoint between the last step called inside and the first called outside,
+G and the rise of FIRE after the strobe. It sets the window to 20 mV times G
+at GRAD and places 0.5 ns time steps over 60 ns from 21 ns before that rise
+of FIRE. Then, for seeds 1 to 30 of the kit's mismatch, it composes a deck
+through ``project::compose`` in ``scripts/project.tcl``, as
+``scripts/run_bench.tcl`` does, and simulates the saliency block behind the
+two real sample-and-holds. Each seed walks a staircase of held gradients: 27
+levels 2 mV apart at GRAD across each edge, sampled, held, tracked for 1 us
+and strobed as in cycles 15 and 16, 54 strobes in all. The trip of an edge is
+the midpoint between the last step called inside and the first called outside,
 taken against the gradient measured at the plates just before the strobe, so
 the offset of the sample-and-hold does not enter. A seed whose decisions are
-not monotonic, whose staircase never crosses, or whose firing edge falls
-outside the fine time steps fails the run.
+not monotonic, whose staircase never crosses, or whose firing edge falls more
+than 16 ns before or 9 ns after that of the saliency bench fails the run.
 
 The 2 mV steps are 0.43 mV referred, which adds about 0.12 mV in quadrature
 to each spread.

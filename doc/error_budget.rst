@@ -96,8 +96,19 @@ arithmetic is tested in ``tests/offset_split.test``.
 - Comparator. The trip point of the upper H edge, found by eight halvings of
   plus and minus 6 mV at GRAD (0.047 mV resolution), nominal and with 4 mV at
   one gate, divided by G. The saliency block runs one decision per transient,
-  with 0.5 ns breakpoints over the 60 ns around FIRE, and each run checks that
+  with 0.5 ns breakpoints over 60 ns from 15 ns before FIRE. A nominal
+  decision at the start of each deck places them, and each run checks that
   FIRE fell inside them.
+
+The script composes its decks through ``project::compose`` in
+``scripts/project.tcl``, as ``scripts/run_bench.tcl`` composes the benches,
+with the shifted leaves in place of their xschem netlists. G is the mean of
+the two axes of the offset bench, which the script runs first at each corner
+through ``scripts/run_bench.tcl`` on the same schematic netlists. Its output
+stays in ``gain.txt`` in the corner's folder, and ``-gains FOLDER`` reads
+those files from an earlier run instead. The window of the comparator deck is
+20 mV times that G. The run recorded below predates this and divided by the
+model bench's G of 4.337, 4.292 and 4.315.
 
 The run took 755 s on two cores (three corners, 9 ngspice runs). Each cell
 below gives the slope (referred mV per mV at the gate) and, after the slash,

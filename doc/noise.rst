@@ -18,11 +18,15 @@ Method
 ------
 
 ``make noise`` runs ``tclsh scripts/noise.tcl -jobs 2`` and keeps its output
-in ``build/noise.txt``. The script builds the four plain decks
-``benches/noise_*.sp`` at each corner with the kit's models, the corner's
-supply and temperature, and the xschem netlists, runs the twelve decks two at
-a time, and does the arithmetic in ``scripts/noise_arithmetic.tcl``, whose
-known answers are in ``tests/noise.test``. A failed run, a missing or
+in ``build/noise.txt``, and ``make noise CORNERS=tt_1v80_27C`` runs one
+corner. The script composes the four plain decks ``benches/noise_*.sp`` at
+each corner through ``project::compose`` in ``scripts/project.tcl``, which
+``scripts/run_bench.tcl`` uses too. Each deck gets the kit's models, the
+corner's supply and temperature, and the xschem netlists. The script runs the
+twelve decks two at a time and does the arithmetic in
+``scripts/noise_arithmetic.tcl``, whose known answers are in
+``tests/noise.test``. G comes from the difference deck of the same run, as
+described below. A failed run, a missing or
 non-finite figure, an error line in a log, a spectrum whose integral here
 differs from ngspice's own total by more than 2 %, an unbalanced pair or a
 held gradient away from VMID stops it with a non-zero exit. CI does not run

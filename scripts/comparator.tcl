@@ -118,8 +118,17 @@ proc comparator::trips {steps vdd {window_ns {}}} {
 # "saliency.gain = G" from the saliency bench's output
 proc comparator::read_gain {text} {
     if {![regexp -line {^\s*saliency\.gain\s*=\s*(\S+)\s*$} $text -> gain]
-        || ![string is double -strict $gain] || $gain <= 0} {
+        || ![string is double -strict $gain] || !($gain > 0 && $gain < 1e3)} {
         error "no positive saliency.gain in the bench output"
     }
     return $gain
+}
+
+# "saliency.fire_ns = T", the latest rise of FIRE after a strobe in the saliency bench
+proc comparator::read_fire {text} {
+    if {![regexp -line {^\s*saliency\.fire_ns\s*=\s*(\S+)\s*$} $text -> fire]
+        || ![string is double -strict $fire] || !($fire >= 1 && $fire <= 1000)} {
+        error "no saliency.fire_ns between 1 and 1000 ns in the bench output"
+    }
+    return $fire
 }

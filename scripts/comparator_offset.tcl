@@ -36,24 +36,14 @@ set levels 27
 set span 0.026
 set pitch 0.002
 set period 5e-6
-set window_ns {90 115}
 
-# The deck below puts its fine steps 85 to 145 ns after each strobe, where FIRE
-# rises at the typical corner (about 106 ns). A sample whose FIRE falls outside
-# 90 to 115 ns is refused by comparator::trips rather than read.
-proc deck {corner seed w} {
+# Each staircase steps in 0.5 ns over 60 ns after each strobe, from 21 ns before
+# FIRE rises in the saliency bench of the same corner. A sample whose FIRE falls
+# outside 16 ns before to 9 ns after that is refused by comparator::trips rather
+# than read.
+proc deck {corner_name seed w fire_ns} {
     global levels span pitch period
-    set lines [list "* bobgrad comparator offset staircase, seed $seed"]
-    lappend lines {*}[project::model_lines $corner $seed]
-    lappend lines ".temp [dict get $corner temp]"
-    foreach leaf [project::leaves] {
-        set netlist [file join $project::root build xschem $leaf.spice]
-        if {![file readable $netlist]} {
-            fail "missing netlist build/xschem/$leaf.spice (run make netlists)"
-        }
-        lappend lines ".include $netlist"
-    }
-    lappend lines ".param vdd=[dict get $corner vdd]" ".param w=$w" ".csparam half={vdd/2}"
+    set lines [list "* bobgrad comparator offset staircase, seed $seed" ".csparam half={vdd/2}"]
     lappend lines {
 vdd vdd 0 {vdd}
 iiref vdd iref 100n
@@ -100,7 +90,8 @@ csal sal 0 20f
         lappend lines "rin_$axis in_${axis}_source in_$axis 10k" "cin_$axis in_$axis 0 1p"
     }
     set fine {}
-    for {set t 85} {$t <= 145} {incr t} {
+    set first [expr {round($fire_ns) - 21}]
+    for {set t $first} {$t <= $first + 60} {incr t} {
         lappend fine [format %.7g [expr {3.5e-6 + $t * 1e-9}]] 0 [format %.7g [expr {3.5e-6 + ($t + 0.5) * 1e-9}]] 1m
     }
     lappend lines "* unloaded, for 0.5 ns steps over each firing edge"
@@ -133,7 +124,7 @@ csal sal 0 20f
         "  let k = k + 1" \
         "end" \
         ".endc" ".end"
-    return [join $lines \n]
+    return [project::compose [join $lines \n] $corner_name -seed $seed -params [list w $w]]
 }
 
 # input of one step; with before set, the level of the step that ends here
@@ -152,11 +143,7 @@ proc level {pair axis index w {before 0}} {
 }
 
 proc start_run {run_folder text} {
-    file delete -force $run_folder
-    file mkdir $run_folder
-    set handle [open [file join $run_folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
-    close $handle
+    project::run_folder $run_folder
     set handle [open [file join $run_folder run.sp] w]
     puts $handle $text
     close $handle
@@ -186,14 +173,10 @@ proc finish_run {run_folder} {
     return $text
 }
 
-if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-    fail "PDK_ROOT does not hold sky130A"
-}
-set corner [project::corner $corner_name]
-set vdd [dict get $corner vdd]
+set vdd [dict get [project::corner $corner_name] vdd]
 file mkdir $folder
 
-# gain of the same corner, from the saliency bench without mismatch
+# gain and firing delay of the same corner, from the saliency bench without mismatch
 set gain_log [file join $folder gain.txt]
 if {[catch {exec [info nameofexecutable] [file join $here run_bench.tcl] -out [file join $folder gain] \
         saliency $corner_name > $gain_log 2>@1} message]} {
@@ -205,8 +188,13 @@ close $handle
 if {[catch {comparator::read_gain $gain_text} gain]} {
     fail $gain
 }
+if {[catch {comparator::read_fire $gain_text} fire_ns]} {
+    fail $fire_ns
+}
 set w [expr {0.02 * $gain}]
+set window_ns [list [expr {round($fire_ns) - 16}] [expr {round($fire_ns) + 9}]]
 puts [format "gain %.4f from the saliency bench at %s, window %.2f mV at GRAD" $gain $corner_name [expr {1000 * $w}]]
+puts [format "FIRE %.1f ns after the strobe in the same bench, accepted from %d to %d ns" $fire_ns {*}$window_ns]
 
 # one deck per seed, at most two at a time
 set results [dict create]
@@ -219,7 +207,10 @@ while {[llength $seeds] > 0} {
     set batch [lrange $seeds 0 [expr {$jobs - 1}]]
     set seeds [lrange $seeds $jobs end]
     foreach seed $batch {
-        start_run [file join $folder seed$seed] [deck $corner $seed $w]
+        if {[catch {deck $corner_name $seed $w $fire_ns} text]} {
+            fail $text
+        }
+        start_run [file join $folder seed$seed] $text
     }
     foreach seed $batch {
         set run_folder [file join $folder seed$seed]

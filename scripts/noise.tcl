@@ -45,9 +45,6 @@ if {$jobs ni {1 2}} {
 if {[llength $corner_names] == 0} {
     set corner_names [dict keys [project::corners]]
 }
-if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-    fail "PDK_ROOT does not hold sky130A"
-}
 
 proc deck_text {deck corner} {
     set path [file join $project::root benches noise_$deck.sp]
@@ -55,22 +52,9 @@ proc deck_text {deck corner} {
         error "missing deck benches/noise_$deck.sp"
     }
     set handle [open $path]
-    set body [split [read $handle] \n]
+    set text [read $handle]
     close $handle
-
-    set lines [list "[lindex $body 0], [dict get $corner name]"]
-    lappend lines {*}[project::model_lines $corner]
-    lappend lines ".temp [dict get $corner temp]"
-    foreach leaf [project::leaves] {
-        set netlist [file join $project::root build xschem $leaf.spice]
-        if {![file readable $netlist]} {
-            error "missing netlist build/xschem/$leaf.spice (run make netlists)"
-        }
-        lappend lines ".include $netlist"
-    }
-    lappend lines [project::expand [join [lrange $body 1 end] \n]]
-    lappend lines ".param vdd=[dict get $corner vdd]" ".param celsius=[dict get $corner temp]"
-    return [join $lines \n]
+    return [project::compose $text [dict get $corner name] -params [list celsius [dict get $corner temp]]]
 }
 
 # runs
@@ -81,11 +65,7 @@ if {[catch {
         set corner [project::corner $name]
         foreach deck $decks {
             set run_folder [file join $folder $name $deck]
-            file delete -force $run_folder
-            file mkdir $run_folder
-            set handle [open [file join $run_folder .spiceinit] w]
-            puts $handle "set num_threads=1\nset ngbehavior=hsa"
-            close $handle
+            project::run_folder $run_folder
             set handle [open [file join $run_folder run.sp] w]
             puts $handle [deck_text $deck $corner]
             close $handle

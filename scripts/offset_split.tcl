@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh scripts/offset_split.tcl ?-jobs 1|2? ?-out FOLDER? ?CORNER ...?
+# tclsh scripts/offset_split.tcl ?-jobs 1|2? ?-out FOLDER? ?-gains FOLDER? ?CORNER ...?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here project.tcl]
@@ -9,11 +9,6 @@ proc fail {message} {
     puts stderr "offset_split: $message"
     exit 1
 }
-
-# Small-signal gain G per corner, from the model bench's law fit on the
-# extracted core (make model-records, commit 002520b). Every figure at GRAD
-# is referred to the photoreceptor difference through it.
-set gains [dict create tt_1v80_27C 4.337 ss_1v62_0C 4.292 ff_1v98_70C 4.315]
 
 # gate shifts: 2 mV either way for operating points, 4 mV one way for the
 # comparator trip, whose search is the costly part
@@ -25,8 +20,8 @@ set lights {1e-10 1e-9 5e-9}
 set edge_range 0.006
 set edge_steps 8
 
-# start of the fine time steps after the strobe, 15 ns before FIRE rises
-set fine_starts [dict create tt_1v80_27C 85e-9 ss_1v62_0C 140e-9 ff_1v98_70C 60e-9]
+# fine time steps from 15 ns before FIRE rises in a nominal decision
+set fine_lead 15e-9
 
 set receptor_devices {XMfb XMamp XMload1 XMload2}
 set trim_devices {XMTDIODE XMTREF1 XMTREF2 XMTREF3 XMTREF4}
@@ -40,12 +35,14 @@ set comparator_devices {XMI_x XMI_y XMN_p XMN_q XMP_p XMP_q XMR_p XMR_q XMR_op X
 # options
 set jobs 2
 set folder [file join $project::root build offset_split]
+set gain_folder ""
 set corner_names {}
 while {[llength $argv] > 0} {
     set argv [lassign $argv option]
     switch -glob -- $option {
         -jobs { set argv [lassign $argv jobs] }
         -out { set argv [lassign $argv folder]; set folder [file normalize $folder] }
+        -gains { set argv [lassign $argv gain_folder]; set gain_folder [file normalize $gain_folder] }
         -* { fail "unknown option '$option'" }
         default { lappend corner_names $option }
     }
@@ -54,15 +51,12 @@ if {$jobs ni {1 2}} {
     fail "-jobs is 1 or 2"
 }
 if {[llength $corner_names] == 0} {
-    set corner_names [dict keys $gains]
+    set corner_names [dict keys [project::corners]]
 }
 foreach name $corner_names {
-    if {![dict exists $gains $name]} {
-        fail "no gain G for corner '$name' (corners: [dict keys $gains])"
+    if {[catch {project::corner $name} message]} {
+        fail $message
     }
-}
-if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-    fail "PDK_ROOT does not hold sky130A"
 }
 
 proc read_file {path} {
@@ -103,34 +97,25 @@ if {[catch {
     fail $message
 }
 
-proc deck_text {deck corner run_folder control} {
+proc deck_text {deck name run_folder control params} {
     global texts
-    set body [split [read_file [file join $project::root benches offset_split_$deck.sp]] \n]
-    set lines [list "[lindex $body 0], [dict get $corner name]"]
-    lappend lines {*}[project::model_lines $corner]
-    lappend lines ".temp [dict get $corner temp]"
-    foreach leaf [project::leaves] {
+    set netlists {}
+    foreach leaf [project::leaves] path [project::leaf_netlists] {
         if {[dict exists $texts $leaf]} {
             set path [file join $run_folder $leaf.spice]
             set handle [open $path w]
             puts $handle [dict get $texts $leaf]
             close $handle
-        } else {
-            set path [file join $project::root build xschem $leaf.spice]
-            if {![file readable $path]} {
-                error "missing netlist build/xschem/$leaf.spice (run make netlists)"
-            }
         }
-        lappend lines ".include $path"
+        lappend netlists $path
     }
-    set text [project::expand [join [lrange $body 1 end] \n]]
+    set text [project::compose [read_file [file join $project::root benches offset_split_$deck.sp]] $name \
+        -netlists $netlists -params [list celsius [dict get [project::corner $name] temp] {*}$params]]
     set marker "\n* shift runs\n"
     if {[string first $marker $text] < 0} {
         error "benches/offset_split_$deck.sp has no '* shift runs' line"
     }
-    set text [string map [list $marker "\n[join $control \n]\n"] $text]
-    lappend lines $text ".param vdd=[dict get $corner vdd]" ".param celsius=[dict get $corner temp]"
-    return [join $lines \n]
+    return [string map [list $marker "\n[join $control \n]\n"] $text]
 }
 
 # operating points: every receptor device at each light, then each axis with
@@ -179,10 +164,26 @@ proc dc_control {} {
     return $control
 }
 
-# a bisection of the upper H edge, nominal or with one gate shifted
+# A nominal decision places the fine steps at its FIRE, then a bisection of the
+# upper H edge runs for each device, nominal or with one gate shifted. The
+# bisection's vectors must live in the const plot, which every later transient
+# sees, so fine_start is made there first and the plot set back to it.
 proc edge_control {devices} {
-    global edge_step edge_range edge_steps
-    set control {}
+    global edge_step edge_range edge_steps fine_lead
+    set control [list \
+        "let fine_start = 0" \
+        "let grad = 1.1 + width" \
+        "alter vgrad_h dc = \$&grad" \
+        "tran 1n 2.2u 0 20n" \
+        "let fire_at = -1" \
+        "meas tran fire_at when v(xsaliency.fire)=half rise=1" \
+        "if fire_at < 0" \
+        "  echo \"error: FIRE of the nominal decision did not rise\"" \
+        "end" \
+        "let fine_at = fire_at - $fine_lead" \
+        "alter @vfine\[pulse\] = \[ 0 1m \$&fine_at 0.5n 0.5n 0.5n 2n 30 \]" \
+        "let fine_start = fine_at - 1.3u" \
+        "setplot const"]
     set runs {}
     foreach device $devices {
         lappend runs [list $device [expr {$device eq "none" ? 0 : $edge_step}]]
@@ -226,7 +227,7 @@ proc edge_control {devices} {
             "  let step = step + 1" \
             "end" \
             "let trip = (low + high) / 2" \
-            "echo \"split block=comparator device=[string tolower $device] axis=h light=1e-9 shift=$value trip=\$&trip fire_first=\$&fire_first fire_last=\$&fire_last\""
+            "echo \"split block=comparator device=[string tolower $device] axis=h light=1e-9 shift=$value trip=\$&trip fire_first=\$&fire_first fire_last=\$&fire_last fine_start=\$&fine_start\""
         if {$device ne "none"} {
             lappend control "alter $source dc = 0"
         }
@@ -242,80 +243,113 @@ proc check_log {text path} {
     }
 }
 
-# runs: one operating point deck and two halves of the comparator devices a
-# corner, the first half with the nominal trip
+proc start_deck {name label control params} {
+    global folder commands runs
+    set run_folder [file join $folder $name $label]
+    project::run_folder $run_folder
+    set deck [expr {$label eq "dc" ? "dc" : "edge"}]
+    set handle [open [file join $run_folder run.sp] w]
+    puts $handle [deck_text $deck $name $run_folder $control $params]
+    close $handle
+    lappend commands [list sh -c "cd '$run_folder' && exec ngspice -b run.sp > run.log 2>&1"]
+    lappend runs [list $name $label $run_folder]
+}
+
+# records of the decks in RUNS, and the gain of each corner from its offset bench
+proc finish_runs {outputs} {
+    global runs records gains folder
+    set failures {}
+    set index 0
+    foreach run $runs {
+        lassign $run name label run_folder
+        lassign [dict get $outputs $index] status text
+        incr index
+        if {$label eq "gain"} {
+            set path [file join $folder $name gain.txt]
+            set handle [open $path w]
+            puts -nonewline $handle $text
+            close $handle
+            if {$status ne "done"} {
+                lappend failures "offset bench at $name failed, see $path"
+            } elseif {[catch {offset_split::gain $text} gain]} {
+                lappend failures "offset bench at $name: $gain, see $path"
+            } else {
+                dict set gains $name $gain
+            }
+            continue
+        }
+        set log [file join $run_folder run.log]
+        if {[catch {
+            if {$status ne "done"} {
+                error "ngspice failed, see $log"
+            }
+            set text [read_file $log]
+            check_log $text $log
+            dict lappend records $name {*}[offset_split::records $text]
+        } message]} {
+            lappend failures "$label at $name: $message"
+        }
+    }
+    if {[llength $failures] > 0} {
+        fail [join $failures \n]
+    }
+}
+
+# Runs: the offset bench for G and one operating point deck a corner, then two
+# halves of the comparator devices, the first half with the nominal trip. The
+# edge decks set their window from G. With -gains, G comes from the gain.txt
+# of each corner in that folder, which an earlier run left there.
 set edge_runs [concat none $comparator_devices]
 set half [expr {([llength $edge_runs] + 1) / 2}]
 set edge_parts [list [lrange $edge_runs 0 [expr {$half - 1}]] [lrange $edge_runs $half end]]
+set gains [dict create]
+set records [dict create]
+set count 0
+set started [clock seconds]
+
 set commands {}
 set runs {}
 if {[catch {
     foreach name $corner_names {
-        set corner [project::corner $name]
-        if {![dict exists $fine_starts $name]} {
-            error "no fine time window for corner $name"
+        file mkdir [file join $folder $name]
+        if {$gain_folder eq ""} {
+            lappend commands [list [info nameofexecutable] [file join $here run_bench.tcl] \
+                -out [file join $folder $name gain] offset $name]
+            lappend runs [list $name gain ""]
+        } else {
+            set gain [offset_split::gain [read_file [file join $gain_folder $name gain.txt]]]
+            dict set gains $name $gain
         }
-        set width [expr {0.020 * [dict get $gains $name]}]
-        set decks [list dc [dc_control]]
+        start_deck $name dc [dc_control] {}
+    }
+} message]} {
+    fail $message
+}
+finish_runs [project::run_pool $commands $jobs]
+incr count [llength $runs]
+
+set commands {}
+set runs {}
+if {[catch {
+    foreach name $corner_names {
+        set width [format %.6g [expr {0.020 * [dict get $gains $name]}]]
         set part 0
         foreach devices $edge_parts {
-            lappend decks edge$part [edge_control $devices]
+            start_deck $name edge$part [edge_control $devices] [list width $width]
             incr part
-        }
-        foreach {label control} $decks {
-            set run_folder [file join $folder $name $label]
-            file delete -force $run_folder
-            file mkdir $run_folder
-            set handle [open [file join $run_folder .spiceinit] w]
-            puts $handle "set num_threads=1\nset ngbehavior=hsa"
-            close $handle
-            set deck [expr {$label eq "dc" ? "dc" : "edge"}]
-            set text [deck_text $deck $corner $run_folder $control]
-            if {$deck eq "edge"} {
-                set text [string map [list ".param width=0.09" ".param width=$width" \
-                    ".param fine_start=85n" ".param fine_start=[dict get $fine_starts $name]"] $text]
-            }
-            set handle [open [file join $run_folder run.sp] w]
-            puts $handle $text
-            close $handle
-            lappend commands [list sh -c "cd '$run_folder' && exec ngspice -b run.sp > run.log 2>&1"]
-            lappend runs [list $name $label $run_folder]
         }
     }
 } message]} {
     fail $message
 }
-set started [clock seconds]
-set outputs [project::run_pool $commands $jobs]
-
-set records [dict create]
-set failures {}
-set index 0
-foreach run $runs {
-    lassign $run name label run_folder
-    lassign [dict get $outputs $index] status text
-    incr index
-    set log [file join $run_folder run.log]
-    if {[catch {
-        if {$status ne "done"} {
-            error "ngspice failed, see $log"
-        }
-        set text [read_file $log]
-        check_log $text $log
-        dict lappend records $name {*}[offset_split::records $text]
-    } message]} {
-        lappend failures "$label at $name: $message"
-    }
-}
-if {[llength $failures] > 0} {
-    fail [join $failures \n]
-}
+finish_runs [project::run_pool $commands $jobs]
+incr count [llength $runs]
 
 # Per device: slope of the figure that carries the offset, referred to the
 # photoreceptor difference, times the device's sigma.
 proc split_rows {name records} {
     global geometry gains dc_step edge_step edge_range lights receptor_devices \
-        difference_devices hold_devices comparator_devices fine_starts
+        difference_devices hold_devices comparator_devices
     set gain [dict get $gains $name]
     set rows {}
 
@@ -353,11 +387,11 @@ proc split_rows {name records} {
         }
     }
 
-    set start [dict get $fine_starts $name]
     foreach record $records {
         if {[dict get $record block] ne "comparator"} {
             continue
         }
+        set start [dict get $record fine_start]
         if {[dict get $record fire_first] < $start + 5e-9 || [dict get $record fire_last] > $start + 40e-9} {
             error "FIRE of the [dict get $record device] runs outside the fine steps"
         }
@@ -381,7 +415,8 @@ foreach name $corner_names {
         fail "$name: $result"
     }
     lassign $result rows nominal
-    puts "\noffset split at $name, schematic, G = [dict get $gains $name]"
+    puts [format "\noffset split at %s, schematic, G = %.4f from the offset bench in %s" $name [dict get $gains $name] \
+        [file join [expr {$gain_folder eq "" ? $folder : $gain_folder}] $name gain.txt]]
     puts "slope: referred shift per mV at the gate; sigma and referred in mV"
     puts [format "%-14s %-7s %-9s %-28s %6s %6s %8s %9s %9s" \
         block light device model W L sigma slope referred]
@@ -405,13 +440,13 @@ foreach name $corner_names {
         puts [format "%-24s %.3f  largest %s %.3f" $key $sum $largest $value]
     }
     set receptor [dict get $summary $name "receptor 1e-9"]
-    foreach axis {h v} measured {3.40 3.06} {
+    foreach axis {h v} {
         set total [offset_split::rss [list $receptor $receptor \
             [dict get $summary $name "difference_$axis 1e-9"] [dict get $summary $name "sample_hold_$axis 1e-9"]]]
-        puts [format "offset_split $name axis=%s receptors=%.3f difference=%.3f sample_hold=%.3f total=%.3f measured_tt=%.2f" \
+        puts [format "offset_split $name axis=%s receptors=%.3f difference=%.3f sample_hold=%.3f total=%.3f" \
             $axis [expr {sqrt(2) * $receptor}] [dict get $summary $name "difference_$axis 1e-9"] \
-            [dict get $summary $name "sample_hold_$axis 1e-9"] $total $measured]
+            [dict get $summary $name "sample_hold_$axis 1e-9"] $total]
     }
     puts [format "offset_split $name comparator_hh=%.3f" [dict get $summary $name "comparator_hh 1e-9"]]
 }
-puts "\noffset_split: [llength $runs] runs in [expr {[clock seconds] - $started}] s on $jobs jobs"
+puts "\noffset_split: $count runs in [expr {[clock seconds] - $started}] s on $jobs jobs"

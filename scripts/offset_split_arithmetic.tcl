@@ -1,5 +1,7 @@
 # Arithmetic of the offset split
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval offset_split {
     # threshold matching AVT in mV um, from the kit's models_global.spice
     variable avt [dict create \
@@ -169,4 +171,19 @@ proc offset_split::worst {values} {
         }
     }
     return [list $name [dict get $values $name]]
+}
+
+# G of one corner, the mean of the two axes that the offset bench prints
+# through run_bench.tcl as offset.gain_h and offset.gain_v
+proc offset_split::gain {text} {
+    set figures [measure::bench_figures $text offset]
+    foreach name {gain_h gain_v} {
+        if {![dict exists $figures $name]} {
+            error "no offset.$name in the offset bench's output"
+        }
+        if {[dict get $figures $name] <= 0} {
+            error "offset.$name is [dict get $figures $name], not a positive gain"
+        }
+    }
+    return [expr {([dict get $figures gain_h] + [dict get $figures gain_v]) / 2.0}]
 }

@@ -80,6 +80,17 @@ proc project::leaves {} {
     error "no library cells in signoff/bobgrad.toml"
 }
 
+# the ngspice options that the sign-off configuration gives every simulation
+proc project::spice_options {} {
+    variable root
+    foreach block [toml_blocks [file join $root signoff bobgrad.toml] spice] {
+        if {[dict exists $block options]} {
+            return [dict get $block options]
+        }
+    }
+    return ""
+}
+
 # a locked corner, or a crossing of the ranges named PROCESS_1V62_70C with an
 # optional _rclow or _rchigh for the passives, e.g. fs_1v62_0C or ss_1v62_70C_rclow
 proc project::corner {name} {
@@ -172,6 +183,111 @@ proc project::expand {text {depth 0}} {
         }
     }
     return [join $lines \n]
+}
+
+# netlists of the library's leaves as xschem writes them
+proc project::leaf_netlists {} {
+    variable root
+    return [lmap leaf [leaves] {file join $root build xschem $leaf.spice}]
+}
+
+# Whole deck of one run from a deck's text: its title with the corner, the kit's
+# models, .temp, the leaf netlists, the body with the project's includes inlined,
+# the supply, then the overrides in their order. An override named temp becomes
+# a .temp line; a seed goes through -seed, which turns on the kit's mismatch.
+#   project::compose TEXT CORNER ?-seed N? ?-params {NAME VALUE ...}? ?-netlists {PATH ...}? ?-options TEXT?
+proc project::compose {text corner_name args} {
+    variable root
+    set seed ""
+    set params {}
+    set netlists [leaf_netlists]
+    set options ""
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] needs a value"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -seed { set seed $value }
+            -params { set params $value }
+            -netlists { set netlists $value }
+            -options { set options $value }
+            default { error "unknown option '$option' (options: -seed -params -netlists -options)" }
+        }
+    }
+
+    # corner and kit
+    set corner [corner $corner_name]
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+        error "PDK_ROOT does not hold sky130A"
+    }
+    set models [model_lines $corner $seed]
+    foreach line $models {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path] && ![file readable $path]} {
+            error "missing include $path"
+        }
+    }
+
+    # leaves
+    set includes {}
+    foreach path $netlists {
+        if {![file readable $path]} {
+            if {[string match $root/build/xschem/* $path]} {
+                error "missing netlist [string range $path [string length $root/] end] (run make netlists)"
+            }
+            error "missing netlist $path"
+        }
+        lappend includes ".include $path"
+    }
+
+    # overrides
+    if {[llength $params] % 2} {
+        error "overrides '$params' are not pairs of name and value"
+    }
+    set overrides {}
+    foreach {name value} $params {
+        if {![regexp {^[A-Za-z_]\w*$} $name] || ![regexp {^[^\s=]+$} $value]} {
+            error "garbled override '$name=$value'"
+        }
+        if {$name eq "seed"} {
+            error "a seed goes through -seed, not as a parameter"
+        }
+        if {$name eq "temp"} {
+            if {![string is double -strict $value] || !($value >= -273.15 && $value <= 1000)} {
+                error "temp '$value' is not a temperature in Celsius"
+            }
+            lappend overrides ".temp $value"
+        } else {
+            lappend overrides ".param $name=$value"
+        }
+    }
+
+    set body [split $text \n]
+    if {[string trim [lindex $body 0]] eq ""} {
+        error "deck without a title line"
+    }
+    set lines [list "[lindex $body 0], $corner_name"]
+    lappend lines {*}$models
+    if {$options ne ""} {
+        if {[string first \n $options] >= 0} {
+            error "options '$options' span more than one line"
+        }
+        lappend lines ".option $options"
+    }
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines {*}$includes
+    lappend lines [expand [join [lrange $body 1 end] \n]]
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines {*}$overrides
+    return [join $lines \n]
+}
+
+# a fresh run folder with the settings that every ngspice run here takes
+proc project::run_folder {folder} {
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
 }
 
 # the schematic of the core carries its estimated wire loads, which the drawn

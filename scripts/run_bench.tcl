@@ -18,9 +18,6 @@ proc run_bench {bench_name corner_name overrides folder} {
     if {[catch {project::corner $corner_name} corner]} {
         fail $corner
     }
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-        fail "PDK_ROOT does not hold sky130A"
-    }
     set bench [dict get $benches $bench_name]
     if {![dict exists $bench deck]} {
         fail "bench '$bench_name' is a command bench; run it through signoff"
@@ -29,15 +26,17 @@ proc run_bench {bench_name corner_name overrides folder} {
     if {![file readable $deck]} {
         fail "missing deck [dict get $bench deck]"
     }
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
 
-    # netlists
-    set includes {}
-    foreach leaf [project::leaves] {
-        set netlist [file join $root build xschem $leaf.spice]
-        if {![file readable $netlist]} {
-            fail "missing netlist build/xschem/$leaf.spice (run make netlists)"
-        }
-        lappend includes ".include $netlist"
+    set seed ""
+    if {[dict exists $overrides seed]} {
+        set seed [dict get $overrides seed]
+        dict unset overrides seed
+    }
+    if {[catch {project::compose $text $corner_name -seed $seed -params $overrides -options [project::spice_options]} text]} {
+        fail $text
     }
 
     # run folder
@@ -45,55 +44,20 @@ proc run_bench {bench_name corner_name overrides folder} {
         set folder [file join $root build sim $bench_name $corner_name]
     }
     set folder [file normalize $folder]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ngbehavior=hsa"
-    close $handle
-
-    set handle [open $deck]
-    set body [split [read $handle] \n]
-    close $handle
-    set title [lindex $body 0]
-    if {[catch {project::expand [join [lrange $body 1 end] \n]} body]} {
-        fail $body
-    }
+    project::run_folder $folder
 
     # ngspice folds the case of a co-simulation path, so each one gets a plain link
     set count 0
-    while {[regexp {sim_args=\["(/[^"]*)"\]} $body -> target]} {
+    while {[regexp {sim_args=\["(/[^"]*)"\]} $text -> target]} {
         if {![file readable $target]} {
             fail "missing co-simulation file $target (run make rtl)"
         }
         incr count
         file link -symbolic [file join $folder cosim$count] $target
-        set body [string map [list "\"$target\"" "\"./cosim$count\""] $body]
-    }
-
-    set lines [list "$title, $corner_name"]
-    set seed ""
-    if {[dict exists $overrides seed]} {
-        set seed [dict get $overrides seed]
-        dict unset overrides seed
-    }
-    if {[catch {project::model_lines $corner $seed} models]} {
-        fail $models
-    }
-    lappend lines {*}$models
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines {*}$includes
-    lappend lines $body
-    lappend lines ".param vdd=[dict get $corner vdd]"
-    foreach {name value} $overrides {
-        if {$name eq "temp"} {
-            lappend lines ".temp $value"
-        } else {
-            lappend lines ".param $name=$value"
-        }
+        set text [string map [list "\"$target\"" "\"./cosim$count\""] $text]
     }
     set handle [open [file join $folder run.sp] w]
-    puts $handle [join $lines \n]
+    puts $handle $text
     close $handle
 
     # simulation

@@ -143,4 +143,22 @@ test gain-negative "a negative gain fails" -body {
     comparator::read_gain "saliency.gain = -4.6\n"
 } -returnCodes error -match glob -result {no positive saliency.gain*}
 
+test gain-nan "a gain that is not a number fails" -body {
+    comparator::read_gain "saliency.gain = nan\n"
+} -returnCodes error -match glob -result {no positive saliency.gain*}
+
+# firing delay from the saliency bench
+test fire-known "the firing delay line is read, not the decision delay" -body {
+    comparator::read_fire "saliency.decided_ns = 121.5\nsaliency.fire_ns = 106.2\nsaliency.gain = 4.66\n"
+} -result 106.2
+
+test fire-missing "output without the firing delay fails" -body {
+    comparator::read_fire "saliency.gain = 4.66\n"
+} -returnCodes error -match glob -result {no saliency.fire_ns*}
+
+test fire-garbled "a firing delay that is not a number, or in seconds, fails" -body {
+    list [catch {comparator::read_fire "saliency.fire_ns = nan\n"}] [catch {comparator::read_fire "saliency.fire_ns = 1.06e-07\n"}] \
+        [catch {comparator::read_fire "saliency.fire_ns = 106e3\n"}]
+} -result {1 1 1}
+
 cleanupTests

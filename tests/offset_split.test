@@ -127,4 +127,24 @@ test worst-last "largest magnitude last in the dict" -body {
 test worst-empty "nothing to pick from fails" -body {
     offset_split::worst {}
 } -returnCodes error -result "no values to pick the worst from"
+
+# gain G from the offset bench's output through run_bench.tcl
+test gain-known "G is the mean of the two axes, other benches' figures left out" -body {
+    near [offset_split::gain "saliency.gain = 9.1\noffset.gain_h = 4.30\nframe.gain_v = 2.2\noffset.gain_v = 4.40\noffset.vertical_mv = -1.2\n"] 4.35 1e-9
+} -result ok
+test gain-order "the axes in the other order give the same G" -body {
+    near [offset_split::gain "offset.gain_v = 4.40\noffset.gain_h = 4.30\n"] 4.35 1e-9
+} -result ok
+test gain-missing-axis "output without gain_v fails" -body {
+    offset_split::gain "offset.gain_h = 4.30\noffset.horizontal_mv = 0.3\n"
+} -returnCodes error -result "no offset.gain_v in the offset bench's output"
+test gain-missing "output without any offset figure fails" -body {
+    offset_split::gain "run_bench: ngspice failed for offset at tt_1v80_27C\n"
+} -returnCodes error -result "no figure of bench offset"
+test gain-garbled "a gain that is not a number fails" -body {
+    offset_split::gain "offset.gain_h = 4.30\noffset.gain_v = nan\n"
+} -returnCodes error -result "garbled figure: offset.gain_v = nan"
+test gain-negative "a negative gain fails" -body {
+    offset_split::gain "offset.gain_h = -4.30\noffset.gain_v = 4.40\n"
+} -returnCodes error -result "offset.gain_h is -4.30, not a positive gain"
 cleanupTests

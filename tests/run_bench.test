@@ -22,6 +22,10 @@ test bad-override "an override without a value stops" -body {
     run $runner frame tt_1v80_27C iph
 } -match glob -result {1 *bad override*}
 
+test garbled-override "an override whose value holds another '=' stops before ngspice" -body {
+    run $runner -out [file join [temporaryDirectory] garbled] frame tt_1v80_27C iph=1e-10=2
+} -match glob -result {1 *garbled override 'iph=1e-10=2'*}
+
 test missing-netlist "a copy without netlists stops before ngspice" -body {
     set copy [makeDirectory run_bench_copy]
     foreach folder {scripts signoff benches} {

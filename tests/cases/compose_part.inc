@@ -1,0 +1,2 @@
+rtop vdd mid {ratio*1k}
+rbottom mid 0 1k
