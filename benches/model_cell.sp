@@ -1,18 +1,28 @@
 * bobgrad model bench: the whole cell with its photoreceptors over gradients across the photocurrent range
 
-* Frame k starts at t0 + k tf. Its neighbour photocurrents
-* change 25 us after the frame before started, once that frame has held both axes.
-* Frame 0 only settles the cell after power-up. The levels are geometric means,
-* so every photocurrent lies in 100 pA to 10 nA:
+* Frame k starts at s_k, and its neighbour photocurrents change 16 us after the
+* frame before started, once that frame has held both axes and GRAD has been
+* read. Frame 0 only settles the cell after power-up. The levels are geometric
+* means, so every photocurrent lies in 100 pA to 10 nA:
 *   frames 0 to 4 at 200 pA, 5 to 8 at 1 nA, 9 to 12 at 5 nA
 *   right/left   1 1 1.25 2 4, then 1 1.25 2 4 at each level
 *   up/down      the inverse of right/left
-.param t0=100u tf=60u vmid_level=1.1
+* The frames are spaced by the photoreceptors' settling at each level. At 200 pA
+* a step of the PR difference falls by half every 5 us, and 35 us leave about
+* 0.2 mV of the 23 mV step to 4:1, as the 60 us spacing before did. At 1 nA 18 us
+* and at 5 nA 8 us leave under 0.01 mV. The photoreceptors settle from power-up
+* at 200 pA within 0.001 mV of PR difference by 60 us.
+.param t0=60u ta=51u tb=34u tc=24u vmid_level=1.1
+.param s1={t0+ta} s2={t0+2*ta} s3={t0+3*ta} s4={t0+4*ta}
+.param s5={s4+tb} s6={s4+2*tb} s7={s4+3*tb} s8={s4+4*tb}
+.param s9={s8+tc} s10={s8+2*tc} s11={s8+3*tc} s12={s8+4*tc}
 .csparam t0={t0}
-.csparam tf={tf}
+.csparam ta={ta}
+.csparam tb={tb}
+.csparam tc={tc}
 .csparam frames=13
 .csparam half={vdd/2}
-.param tstop={t0+13*tf}
+.param tstop={s12+17u}
 .csparam tstop={tstop}
 
 vdd vdd 0 pwl(0 0 5u {vdd})
@@ -22,16 +32,26 @@ vvmid vmid_source 0 pwl(0 0 5u {vmid_level})
 vvth vth_source 0 pwl(0 0 5u {vmid_level+0.1})
 rvth vth_source vth 1k
 
-* control lines of the frame table, cycle n of frame k starting at t0 + k tf + n us,
-* from pulse sources with the sequencer's edges and source resistance
+* control lines of the frame table, cycle n of frame k starting at s_k + n us,
+* from pulse sources with the sequencer's edges and source resistance, one train
+* of frames at each level
+.subckt model_train axis_in integrate_in reset_in sample_h_in sample_v_in
++ axis integrate reset sample_h sample_v first=0 period=1u count=1 level=1.8
 .param edge=1.5n
-vreset_a reset_a 0 pulse(0 {vdd} {t0} {edge} {edge} 2u {tf} 13)
-vreset_b reset_s reset_a pulse(0 {vdd} {t0+8u} {edge} {edge} 2u {tf} 13)
-vintegrate_a integrate_a 0 pulse(0 {vdd} {t0} {edge} {edge} 6u {tf} 13)
-vintegrate_b integrate_s integrate_a pulse(0 {vdd} {t0+8u} {edge} {edge} 6u {tf} 13)
-vsample_h sample_h_s 0 pulse(0 {vdd} {t0} {edge} {edge} 7u {tf} 13)
-vsample_v sample_v_s 0 pulse(0 {vdd} {t0+8u} {edge} {edge} 7u {tf} 13)
-vaxis axis_s 0 pulse(0 {vdd} {t0+8u} {edge} {edge} 9u {tf} 13)
+vreset_h reset_mid reset_in pulse(0 {level} {first} {edge} {edge} 2u {period} {count})
+vreset_v reset reset_mid pulse(0 {level} {first+8u} {edge} {edge} 2u {period} {count})
+vintegrate_h integrate_mid integrate_in pulse(0 {level} {first} {edge} {edge} 6u {period} {count})
+vintegrate_v integrate integrate_mid pulse(0 {level} {first+8u} {edge} {edge} 6u {period} {count})
+vsample_h sample_h sample_h_in pulse(0 {level} {first} {edge} {edge} 7u {period} {count})
+vsample_v sample_v sample_v_in pulse(0 {level} {first+8u} {edge} {edge} 7u {period} {count})
+vaxis axis axis_in pulse(0 {level} {first+8u} {edge} {edge} 9u {period} {count})
+.ends model_train
+xtrain_dim 0 0 0 0 0 axis_1 integrate_1 reset_1 sample_h_1 sample_v_1 model_train
++ first={t0} period={ta} count=5 level={vdd}
+xtrain_middle axis_1 integrate_1 reset_1 sample_h_1 sample_v_1 axis_2 integrate_2 reset_2 sample_h_2 sample_v_2
++ model_train first={s5} period={tb} count=4 level={vdd}
+xtrain_bright axis_2 integrate_2 reset_2 sample_h_2 sample_v_2 axis_s integrate_s reset_s sample_h_s sample_v_s
++ model_train first={s9} period={tc} count=4 level={vdd}
 vclear clear_s 0 pwl(0 0 5u {vdd} 20u {vdd} 20.002u 0)
 vstrobe strobe_s 0 0
 raxis axis_s axis 10k
@@ -53,12 +73,11 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* photocurrents, each the level times a factor that steps at c_k = t0 + (k-1) tf + 25 us
+* photocurrents, each the level times a factor that steps at c_k = s_(k-1) + 16 us
 * A pwl in a B source goes on along its last segment, so each ends with a flat one.
 .param e=1u
-.param c2={t0+tf+25u} c3={t0+2*tf+25u} c4={t0+3*tf+25u} c5={t0+4*tf+25u} c6={t0+5*tf+25u}
-.param c7={t0+6*tf+25u} c8={t0+7*tf+25u} c9={t0+8*tf+25u} c10={t0+9*tf+25u} c11={t0+10*tf+25u}
-.param c12={t0+11*tf+25u}
+.param c2={s1+16u} c3={s2+16u} c4={s3+16u} c5={s4+16u} c6={s5+16u} c7={s6+16u}
+.param c8={s7+16u} c9={s8+16u} c10={s9+16u} c11={s10+16u} c12={s11+16u}
 .param l1=200p l2=1n l3=5n
 .param r2=1.118034 r3=1.414214 r4=2
 ipd pd 0 pwl(0 0 5u {l1} {c5} {l1} {c5+e} {l2} {c9} {l2} {c9+e} {l3})
@@ -79,13 +98,26 @@ bdown pd_down 0 i=pwl(time, 0,0, 5u,{l1}, {c2},{l1}, {c2+e},{l1*r2}, {c3},{l1*r2
 + {c7+e},{l2*r3}, {c8},{l2*r3}, {c8+e},{l2*r4}, {c9},{l2*r4}, {c9+e},{l3}, {c10},{l3},
 + {c10+e},{l3*r2}, {c11},{l3*r2}, {c11+e},{l3*r3}, {c12},{l3*r3}, {c12+e},{l3*r4}, {tstop+1m},{l3*r4})
 
+* With the damping that the sign-off configuration gives every run (xmu), steps
+* of up to 1 us move no reading by more than 0.25 mV against 200 ns.
+
 .control
 save v(grad_h) v(grad_v) v(vmid) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-tran 20n $&tstop 0 200n
+tran 20n $&tstop 0 1u
 
+echo "expect frame $&frames"
 let k = 0
 while k < frames
-  let strobe_at = t0 + k * tf + 16u
+  if k < 5
+    let start = t0 + k * ta
+  else
+    if k < 9
+      let start = t0 + 4 * ta + (k - 4) * tb
+    else
+      let start = t0 + 4 * ta + 4 * tb + (k - 8) * tc
+    end
+  end
+  let strobe_at = start + 16u
   let read_at = strobe_at - 0.5u
   let at_h = strobe_at - 12u
   let at_v = strobe_at - 4u

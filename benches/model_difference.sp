@@ -9,7 +9,7 @@
 .csparam tf={tf}
 .csparam frames=13
 .csparam half={vdd/2}
-.param tstop={t0+13*tf+400u}
+.param tstop={t0+13*tf+110u}
 .csparam tstop={tstop}
 
 vdd vdd 0 pwl(0 0 5u {vdd})
@@ -53,6 +53,12 @@ xpd 0 pd sky130_fd_pr__photodiode area=100 perim=40
 ipd pd 0 pwl(0 0 5u {iph})
 xload pr vdd_nb 0 receptor_load
 
+* the array's readout on the held gradients and the salient bit, as in the
+* whole-cell deck
+creadout_h grad_h 0 100f
+creadout_v grad_v 0 100f
+creadout_sal sal 0 20f
+
 * trims 0 until the last frame, then +8 on H and -8 on V
 .param trim_at={t0+12*tf-0.5u}
 vtrim_h4 trim_h4 0 0
@@ -93,11 +99,15 @@ xload_right pr_right vdd_nb 0 neighbour_load
 xload_up pr_up vdd_nb 0 neighbour_load
 xload_down pr_down vdd_nb 0 neighbour_load
 
+* With the damping that the sign-off configuration gives every run (xmu), steps
+* of up to 1 us move no reading by more than 0.2 mV against 200 ns.
+
 .control
 save v(grad_h) v(grad_v) v(vmid) v(reset) v(integrate) v(xcell.int)
 + v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-tran 20n $&tstop 0 200n
+tran 20n $&tstop 0 1u
 
+echo "expect frame $&frames"
 let k = 0
 while k < frames
   let strobe_at = t0 + k * tf + 16u
@@ -127,17 +137,27 @@ end
 meas tran reset_h when v(reset)=half fall=3
 meas tran integrate_h when v(integrate)=half fall=3
 let t_int = integrate_h - reset_h
-echo "t_int $&t_int"
+echo "raw t_int $&t_int"
 
 * droop over the idle time after the last frame, from once the comparators have
 * let go of the held gradients
+* The held levels drift in a straight line from 10 us after the strobe on, and
+* 100 us give the slope of 350 us within 1 % at typical. A measure keeps seven
+* digits, 1 uV on the held level, so the levels are taken from 1.1 V and the
+* deck prints their changes.
 let early_at = strobe_at + 10u
-let late_at = early_at + 350u
-meas tran gh_early find v(grad_h) at=$&early_at
-meas tran gv_early find v(grad_v) at=$&early_at
-meas tran gh_late find v(grad_h) at=$&late_at
-meas tran gv_late find v(grad_v) at=$&late_at
+let late_at = early_at + 100u
+let held_h = v(grad_h) - 1.1
+let held_v = v(grad_v) - 1.1
+meas tran gh_early find held_h at=$&early_at
+meas tran gv_early find held_v at=$&early_at
+meas tran gh_late find held_h at=$&late_at
+meas tran gv_late find held_v at=$&late_at
 let span = late_at - early_at
-echo "droop span $&span grad_h $&gh_early $&gh_late grad_v $&gv_early $&gv_late"
+let droop_h = gh_late - gh_early
+let droop_v = gv_late - gv_early
+echo "raw droop_span $&span"
+echo "raw droop_h $&droop_h"
+echo "raw droop_v $&droop_v"
 .endc
 .end

@@ -11,6 +11,7 @@ iph pd vss 1n
 xload pr vdd vss receptor_load
 
 .control
+echo "expect receptor 13"
 foreach level 1e-10 1.5e-10 2.2e-10 3.3e-10 4.7e-10 6.8e-10 1e-9 1.5e-9 2.2e-9 3.3e-9 4.7e-9 6.8e-9 1e-8
   alter iph dc = $level
   op

@@ -68,11 +68,11 @@ leaves as schematics:
        operating points from 100 pA to 10 nA
      - PR_1n, S, I_dark (least squares over a grid of I_dark)
    * - ``model_difference``
-     - the cell with PR_LEFT to PR_DOWN from sources through 100 kOhm at the
-       PR level of 1 nA, control lines from pulse sources with the sequencer's
-       edges and source resistance, eleven differences from -60 to +60 mV on
-       each axis in one run, a frame with both trims at 8 steps, and 350 us of
-       hold
+     - the cell with the array's readout loads and PR_LEFT to PR_DOWN from
+       sources through 100 kOhm at the PR level of 1 nA, control lines from
+       pulse sources with the sequencer's edges and source resistance, eleven
+       differences from -60 to +60 mV on each axis in one run, a frame with
+       both trims at 8 steps, and 100 us of hold
      - kappa, swing, V_0 on each axis (weighted least squares), P on each axis
        and g, trim step, droop, T_int
    * - ``model_ripple``
@@ -80,14 +80,26 @@ leaves as schematics:
        1 MHz, then a transient holding under a 10 mV sine
      - H_s, its phase, H_h
    * - ``model_edges``
-     - the saliency block with its drivers, one decision a run, each edge found
-       by seven steps of bisection within 8 mV of the threshold
+     - the saliency block with its drivers, one edge of each axis a run (hh
+       with vh, then hl with vl) read from the comparators' own outputs, each
+       edge found by seven steps of bisection within 8 mV of the threshold,
+       14 runs
      - e_hh, e_hl, e_vh, e_vl
    * - ``model_cell``
      - the whole cell with its photodiode and four neighbour photoreceptors, 12
        frames at 200 pA, 1 nA and 5 nA (geometric mean of each pair) with
-       right/left 1, 1.25, 2 and 4 and up/down the inverse
+       right/left 1, 1.25, 2 and 4 and up/down the inverse, spaced 51, 34 and
+       24 us at the three levels
      - GRAD - VMID on both axes, the transistor side of the agreement
+
+The decks run two at a time, each ngspice on one thread. The receptor deck
+gives the PR level of the difference deck, and the difference deck gives the
+gain that sets the threshold of the edge deck, so these three run one after
+another while the whole-cell deck and the ripple deck run beside them. Every
+failure check of a deck stops the bench: an ngspice error or failed measure, a
+log cut short of the records that the deck announces, an edge run whose FIRE
+came outside its fine steps or that left a comparator undecided, and a frame
+count that does not match the patterns.
 
 The fits weight each point by the inverse of its allowance in the agreement,
 so that the law meets 1 mV near zero as well as 10 % at the ends. A kappa at
@@ -103,13 +115,80 @@ the 24 held gradients of::
 
 with GRAD - VMID on both sides, so that VMID never sits inside the allowance.
 
+Time steps and run time
+-----------------------
+
+Under the trapezoidal rule the held gradients rang from one time step to the
+next while the comparators tracked, about 1.5 mV peak to peak at typical, and
+a reading fell on either level (``doc/failures/model_bench.rst``). The
+sign-off configuration now damps the rule a little for every simulation
+(``options = "xmu=0.45 klu"`` under ``[spice]``), which also solves with KLU.
+With the ringing gone, steps of up to 1 us
+between the frames move no reading of the whole-cell and difference decks by
+more than 0.25 mV against 200 ns, so both decks take 1 us.
+
+The photoreceptors set the spacing of the whole-cell frames. At 200 pA a step
+of the PR difference halves every 5 us, and the frames there keep the 35 us
+from a change of photocurrent to the next frame that the deck had before. At
+1 nA and 5 nA the difference has settled to under 0.01 mV after 18 and 8 us.
+The photocurrents now change 16 us after a frame starts, once it has held both
+axes and GRAD has been read, and the first frame starts 60 us after power-up.
+In runs of the whole-cell deck alone at typical on the extracted core, both
+with the damping, the old spacing (60 us everywhere, first frame at 100 us,
+200 ns steps) and the new one gave the same held gradients within 0.23 mV at
+zero gradient and within 0.28 mV at 200 mV. Without the damping the same
+change had moved the zero-gradient frames by up to 0.9 mV.
+
+The difference deck's droop is read over 100 us in place of 350 us. The held
+levels drift in a straight line from 10 us after the strobe on, and the two
+spans gave 0.4062 and 0.4074 mV/ms in a run of that deck alone at typical.
+
+The edge deck's fine steps, a breakpoint every 0.5 ns, start at the strobe.
+The first run covers 300 ns. FIRE comes at the same time in every run at a
+corner, so each later run stops its fine steps 20 ns after the first run's
+FIRE, where both comparators have decided within 3 ns even in the last step of
+the bisection at ss.
+
+CPU seconds of ``signoff sim signoff/bobgrad.toml model`` at each corner, from
+``/usr/bin/time`` on this machine while other benches ran beside it (load
+average 3 to 19). The bench before is that of commit 8a47e2e, run in a copy of
+the same working tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before, CPU s
+     - now, CPU s
+     - now, wall s
+   * - tt_1v80_27C
+     - 234 and 303 (two runs)
+     - 117
+     - 77
+   * - ss_1v62_0C
+     - 287
+     - 137
+     - 99
+   * - ff_1v98_70C
+     - 286
+     - 120
+     - 72
+
+The bench now takes 40 to 50 % of its former CPU time at each corner, and in a
+sign-off run the bench and its planted fault at the three corners together
+take about 13 CPU minutes (6.2 and 6.8), where they took about 47 (23 and 24).
+What remains is set by the 26 frames of the whole-cell and difference decks
+and by the 14 edge runs. Each control edge of a frame costs the solver about
+20 steps, and each edge run about 1300 steps at typical, most of them in its
+fine steps.
+
 Figures at the three corners
 ----------------------------
 
-From ``make model-records`` at commit 604fc0d for tt and ff, and its ss corner
-run again at commit fefab57 after the window edges' fix below (``signoff sim``
-of the model bench at each corner, extracted core). Voltages at GRAD unless the
-name says otherwise.
+From ``signoff sim`` of the model bench at each corner in the working tree of
+commit 8a47e2e with the changes above (extracted core, schematic leaves). Where
+a figure of the runs before the changes differs in its last digit, it follows
+in brackets. Voltages at GRAD unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -132,73 +211,89 @@ name says otherwise.
      - 18 pA
    * - kappa
      - 0.634
-     - 0.636
-     - 0.591
+     - 0.635 (0.636)
+     - 0.592 (0.591)
    * - swing I_tail T_int / C_int
-     - 360 mV
+     - 359 mV (360 mV)
      - 324 mV
      - 423 mV
    * - V_0 at INT, H / V
-     - +0.62 / +0.68 mV
-     - -0.44 / -0.38 mV
-     - +1.98 / +2.06 mV
+     - +0.61 / +0.68 mV (+0.62 / +0.68 mV)
+     - -0.42 / -0.36 mV (-0.44 / -0.38 mV)
+     - +2.02 / +2.09 mV (+1.98 / +2.06 mV)
    * - largest residual of the law
      - 2.4 mV
-     - 2.1 mV
+     - 2.0 mV (2.1 mV)
      - 5.4 mV
    * - hold pedestal P, H / V
-     - -2.25 / -2.03 mV
-     - -0.33 / -0.40 mV
-     - -2.54 / -2.00 mV
+     - -1.42 / -1.50 mV (-2.25 / -2.03 mV)
+     - -0.15 / -0.14 mV (-0.33 / -0.40 mV)
+     - -2.06 / -2.08 mV (-2.54 / -2.00 mV)
    * - hold gain g
-     - 0.981
-     - 0.978
-     - 0.987
+     - 0.990 (0.981)
+     - 0.988 (0.978)
+     - 0.996 (0.987)
    * - small-signal gain G
-     - 4.32
-     - 4.28
-     - 4.18
+     - 4.36 (4.32)
+     - 4.32 (4.28)
+     - 4.22 (4.18)
    * - trim step, referred
      - 0.98 mV
      - 0.70 mV
      - 1.38 mV
    * - droop in hold
-     - 0.40 mV/ms
-     - 0.56 mV/ms
-     - 0.09 mV/ms
-   * - VDD to GRAD at 1 MHz, sampling (phase) / holding
-     - -30.5 dB (+31 deg) / -37.1 dB
-     - -31.4 dB (+33 deg) / -37.7 dB
-     - -29.6 dB (+27 deg) / -36.6 dB
+     - 0.41 mV/ms (0.40 mV/ms)
+     - 0.55 mV/ms (0.56 mV/ms)
+     - 0.08 mV/ms (0.09 mV/ms)
+   * - VDD to GRAD at 1 MHz, sampling, and its phase
+     - -30.5 dB, +31 deg
+     - -31.4 dB, +33 deg
+     - -29.6 dB, +27 deg
+   * - VDD to GRAD at 1 MHz, holding
+     - -37.4 dB (-37.1 dB)
+     - -37.8 dB (-37.7 dB)
+     - -36.8 dB (-36.6 dB)
    * - window edges hh / hl / vh / vl
-     - -0.06 / +1.19 / -0.19 / +1.06 mV
-     - -0.06 / +1.31 / -0.19 / +1.31 mV
-     - -0.06 / +0.56 / -0.06 / +0.56 mV
+     - -0.06 / +1.19 / -0.06 / +1.06 mV (-0.06 / +1.19 / -0.19 / +1.06 mV)
+     - -0.06 / +1.44 / -0.19 / +1.44 mV (-0.06 / +1.31 / -0.19 / +1.31 mV)
+     - -0.06 / +0.81 / -0.06 / +0.69 mV (-0.06 / +0.56 / -0.06 / +0.56 mV)
    * - agreement (row model_agreement, limit 1)
-     - 0.50
-     - 0.27
-     - 0.60
+     - 0.29 (0.48)
+     - 0.26 (0.35)
+     - 0.52 (0.60)
+
+Most of the moves come from the damping. The pedestals moved by up to 0.8 mV
+(H at tt), where the readings had fallen on the low level of the ringing, and
+the zero-gradient frames of the whole-cell deck moved the same way, so the
+agreement improved at every corner. The readout loads that the difference deck
+now carries, as the whole-cell deck does, moved its held gradients by at most
+0.5 mV at 220 mV. Together with the damping they raised the hold gain by 0.01.
+The window edges moved by at most 0.25 mV (hl at ff). Without the damping VMID
+had sat about 0.5 mV from its source during tracking at typical, and the edges
+of both axes are now found with both gradients on the same side of VMID, where
+before the other axis stood far above the threshold. The holding transfer lost
+the 3 % that the ringing had added.
 
 The worst points lie at 5 nA, where the receptors' slope is steeper than the
 single slope of the fit, so the model falls short of the cell at 2:1 and 4:1
-(at ff 216.4 mV from the model against 230.3 mV from the cell at 4:1, 6 %). At
-zero gradient the model and the cell stay within 0.4 mV of each other at every
-corner. The droop here is read over 350 us at the held levels of the last
-frame, so it is not the worst over the held range that the droop row takes.
-The trim step runs from 0.70 to 1.38 mV over the corners against the 1 mV of
-the plan.
+(at ff 219.0 mV from the model against 231.1 mV from the cell at 4:1, 5 %). At
+zero gradient the model and the cell stay within 0.3 mV of each other at every
+corner. The droop here is read over 100 us at the held levels of the
+last frame, so it is not the worst over the held range that the droop row
+takes. The trim step runs from 0.70 to 1.38 mV over the corners against the
+1 mV of the plan.
 
 The first records of this bench gave window edges at ss that moved by several
 millivolts from one run to the next (hh +0.31 and then +4.94 mV). The
 comparators there fire about 165 ns after the strobe, after the 150 ns of fine
 steps that the edge deck then had, so a decision could fall on a long step.
-The fine steps now cover 300 ns, and each decision checks that FIRE fell
-inside them, or the bench fails.
+Each decision now checks that FIRE fell inside its fine steps, or the bench
+fails.
 
 The held gradient against the PR difference, with the model over the points
 of both transistor runs (``doc/gradient.png``), and PR against photocurrent
 (``doc/receptor.png``), both made by ``scripts/datasheet_plots.py`` from the
-same runs:
+runs of ``make model-records``:
 
 .. image:: gradient.png
 
@@ -221,7 +316,7 @@ without the sine and referred through G.
      - ss
      - ff
    * - model, 20 mV peak
-     - 0.20 mV
+     - 0.19 mV
      - 0.18 mV
      - 0.22 mV
    * - transistors, 20 mV peak (ripple row, sign-off run of 96c3477)
@@ -229,31 +324,92 @@ without the sine and referred through G.
      - 0.159 mV
      - 0.144 mV
    * - model, 100 mV peak
-     - 0.98 mV
-     - 0.90 mV
-     - 1.12 mV
+     - 0.96 mV
+     - 0.89 mV
+     - 1.11 mV
    * - transistors, 100 mV peak (stretch row, sign-off run of 96c3477)
      - 0.641 mV
      - 0.814 mV
      - 0.720 mV
 
+The model's figures are from the ``make model-records`` run of this change,
+which gave the same bench figures as the runs above.
+
 The model's transfer is linear and takes all of its supply feedthrough from
-the hold, so it reads 10 to 55 % above the transistors, most at 100 mV. Its
-curve (``doc/ripple.png``) shows where the worst phase lies: a frame whose
-sine starts near 70 or 250 degrees.
+the hold, so it reads 9 to 54 % above the transistors, most at ff. Its curve
+(``doc/ripple.png``) shows where the worst phase lies: a frame whose sine
+starts near 70 or 250 degrees.
 
 .. image:: ripple.png
 
 Planted fault
 -------------
 
-``tests/faults/bias_reference_stacks.patch`` keeps one of the three stacks
-of the bias leaf's reference diode. Every current copied from NBIAS triples,
-the swing with it, and the held gradients leave their range at 4:1 and at the
-ends of the sweep. In the sign-off run of commit 96c3477 it failed
-model_agreement at ss (1.84), while tt and ff stayed inside (0.58); a
-``[[fault]]`` of ``signoff/bobgrad.toml`` needs one corner to fail.
+``tests/faults/integration_capacitor_side.patch`` types one side of the
+integration capacitor in the core's size table as 2.22 um in place of
+22.2 um, so Magic draws C_int at a tenth of its area. The small-signal gain G
+that the bench measures rises from about 4.3 to 23 to 25, the held gradients
+reach the ends of their range at 4:1, and the fitted law bends to follow them
+(kappa 1.6 to 2.0 where it was 0.59 to 0.64, at the end of its range at ss).
+Its ``[[fault]]`` rebuilds the layout and runs model_agreement at every
+corner:
 
-The sequencer bench (``doc/sequencer.rst``) runs the model with the figures
-at typical from ``model/parameters/tt_1v80_27C.txt``, which ``make
-model-records`` writes.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - agreement without the slip
+     - agreement with the slip
+     - CPU s of the run with the slip
+   * - tt_1v80_27C
+     - 0.29
+     - 10.9
+     - 109
+   * - ss_1v62_0C
+     - 0.26
+     - 8.32
+     - 157
+   * - ff_1v98_70C
+     - 0.52
+     - 18.0
+     - 140
+
+The runs with the slip are ``signoff sim`` of the model bench at each corner on
+a copy of the working tree with the patch applied and the layout rebuilt. The
+worst points are the zero-gradient frames at 1 nA and 5 nA, which follow a
+frame at 4:1 and now read up to 18 mV from the model, and the frames at 2:1,
+where the cell runs above the bent law by up to 20 %.
+
+It replaces a slip in the bias leaf, one stack of the reference diode's three,
+which triples every current copied from NBIAS. That slip failed at ss alone
+(1.84 in the sign-off run of 96c3477). On the bench as it is now it gave 0.66
+at tt, and a reference diode at L = 16 um in place of 4 um, four times the
+currents, gave 0.97 at ff. The tanh fit, with kappa and the swing free, follows
+such a gain as long as the held gradients stay in their range. The
+photoreceptor's feedback transistor drawn as an lvt device lowered PR by
+0.11 V at ff and gave 0.61 there.
+
+Parameter files
+---------------
+
+Each run of the bench writes its figures twice: ``parameters.txt`` in its run
+folder, and ``build/model/parameters/CORNER.txt`` under the project's root,
+where a failed run leaves none. The sequencer bench (``doc/sequencer.rst``)
+runs the model with the figures at typical from
+``model/parameters/tt_1v80_27C.txt``, which ``make model-records`` writes,
+because ``signoff`` runs its benches side by side and the sequencer bench
+cannot wait for the model bench. ``tclsh scripts/sequencer.tcl -parameters
+FILE`` runs it on another file.
+
+``make parameter-check`` (``scripts/parameter_check.tcl``) follows a sign-off
+run. It fails when the built file at typical is missing, garbled, from
+another corner or short of a figure. It then runs the model over the
+whole-cell patterns once on the committed figures and once on the built ones
+and holds the two to the agreement metric of model_agreement, the built ones
+standing where the transistors stand, with a limit of 1. Last it runs the
+sequencer bench on the built figures, which must give no failure.
+
+Against the committed figures of the bench before the damping, the built
+figures stood at 0.82 on that metric, mostly from the pedestals that the
+damping moved. ``make model-records`` then wrote the committed copy again, and
+the check gives 0 with no sequencer failure.

@@ -298,7 +298,7 @@ proc model_fit::gain {parameters integration} {
           / (2.0 * [dict get $parameters ut_v]) * [dict get $parameters hold_gain]}
 }
 
-# "name value" lines of a parameters file, # lines skipped
+# "name value" lines of a parameters file, # lines skipped, each name once
 proc model_fit::read_parameters {text} {
     set parameters [dict create]
     foreach line [split $text \n] {
@@ -306,8 +306,12 @@ proc model_fit::read_parameters {text} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]
+            || [string match -nocase *nan* [lindex $line 1]] || [string match -nocase *inf* [lindex $line 1]]} {
             error "garbled parameter line: $line"
+        }
+        if {[dict exists $parameters [lindex $line 0]]} {
+            error "parameter [lindex $line 0] given twice"
         }
         dict set parameters [lindex $line 0] [lindex $line 1]
     }
@@ -329,4 +333,80 @@ proc model_fit::worst_shift {records gain} {
         }
     }
     return $worst
+}
+
+# droop in V/s from the raw measures droop_span, droop_h and droop_v, the mean
+# of both holds' change over the span
+proc model_fit::droop {raw} {
+    foreach name {droop_span droop_h droop_v} {
+        if {![dict exists $raw $name]} {
+            error "no raw measure $name"
+        }
+    }
+    set span [dict get $raw droop_span]
+    if {$span <= 0} {
+        error "droop span $span is not positive"
+    }
+    expr {([dict get $raw droop_h] + [dict get $raw droop_v]) / 2.0 / $span}
+}
+
+# Every run of the edge deck {index fired end yes_h yes_v} must fire inside its
+# own train of fine steps, which starts at START, at least 10 ns before the train
+# ends, and leave both comparators decided, within a fifth of the supply of a
+# rail. Returns the latest firing.
+proc model_fit::check_runs {runs start supply} {
+    if {[llength $runs] == 0} {
+        error "no decision run"
+    }
+    set latest ""
+    foreach run $runs {
+        set index [dict get $run index]
+        set fired [dict get $run fired]
+        set end [dict get $run end]
+        if {$fired <= $start || $fired > $end - 10e-9} {
+            error "run $index fired at $fired, outside its fine steps from $start to $end"
+        }
+        foreach name {yes_h yes_v} {
+            set level [dict get $run $name]
+            if {$level > 0.2 * $supply && $level < 0.8 * $supply} {
+                error "run $index left a comparator undecided ($name $level)"
+            }
+        }
+        if {$latest eq "" || $fired > $latest} {
+            set latest $fired
+        }
+    }
+    return $latest
+}
+
+# The model under the sequencer RTL in Icarus over patterns {index left right up
+# down settle}, with the own photoreceptor at 1 nA. Works in FOLDER and returns
+# one record {index grad_h grad_v} a pattern.
+proc model_fit::run_model {root folder parameters patterns} {
+    if {![file readable $parameters]} {
+        error "missing model parameters $parameters"
+    }
+    set lines [list 1e-9]
+    foreach pattern $patterns {
+        lappend lines [join [lrange $pattern 1 4] " "]
+    }
+    set path [file join $folder patterns.txt]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set compiled [file join $folder agreement.vvp]
+    set sources [list rtl/bobgrad_sequencer.sv model/bobgrad_model_parameters.sv \
+                     model/bobgrad_receptor_model.sv model/bobgrad_model.sv model/bench/agreement_tb.sv]
+    if {[catch {exec -ignorestderr iverilog -g2012 -o $compiled {*}[lmap source $sources {file join $root $source}]} output]} {
+        error "iverilog: $output"
+    }
+    if {[catch {exec -ignorestderr vvp -n $compiled +model_parameters=[file normalize $parameters] +patterns=$path} output]} {
+        error "vvp: $output"
+    }
+    set modelled [records $output frame {grad_h grad_v}]
+    if {[llength $modelled] != [llength $patterns]} {
+        error "the model gave [llength $modelled] frames for [llength $patterns] patterns"
+    }
+    return $modelled
 }

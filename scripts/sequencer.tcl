@@ -4,7 +4,8 @@
 namespace eval sequencer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # the model's figures at typical, written by make model-records
+    # the model's figures at typical, written by make model-records; a path
+    # relative to the project's root, or absolute
     variable parameters model/parameters/tt_1v80_27C.txt
 
     variable benches {
@@ -98,19 +99,16 @@ proc sequencer::run_bench {bench folder} {
     return $text
 }
 
-proc sequencer::main {} {
+# both benches on one parameters file, their failures printed and summed
+proc sequencer::run {folder} {
     variable root
     variable parameters
 
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set folder [file normalize $::env(SIGNOFF_DIR)]
-    } else {
-        set folder [file join $root build sequencer]
-    }
     file mkdir $folder
     if {![file readable [file join $root $parameters]]} {
         error "missing model parameters $parameters"
     }
+    puts "parameters [file join $root $parameters]"
 
     set total 0
     foreach bench {frame reset} {
@@ -135,10 +133,38 @@ proc sequencer::main {} {
         incr total $failures
     }
     puts "failures = $total"
+    return $total
+}
+
+# "-parameters FILE" in place of the committed figures
+proc sequencer::options {arguments} {
+    variable parameters
+    foreach {option value} $arguments {
+        if {$option ne "-parameters"} {
+            error "unknown option '$option'"
+        }
+        if {$value eq ""} {
+            error "-parameters needs a file"
+        }
+        set parameters $value
+    }
+    return $parameters
+}
+
+proc sequencer::main {arguments} {
+    variable root
+
+    options $arguments
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder [file normalize $::env(SIGNOFF_DIR)]
+    } else {
+        set folder [file join $root build sequencer]
+    }
+    run $folder
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch sequencer::main message]} {
+    if {[catch {sequencer::main $::argv} message]} {
         puts stderr "sequencer: $message"
         exit 1
     }

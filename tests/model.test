@@ -194,4 +194,67 @@ test worst-shift-none "no record fails" -body {
     model_fit::worst_shift {} 4.0
 } -returnCodes error -result {no phase record}
 
+test parameters-twice "a name given twice fails" -body {
+    model_fit::read_parameters "kappa 0.7\nkappa 0.8\n"
+} -returnCodes error -result {parameter kappa given twice}
+
+test parameters-nan "a value that is not finite fails" -body {
+    model_fit::read_parameters "kappa NaN\n"
+} -returnCodes error -match glob -result {garbled*}
+
+# droop from the raw measures
+test droop-known "the mean change of both holds over the span" -body {
+    near [model_fit::droop [dict create droop_span 1e-4 droop_h 2.4e-5 droop_v 5.6e-5]] 0.4 1e-12
+} -result 1
+
+test droop-sign "a falling hold gives a negative droop" -body {
+    expr {[model_fit::droop [dict create droop_span 1e-4 droop_h -3e-5 droop_v -1e-5]] < -0.19}
+} -result 1
+
+test droop-missing "a log without the change of V fails" -body {
+    model_fit::droop [dict create droop_span 1e-4 droop_h 2.4e-5]
+} -returnCodes error -result {no raw measure droop_v}
+
+test droop-span "a span that is not positive fails" -body {
+    model_fit::droop [dict create droop_span 0 droop_h 2.4e-5 droop_v 5.6e-5]
+} -returnCodes error -match glob -result {droop span 0 *}
+
+# decisions of the edge deck
+proc edge_run {index fired end h v} {
+    dict create index $index fired $fired end $end yes_h $h yes_v $v
+}
+
+test runs-known "decided runs inside their trains give the latest firing" -body {
+    set runs [list [edge_run 0 1.407e-6 1.6e-6 1.8 0] [edge_run 1 1.409e-6 1.458e-6 0 1.8]]
+    model_fit::check_runs $runs 1.3e-6 1.8
+} -result 1.409e-6
+
+test runs-late-first "a run that fired too close to the end of its train fails, first" -body {
+    set runs [list [edge_run 0 1.451e-6 1.458e-6 1.8 0] [edge_run 1 1.407e-6 1.458e-6 0 1.8]]
+    model_fit::check_runs $runs 1.3e-6 1.8
+} -returnCodes error -match glob -result {run 0 fired at 1.451e-6, outside*}
+
+test runs-late-last "a run that fired after its train fails, last" -body {
+    set runs [list [edge_run 0 1.407e-6 1.6e-6 1.8 0] [edge_run 1 1.5e-6 1.458e-6 0 1.8]]
+    model_fit::check_runs $runs 1.3e-6 1.8
+} -returnCodes error -match glob -result {run 1 fired at 1.5e-6, outside*}
+
+test runs-early "a run that fired before the strobe fails" -body {
+    model_fit::check_runs [list [edge_run 0 1.2e-6 1.6e-6 1.8 0]] 1.3e-6 1.8
+} -returnCodes error -match glob -result {run 0 fired at 1.2e-6, outside*}
+
+test runs-undecided "a comparator left near mid-rail fails" -body {
+    set runs [list [edge_run 0 1.407e-6 1.6e-6 1.8 0] [edge_run 1 1.407e-6 1.458e-6 0 0.9]]
+    model_fit::check_runs $runs 1.3e-6 1.8
+} -returnCodes error -result {run 1 left a comparator undecided (yes_v 0.9)}
+
+test runs-none "no run fails" -body {
+    model_fit::check_runs {} 1.3e-6 1.8
+} -returnCodes error -result {no decision run}
+
+# the model in Icarus
+test run-model-missing "a missing parameters file fails before Icarus runs" -body {
+    model_fit::run_model [pwd] [pwd] no_such_parameters.txt [model_fit::cell_patterns]
+} -returnCodes error -result {missing model parameters no_such_parameters.txt}
+
 cleanupTests

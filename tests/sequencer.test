@@ -52,4 +52,20 @@ test summary-overcounted "a count above the FAIL lines fails" -body {
     sequencer::summary "FAIL 1.000 ns: clear is 1 with rst_n 1, expected 0\nchecks = 10\nfailures = 2\n"
 } -returnCodes error -result {failures = 2, but 1 FAIL lines}
 
+# another parameters file
+test option-parameters "another parameters file is taken" -body {
+    set saved $sequencer::parameters
+    set result [sequencer::options {-parameters build/model/parameters/tt_1v80_27C.txt}]
+    set sequencer::parameters $saved
+    set result
+} -result build/model/parameters/tt_1v80_27C.txt
+
+test option-unknown "an unknown option fails" -body {
+    sequencer::options {-parameter x.txt}
+} -returnCodes error -result {unknown option '-parameter'}
+
+test option-empty "the option without a file fails" -body {
+    sequencer::options {-parameters}
+} -returnCodes error -result {-parameters needs a file}
+
 cleanupTests
