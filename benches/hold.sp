@@ -1,8 +1,9 @@
 * bobgrad hold bench: droop of both held gradients of the core over 1 ms at three levels
 
 .param prcm=0.9
-.param step=0.06
+.param step=0.15
 .param rail=0.15
+.param reset_length=1u
 
 .include $ROOT/spice/core.spice
 
@@ -42,13 +43,19 @@ vaxis_t axis_t_source 0 pwl(0 0 13u 0 13.002u {vdd} 22u {vdd} 22.002u 0 1043u 0 
 + 1052u {vdd} 1052.002u 0)
 vaxis_b axis_b_source 0 pwl(0 {vdd} 13u {vdd} 13.002u 0 22u 0 22.002u {vdd} 1043u {vdd} 1043.002u 0
 + 1052u 0 1052.002u {vdd})
-vreset_t reset_t_source 0 pwl(0 0 5u 0 5.002u {vdd} 7u {vdd} 7.002u 0 13u 0 13.002u {vdd} 15u {vdd}
-+ 15.002u 0 105u 0 105.002u {vdd} 107u {vdd} 107.002u 0 505u 0 505.002u {vdd} 507u {vdd} 507.002u 0
-+ 1035u 0 1035.002u {vdd} 1037u {vdd} 1037.002u 0 1043u 0 1043.002u {vdd} 1045u {vdd} 1045.002u 0
+* The level frames reset for one cycle, not two, and so integrate for five: with
+* four, the held levels stop about 15 mV short of 0.8 and 1.4 V at ss and 70 C.
+vreset_t reset_t_source 0 pwl(0 0 5u 0 5.002u {vdd} {5u+reset_length} {vdd} {5.002u+reset_length} 0
++ 13u 0 13.002u {vdd} {13u+reset_length} {vdd} {13.002u+reset_length} 0
++ 105u 0 105.002u {vdd} 107u {vdd} 107.002u 0 505u 0 505.002u {vdd} 507u {vdd} 507.002u 0
++ 1035u 0 1035.002u {vdd} {1035u+reset_length} {vdd} {1035.002u+reset_length} 0
++ 1043u 0 1043.002u {vdd} {1043u+reset_length} {vdd} {1043.002u+reset_length} 0
 + 1135u 0 1135.002u {vdd} 1137u {vdd} 1137.002u 0 1535u 0 1535.002u {vdd} 1537u {vdd} 1537.002u 0)
-vreset_b reset_b_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd} 13u {vdd} 13.002u 0 15u 0
-+ 15.002u {vdd} 105u {vdd} 105.002u 0 107u 0 107.002u {vdd} 505u {vdd} 505.002u 0 507u 0 507.002u {vdd}
-+ 1035u {vdd} 1035.002u 0 1037u 0 1037.002u {vdd} 1043u {vdd} 1043.002u 0 1045u 0 1045.002u {vdd}
+vreset_b reset_b_source 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 {5u+reset_length} 0 {5.002u+reset_length} {vdd}
++ 13u {vdd} 13.002u 0 {13u+reset_length} 0 {13.002u+reset_length} {vdd}
++ 105u {vdd} 105.002u 0 107u 0 107.002u {vdd} 505u {vdd} 505.002u 0 507u 0 507.002u {vdd}
++ 1035u {vdd} 1035.002u 0 {1035u+reset_length} 0 {1035.002u+reset_length} {vdd}
++ 1043u {vdd} 1043.002u 0 {1043u+reset_length} 0 {1043.002u+reset_length} {vdd}
 + 1135u {vdd} 1135.002u 0 1137u 0 1137.002u {vdd} 1535u {vdd} 1535.002u 0 1537u 0 1537.002u {vdd})
 vintegrate_t integrate_t_source 0 pwl(0 0 5u 0 5.002u {vdd} 11u {vdd} 11.002u 0 13u 0 13.002u {vdd}
 + 19u {vdd} 19.002u 0 105u 0 105.002u {vdd} 115u {vdd} 115.002u 0 505u 0 505.002u {vdd} 515u {vdd}
@@ -96,91 +103,35 @@ creadout_v grad_v 0 100f
 
 .control
 save v(grad_h) v(grad_v)
+echo "expect windows 4"
+echo "expect samples 28"
 tran 1u 2063u 0 2u
 
-* The pedestal is read before the next reset can kick GRAD. The droop window opens
-* 10 us after the hold edge, and values are read away from the rail events.
-let droop = 0
-let pedestal = 0
-meas tran before_h_a find v(grad_h) at=11.95u
-meas tran after_h_a find v(grad_h) at=12.9u
-meas tran start_h_a find v(grad_h) at=22u
-let pedestal = max(pedestal, abs(after_h_a - before_h_a))
-meas tran h_a_0 find v(grad_h) at=92u
-let droop = max(droop, abs(h_a_0 - start_h_a))
-meas tran h_a_1 find v(grad_h) at=222u
-let droop = max(droop, abs(h_a_1 - start_h_a))
-meas tran h_a_2 find v(grad_h) at=422u
-let droop = max(droop, abs(h_a_2 - start_h_a))
-meas tran h_a_3 find v(grad_h) at=492u
-let droop = max(droop, abs(h_a_3 - start_h_a))
-meas tran h_a_4 find v(grad_h) at=622u
-let droop = max(droop, abs(h_a_4 - start_h_a))
-meas tran h_a_5 find v(grad_h) at=822u
-let droop = max(droop, abs(h_a_5 - start_h_a))
-meas tran h_a_6 find v(grad_h) at=1022u
-let droop = max(droop, abs(h_a_6 - start_h_a))
-meas tran before_v_a find v(grad_v) at=19.95u
-meas tran after_v_a find v(grad_v) at=20.9u
-meas tran start_v_a find v(grad_v) at=30u
-let pedestal = max(pedestal, abs(after_v_a - before_v_a))
-meas tran v_a_0 find v(grad_v) at=100u
-let droop = max(droop, abs(v_a_0 - start_v_a))
-meas tran v_a_1 find v(grad_v) at=230u
-let droop = max(droop, abs(v_a_1 - start_v_a))
-meas tran v_a_2 find v(grad_v) at=430u
-let droop = max(droop, abs(v_a_2 - start_v_a))
-meas tran v_a_3 find v(grad_v) at=500u
-let droop = max(droop, abs(v_a_3 - start_v_a))
-meas tran v_a_4 find v(grad_v) at=630u
-let droop = max(droop, abs(v_a_4 - start_v_a))
-meas tran v_a_5 find v(grad_v) at=830u
-let droop = max(droop, abs(v_a_5 - start_v_a))
-meas tran v_a_6 find v(grad_v) at=1030u
-let droop = max(droop, abs(v_a_6 - start_v_a))
-meas tran before_h_b find v(grad_h) at=1041.95u
-meas tran after_h_b find v(grad_h) at=1042.9u
-meas tran start_h_b find v(grad_h) at=1052u
-let pedestal = max(pedestal, abs(after_h_b - before_h_b))
-meas tran h_b_0 find v(grad_h) at=1122u
-let droop = max(droop, abs(h_b_0 - start_h_b))
-meas tran h_b_1 find v(grad_h) at=1252u
-let droop = max(droop, abs(h_b_1 - start_h_b))
-meas tran h_b_2 find v(grad_h) at=1452u
-let droop = max(droop, abs(h_b_2 - start_h_b))
-meas tran h_b_3 find v(grad_h) at=1522u
-let droop = max(droop, abs(h_b_3 - start_h_b))
-meas tran h_b_4 find v(grad_h) at=1652u
-let droop = max(droop, abs(h_b_4 - start_h_b))
-meas tran h_b_5 find v(grad_h) at=1852u
-let droop = max(droop, abs(h_b_5 - start_h_b))
-meas tran h_b_6 find v(grad_h) at=2052u
-let droop = max(droop, abs(h_b_6 - start_h_b))
-meas tran before_v_b find v(grad_v) at=1049.95u
-meas tran after_v_b find v(grad_v) at=1050.9u
-meas tran start_v_b find v(grad_v) at=1060u
-let pedestal = max(pedestal, abs(after_v_b - before_v_b))
-meas tran v_b_0 find v(grad_v) at=1130u
-let droop = max(droop, abs(v_b_0 - start_v_b))
-meas tran v_b_1 find v(grad_v) at=1260u
-let droop = max(droop, abs(v_b_1 - start_v_b))
-meas tran v_b_2 find v(grad_v) at=1460u
-let droop = max(droop, abs(v_b_2 - start_v_b))
-meas tran v_b_3 find v(grad_v) at=1530u
-let droop = max(droop, abs(v_b_3 - start_v_b))
-meas tran v_b_4 find v(grad_v) at=1660u
-let droop = max(droop, abs(v_b_4 - start_v_b))
-meas tran v_b_5 find v(grad_v) at=1860u
-let droop = max(droop, abs(v_b_5 - start_v_b))
-meas tran v_b_6 find v(grad_v) at=2060u
-let droop = max(droop, abs(v_b_6 - start_v_b))
-let droop_mv = 1000 * droop
-let pedestal_mv = 1000 * pedestal
-echo "droop_mv = $&droop_mv"
-echo "pedestal_mv = $&pedestal_mv"
-echo "level_h_a_v = $&start_h_a"
-echo "level_v_a_v = $&start_v_a"
-echo "level_h_b_v = $&start_h_b"
-echo "level_v_b_v = $&start_v_b"
+* each window: GRAD either side of its hold edge, 10 us after it, then at seven
+* times away from the rail events
+* The pedestal is read before the next reset can kick GRAD.
+let edge = 12u
+foreach frame a b
+  foreach axis h v
+    let before_at = edge - 0.05u
+    let after_at = edge + 0.9u
+    let start_at = edge + 10u
+    meas tran before find v(grad_$axis) at=$&before_at
+    meas tran after find v(grad_$axis) at=$&after_at
+    meas tran start find v(grad_$axis) at=$&start_at
+    echo "raw before_{$axis}_$frame $&before"
+    echo "raw after_{$axis}_$frame $&after"
+    echo "raw start_{$axis}_$frame $&start"
+    let index = 0
+    foreach delay 70u 200u 400u 470u 600u 800u 1000u
+      let sample_at = start_at + $delay
+      meas tran sample find v(grad_$axis) at=$&sample_at
+      echo "raw sample_{$axis}_{$frame}_$&index $&sample"
+      let index = index + 1
+    end
+    let edge = edge + 8u
+  end
+  let edge = edge + 1014u
+end
 .endc
 .end

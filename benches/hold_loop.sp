@@ -71,17 +71,22 @@ xreplica_p replica_p 0 replica_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1
 
 .control
 save v(grad_h) v(sense_h) v(grad_v) v(sense_v) v(int) v(xcore.xhold_h.hold)
+echo "expect loops 2"
+echo "expect ends 2"
+echo "raw supply $&supply"
+echo "raw ripple $&ripple"
 
 * H samples, V holds (AXIS low)
 ac dec 40 1k 100meg
 let loop = -v(grad_h) / v(sense_h)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac unity_h_hz when loop_db=0 fall=1
-meas ac unity_h_phase find loop_phase at=unity_h_hz
-let phase_margin_h_deg = 180 + unity_h_phase
-set margin_h = "$&phase_margin_h_deg"
-set unity_h = "$&unity_h_hz"
+meas ac unity when loop_db=0 fall=1
+meas ac crossing find loop_phase at=unity
+meas ac low find loop_phase at=1k
+echo "raw unity_hz_h $&unity"
+echo "raw crossing_deg_h $&crossing"
+echo "raw low_deg_h $&low"
 
 * V samples, H holds (AXIS high)
 alter vaxis dc = $&supply
@@ -93,24 +98,12 @@ ac dec 40 1k 100meg
 let loop = -v(grad_v) / v(sense_v)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac unity_v_hz when loop_db=0 fall=1
-meas ac unity_v_phase find loop_phase at=unity_v_hz
-let phase_margin_v_deg = 180 + unity_v_phase
-let phase_margin_h_deg = $margin_h
-let unity_h_hz = $unity_h
-if phase_margin_h_deg < phase_margin_v_deg
-  let phase_margin_deg = phase_margin_h_deg
-  let unity_hz = unity_h_hz
-else
-  let phase_margin_deg = phase_margin_v_deg
-  let unity_hz = unity_v_hz
-end
-echo "phase_margin_h_deg = $&phase_margin_h_deg"
-echo "phase_margin_v_deg = $&phase_margin_v_deg"
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_h_hz = $&unity_h_hz"
-echo "unity_v_hz = $&unity_v_hz"
-echo "unity_hz = $&unity_hz"
+meas ac unity when loop_db=0 fall=1
+meas ac crossing find loop_phase at=unity
+meas ac low find loop_phase at=1k
+echo "raw unity_hz_v $&unity"
+echo "raw crossing_deg_v $&crossing"
+echo "raw low_deg_v $&low"
 
 * from here on both loops are closed and H samples
 alter lbreak_h = 1e-12
@@ -126,13 +119,11 @@ alter vsample_v dc = 0
 alter @vdd[acmag] = 1
 ac lin 1 1meg 1meg
 let vdd_sample_db = vdb(grad_h)
-echo "vdd_sample_db = $&vdd_sample_db"
+echo "raw vdd_sample_db $&vdd_sample_db"
 alter @vdd[acmag] = 0
 
-* headroom of the inner switches with GRAD at the ends of its range
-* Each margin is how far a switch is from its threshold at that HOLD, with the
-* body effect of HOLD. The n branch needs VDD - Vth_n above HOLD, the p branch
-* needs HOLD above |Vth_p|, and either one is enough.
+* inner switch thresholds with GRAD at the ends of its range, with the body
+* effect of HOLD, from replicas biased at that HOLD
 set target = 1.4
 foreach end top bottom
   alter vint dc = $target
@@ -140,19 +131,15 @@ foreach end top bottom
   let hold = v(xcore.xhold_h.hold)
   let grad = v(grad_h)
   set hold_level = "$&hold"
-  set grad_level = "$&grad"
+  echo "raw end_grad_$end $&grad"
+  echo "raw end_hold_$end $&hold"
   alter vreplica_n dc = $hold_level
   alter vreplica_p dc = $hold_level
   op
-  let hold = $hold_level
   let vth_n = @m.xreplica_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let vth_p = abs(@m.xreplica_p.msky130_fd_pr__pfet_01v8[vth])
-  let margin_n = supply - vth_n - hold
-  let margin_p = hold - vth_p
-  echo "grad_{$end}_v = $grad_level"
-  echo "hold_{$end}_v = $hold_level"
-  echo "switch_n_margin_{$end}_v = $&margin_n"
-  echo "switch_p_margin_{$end}_v = $&margin_p"
+  let vth_p = @m.xreplica_p.msky130_fd_pr__pfet_01v8[vth]
+  echo "raw end_vth_n_$end $&vth_n"
+  echo "raw end_vth_p_$end $&vth_p"
   set target = 0.8
 end
 alter vint dc = $&level
@@ -164,13 +151,10 @@ meas tran grad_end find v(grad_h) at=6.95u
 meas tran grad_held find v(grad_h) at=9u
 meas tran quiet_pp pp v(grad_h) from=8u to=10u
 meas tran ripple_pp pp v(grad_h) from=11u to=14u
-let track_error_mv = 1000 * (grad_end - int_end)
-let pedestal_mv = 1000 * (grad_held - grad_end)
-let hold_quiet_pp_mv = 1000 * quiet_pp
-let vdd_hold_db = db(ripple_pp / (2 * ripple))
-echo "track_error_mv = $&track_error_mv"
-echo "pedestal_mv = $&pedestal_mv"
-echo "hold_quiet_pp_mv = $&hold_quiet_pp_mv"
-echo "vdd_hold_db = $&vdd_hold_db"
+echo "raw int_end $&int_end"
+echo "raw grad_end $&grad_end"
+echo "raw grad_held $&grad_held"
+echo "raw quiet_pp $&quiet_pp"
+echo "raw ripple_pp $&ripple_pp"
 .endc
 .end

@@ -42,23 +42,23 @@ cwire pr vss 20f
 op
 let pr_v = v(pr)
 let pd_v = v(pd)
-echo "pr_v = $&pr_v"
-echo "pd_v = $&pd_v"
-let gm = @m.x1.xmamp.msky130_fd_pr__nfet_01v8[gm]
-let gm_amp_us = gm * 1e6
-echo "gm_amp_us = $&gm_amp_us"
+let gm_amp = @m.x1.xmamp.msky130_fd_pr__nfet_01v8[gm]
+echo "raw pr_v $&pr_v"
+echo "raw pd_v $&pd_v"
+echo "raw gm_amp $&gm_amp"
 
 ac dec 40 1 1e9
-let product = op1.gm * v(pd)
+let product = op1.gm_amp * v(pd)
 let loop = product / (1 - product)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac unity_hz when loop_db=0 fall=1
 meas ac crossing_deg find loop_deg at=unity_hz
 meas ac low_db find loop_db at=10
-let phase_margin_deg = 180 + crossing_deg
-echo "loop_gain_db = $&low_db"
-echo "unity_hz = $&unity_hz"
-echo "phase_margin_deg = $&phase_margin_deg"
+meas ac low_deg find loop_deg at=10
+echo "raw unity_hz $&unity_hz"
+echo "raw crossing_deg $&crossing_deg"
+echo "raw low_db $&low_db"
+echo "raw low_deg $&low_deg"
 .endc
 .end

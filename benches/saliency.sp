@@ -1,20 +1,23 @@
 * bobgrad saliency bench: decisions 3 mV either side of the threshold on gradients made by the core
 
 .param vmid_level=1.1
-.param prcm=0.9
-.param t0=28u
+.param iph=1e-9
+.param t0=48u
 .param tf=20u
 .param e=0.1u
+.param window=0.02
 .csparam half={vdd/2}
 .csparam supply={vdd}
 .csparam tf={tf}
+.csparam window={window}
 .csparam calibrated={t0+2*tf-0.5u}
-.csparam cleared_start={t0-tf}
+.csparam cleared_start={t0-2*tf}
 .csparam cleared_at={t0+12*tf+3u}
 .csparam tstop={t0+12*tf+3.5u}
 
 .include $ROOT/spice/core.spice
 .include $ROOT/benches/sequencer.inc
+.include $ROOT/benches/loads.inc
 
 * supplies and references, rising together from 0 V
 vdd vdd 0 pwl(0 0 5u {vdd})
@@ -34,9 +37,10 @@ rvth vth_source vth 1k
 * A frame spans 20 clock periods, so every strobe keeps the same phase to the clock.
 vrun run 0 {vdd}
 vrst rst_n 0 pwl(0 0 6u 0 6.002u {vdd} {t0+12*tf+2u} {vdd} {t0+12*tf+2.002u} 0)
-* The first frame, at t0 - tf, only settles the core: the first integration after
-* start-up leaves GRAD about 0.9 mV from where every later one does.
-vshutter shutter 0 pulse(0 {vdd} {t0-tf} 2n 2n 2u {tf})
+* The first two frames, from t0 - 2 tf, only settle the core. The first integration
+* after start-up leaves GRAD about 0.9 mV from where every later one does, and at ss
+* the second still leaves GRAD_H 2 mV off, which would put G 13 % high on H.
+vshutter shutter 0 pulse(0 {vdd} {t0-2*tf} 2n 2n 2u {tf})
 xsequencer run shutter rst_n axis integrate reset sample_h sample_v strobe clear vbench sequencer
 xdrivers axis integrate reset sample_h sample_v strobe clear
 + axis_t axis_b integrate_t integrate_b reset_t reset_b
@@ -91,44 +95,67 @@ cw_grad_v grad_v 0 3f
 .param dh10=0.15 dv10=-0.15
 .param dh11=-0.15 dv11=0.15
 
-* neighbour outputs through their source impedance and array load, each pattern
+* four neighbours, each a photoreceptor with its own bias leaf, photodiode and
+* array load at 1 nA, on a supply that is up from the start so that they begin
+* at their operating point
+vnb vdd_nb 0 {vdd}
+iiref_right vdd_nb iref_right 100n
+xbias_right iref_right nbias_right pbias_right pbias_pr_right vdd_nb 0 bias
+xright pd_right receptor_right pbias_pr_right vdd_nb 0 photoreceptor
+xpd_right 0 pd_right sky130_fd_pr__photodiode area=100 perim=40
+ipd_right pd_right 0 {iph}
+xload_right pr_right vdd_nb 0 neighbour_load
+iiref_left vdd_nb iref_left 100n
+xbias_left iref_left nbias_left pbias_left pbias_pr_left vdd_nb 0 bias
+xleft pd_left receptor_left pbias_pr_left vdd_nb 0 photoreceptor
+xpd_left 0 pd_left sky130_fd_pr__photodiode area=100 perim=40
+ipd_left pd_left 0 {iph}
+xload_left pr_left vdd_nb 0 neighbour_load
+iiref_up vdd_nb iref_up 100n
+xbias_up iref_up nbias_up pbias_up pbias_pr_up vdd_nb 0 bias
+xup pd_up receptor_up pbias_pr_up vdd_nb 0 photoreceptor
+xpd_up 0 pd_up sky130_fd_pr__photodiode area=100 perim=40
+ipd_up pd_up 0 {iph}
+xload_up pr_up vdd_nb 0 neighbour_load
+iiref_down vdd_nb iref_down 100n
+xbias_down iref_down nbias_down pbias_down pbias_pr_down vdd_nb 0 bias
+xdown pd_down receptor_down pbias_pr_down vdd_nb 0 photoreceptor
+xpd_down 0 pd_down sky130_fd_pr__photodiode area=100 perim=40
+ipd_down pd_down 0 {iph}
+xload_down pr_down vdd_nb 0 neighbour_load
+
+* each pattern as half its difference in series with each neighbour's output,
 * applied at its own shutter edge, after the strobe of the frame before
-vpr_right pr_right_source 0 pwl(0 {prcm+0.5*dh0}
-+ {t0+1*tf} {prcm+0.5*dh0} {t0+1*tf+e} {prcm+0.5*dh1} {t0+2*tf} {prcm+0.5*dh1} {t0+2*tf+e} {prcm+0.5*dh2}
-+ {t0+3*tf} {prcm+0.5*dh2} {t0+3*tf+e} {prcm+0.5*dh3} {t0+4*tf} {prcm+0.5*dh3} {t0+4*tf+e} {prcm+0.5*dh4}
-+ {t0+5*tf} {prcm+0.5*dh4} {t0+5*tf+e} {prcm+0.5*dh5} {t0+6*tf} {prcm+0.5*dh5} {t0+6*tf+e} {prcm+0.5*dh6}
-+ {t0+7*tf} {prcm+0.5*dh6} {t0+7*tf+e} {prcm+0.5*dh7} {t0+8*tf} {prcm+0.5*dh7} {t0+8*tf+e} {prcm+0.5*dh8}
-+ {t0+9*tf} {prcm+0.5*dh8} {t0+9*tf+e} {prcm+0.5*dh9} {t0+10*tf} {prcm+0.5*dh9} {t0+10*tf+e} {prcm+0.5*dh10}
-+ {t0+11*tf} {prcm+0.5*dh10} {t0+11*tf+e} {prcm+0.5*dh11})
-vpr_left pr_left_source 0 pwl(0 {prcm-0.5*dh0}
-+ {t0+1*tf} {prcm-0.5*dh0} {t0+1*tf+e} {prcm-0.5*dh1} {t0+2*tf} {prcm-0.5*dh1} {t0+2*tf+e} {prcm-0.5*dh2}
-+ {t0+3*tf} {prcm-0.5*dh2} {t0+3*tf+e} {prcm-0.5*dh3} {t0+4*tf} {prcm-0.5*dh3} {t0+4*tf+e} {prcm-0.5*dh4}
-+ {t0+5*tf} {prcm-0.5*dh4} {t0+5*tf+e} {prcm-0.5*dh5} {t0+6*tf} {prcm-0.5*dh5} {t0+6*tf+e} {prcm-0.5*dh6}
-+ {t0+7*tf} {prcm-0.5*dh6} {t0+7*tf+e} {prcm-0.5*dh7} {t0+8*tf} {prcm-0.5*dh7} {t0+8*tf+e} {prcm-0.5*dh8}
-+ {t0+9*tf} {prcm-0.5*dh8} {t0+9*tf+e} {prcm-0.5*dh9} {t0+10*tf} {prcm-0.5*dh9} {t0+10*tf+e} {prcm-0.5*dh10}
-+ {t0+11*tf} {prcm-0.5*dh10} {t0+11*tf+e} {prcm-0.5*dh11})
-vpr_up pr_up_source 0 pwl(0 {prcm+0.5*dv0}
-+ {t0+1*tf} {prcm+0.5*dv0} {t0+1*tf+e} {prcm+0.5*dv1} {t0+2*tf} {prcm+0.5*dv1} {t0+2*tf+e} {prcm+0.5*dv2}
-+ {t0+3*tf} {prcm+0.5*dv2} {t0+3*tf+e} {prcm+0.5*dv3} {t0+4*tf} {prcm+0.5*dv3} {t0+4*tf+e} {prcm+0.5*dv4}
-+ {t0+5*tf} {prcm+0.5*dv4} {t0+5*tf+e} {prcm+0.5*dv5} {t0+6*tf} {prcm+0.5*dv5} {t0+6*tf+e} {prcm+0.5*dv6}
-+ {t0+7*tf} {prcm+0.5*dv6} {t0+7*tf+e} {prcm+0.5*dv7} {t0+8*tf} {prcm+0.5*dv7} {t0+8*tf+e} {prcm+0.5*dv8}
-+ {t0+9*tf} {prcm+0.5*dv8} {t0+9*tf+e} {prcm+0.5*dv9} {t0+10*tf} {prcm+0.5*dv9} {t0+10*tf+e} {prcm+0.5*dv10}
-+ {t0+11*tf} {prcm+0.5*dv10} {t0+11*tf+e} {prcm+0.5*dv11})
-vpr_down pr_down_source 0 pwl(0 {prcm-0.5*dv0}
-+ {t0+1*tf} {prcm-0.5*dv0} {t0+1*tf+e} {prcm-0.5*dv1} {t0+2*tf} {prcm-0.5*dv1} {t0+2*tf+e} {prcm-0.5*dv2}
-+ {t0+3*tf} {prcm-0.5*dv2} {t0+3*tf+e} {prcm-0.5*dv3} {t0+4*tf} {prcm-0.5*dv3} {t0+4*tf+e} {prcm-0.5*dv4}
-+ {t0+5*tf} {prcm-0.5*dv4} {t0+5*tf+e} {prcm-0.5*dv5} {t0+6*tf} {prcm-0.5*dv5} {t0+6*tf+e} {prcm-0.5*dv6}
-+ {t0+7*tf} {prcm-0.5*dv6} {t0+7*tf+e} {prcm-0.5*dv7} {t0+8*tf} {prcm-0.5*dv7} {t0+8*tf+e} {prcm-0.5*dv8}
-+ {t0+9*tf} {prcm-0.5*dv8} {t0+9*tf+e} {prcm-0.5*dv9} {t0+10*tf} {prcm-0.5*dv9} {t0+10*tf+e} {prcm-0.5*dv10}
-+ {t0+11*tf} {prcm-0.5*dv10} {t0+11*tf+e} {prcm-0.5*dv11})
-rpr_right pr_right_source pr_right 10k
-rpr_left pr_left_source pr_left 10k
-rpr_up pr_up_source pr_up 10k
-rpr_down pr_down_source pr_down 10k
-cpr_right pr_right 0 190f
-cpr_left pr_left 0 190f
-cpr_up pr_up 0 190f
-cpr_down pr_down 0 190f
+* The sources keep every PR difference exact while the common mode and the
+* source impedance stay those of the photoreceptors.
+vpr_right pr_right receptor_right pwl(0 {0.5*dh0}
++ {t0+1*tf} {0.5*dh0} {t0+1*tf+e} {0.5*dh1} {t0+2*tf} {0.5*dh1} {t0+2*tf+e} {0.5*dh2}
++ {t0+3*tf} {0.5*dh2} {t0+3*tf+e} {0.5*dh3} {t0+4*tf} {0.5*dh3} {t0+4*tf+e} {0.5*dh4}
++ {t0+5*tf} {0.5*dh4} {t0+5*tf+e} {0.5*dh5} {t0+6*tf} {0.5*dh5} {t0+6*tf+e} {0.5*dh6}
++ {t0+7*tf} {0.5*dh6} {t0+7*tf+e} {0.5*dh7} {t0+8*tf} {0.5*dh7} {t0+8*tf+e} {0.5*dh8}
++ {t0+9*tf} {0.5*dh8} {t0+9*tf+e} {0.5*dh9} {t0+10*tf} {0.5*dh9} {t0+10*tf+e} {0.5*dh10}
++ {t0+11*tf} {0.5*dh10} {t0+11*tf+e} {0.5*dh11})
+vpr_left pr_left receptor_left pwl(0 {-0.5*dh0}
++ {t0+1*tf} {-0.5*dh0} {t0+1*tf+e} {-0.5*dh1} {t0+2*tf} {-0.5*dh1} {t0+2*tf+e} {-0.5*dh2}
++ {t0+3*tf} {-0.5*dh2} {t0+3*tf+e} {-0.5*dh3} {t0+4*tf} {-0.5*dh3} {t0+4*tf+e} {-0.5*dh4}
++ {t0+5*tf} {-0.5*dh4} {t0+5*tf+e} {-0.5*dh5} {t0+6*tf} {-0.5*dh5} {t0+6*tf+e} {-0.5*dh6}
++ {t0+7*tf} {-0.5*dh6} {t0+7*tf+e} {-0.5*dh7} {t0+8*tf} {-0.5*dh7} {t0+8*tf+e} {-0.5*dh8}
++ {t0+9*tf} {-0.5*dh8} {t0+9*tf+e} {-0.5*dh9} {t0+10*tf} {-0.5*dh9} {t0+10*tf+e} {-0.5*dh10}
++ {t0+11*tf} {-0.5*dh10} {t0+11*tf+e} {-0.5*dh11})
+vpr_up pr_up receptor_up pwl(0 {0.5*dv0}
++ {t0+1*tf} {0.5*dv0} {t0+1*tf+e} {0.5*dv1} {t0+2*tf} {0.5*dv1} {t0+2*tf+e} {0.5*dv2}
++ {t0+3*tf} {0.5*dv2} {t0+3*tf+e} {0.5*dv3} {t0+4*tf} {0.5*dv3} {t0+4*tf+e} {0.5*dv4}
++ {t0+5*tf} {0.5*dv4} {t0+5*tf+e} {0.5*dv5} {t0+6*tf} {0.5*dv5} {t0+6*tf+e} {0.5*dv6}
++ {t0+7*tf} {0.5*dv6} {t0+7*tf+e} {0.5*dv7} {t0+8*tf} {0.5*dv7} {t0+8*tf+e} {0.5*dv8}
++ {t0+9*tf} {0.5*dv8} {t0+9*tf+e} {0.5*dv9} {t0+10*tf} {0.5*dv9} {t0+10*tf+e} {0.5*dv10}
++ {t0+11*tf} {0.5*dv10} {t0+11*tf+e} {0.5*dv11})
+vpr_down pr_down receptor_down pwl(0 {-0.5*dv0}
++ {t0+1*tf} {-0.5*dv0} {t0+1*tf+e} {-0.5*dv1} {t0+2*tf} {-0.5*dv1} {t0+2*tf+e} {-0.5*dv2}
++ {t0+3*tf} {-0.5*dv2} {t0+3*tf+e} {-0.5*dv3} {t0+4*tf} {-0.5*dv3} {t0+4*tf+e} {-0.5*dv4}
++ {t0+5*tf} {-0.5*dv4} {t0+5*tf+e} {-0.5*dv5} {t0+6*tf} {-0.5*dv5} {t0+6*tf+e} {-0.5*dv6}
++ {t0+7*tf} {-0.5*dv6} {t0+7*tf+e} {-0.5*dv7} {t0+8*tf} {-0.5*dv7} {t0+8*tf+e} {-0.5*dv8}
++ {t0+9*tf} {-0.5*dv8} {t0+9*tf+e} {-0.5*dv9} {t0+10*tf} {-0.5*dv9} {t0+10*tf+e} {-0.5*dv10}
++ {t0+11*tf} {-0.5*dv10} {t0+11*tf+e} {-0.5*dv11})
 
 * Fine steps over each firing edge. A StrongARM near balance regenerates within a
 * nanosecond, and a longer step can leave it at its midpoint, so each of these
@@ -155,13 +182,19 @@ save v(sal) v(grad_h) v(grad_v) v(vmid) v(vth) v(strobe) v(pr_left) v(pr_right) 
 + v(xcore.xdifference.drain_a) v(xcore.xdifference.drain_b) v(int)
 + v(xcore.xhold_h.load_a) v(xcore.xhold_h.load_b) v(xcore.xhold_h.hold)
 + v(xcore.xhold_v.load_a) v(xcore.xhold_v.load_b) v(xcore.xhold_v.hold)
+echo "expect gain_frames 2"
+echo "expect frames 10"
+echo "expect energy_frames 8"
+echo "expect headroom 32"
+echo "raw supply $&supply"
+echo "raw window $&window"
 
-* gain from frames 0 and 1, then the threshold and the fine windows
+* gain from frames 0 and 1
 stop when time > $&calibrated
 tran 20n $&tstop 0 100n
 let k = 0
 while k < 2
-  let r = k + 2
+  let r = k + 3
   meas tran strobe_at when v(strobe)=half rise=$&r
   let read_at = strobe_at - 5n
   let at_h = strobe_at - 12u
@@ -173,75 +206,76 @@ while k < 2
   meas tran left find v(pr_left) at=$&at_h
   meas tran up find v(pr_up) at=$&at_v
   meas tran down find v(pr_down) at=$&at_v
+  echo "raw gain_gh_$&k $&gh"
+  echo "raw gain_gv_$&k $&gv"
+  echo "raw gain_mid_$&k $&mid"
+  echo "raw gain_right_$&k $&right"
+  echo "raw gain_left_$&k $&left"
+  echo "raw gain_up_$&k $&up"
+  echo "raw gain_down_$&k $&down"
   if k = 0
     let gh0 = gh
     let gv0 = gv
     let dh0 = right - left
     let dv0 = up - down
-  else
-    let gain_h = (gh - gh0) / (right - left - dh0)
-    let gain_v = (gv - gv0) / (up - down - dv0)
-    let v0_h_mv = 1000 * ((gh + gh0) / 2 - mid)
-    let v0_v_mv = 1000 * ((gv + gv0) / 2 - mid)
-    let mid1 = mid
-    let strobe_1 = strobe_at
   end
   let k = k + 1
 end
-let gain = (gain_h + gain_v) / 2
-let threshold = mid1 + 0.02 * gain
+
+* threshold and fine windows for the run that follows
+* The threshold drives the bench now, so it is worked out here; the post
+* works it out again from the same measures and checks the two agree.
+let gain = ((gh - gh0) / (right - left - dh0) + (gv - gv0) / (up - down - dv0)) / 2
+let threshold = mid + window * gain
 alter vvth dc = $&threshold
-meas tran fire_1 when v(xsaliency.fire)=half rise=1 td=$&strobe_1
-let fine_from = strobe_1 + (fire_1 - strobe_1) - 15n
+echo "raw threshold $&threshold"
+meas tran fire_1 when v(xsaliency.fire)=half rise=1 td=$&strobe_at
+let fine_from = fire_1 - 15n
 let td = fine_from + 1 * tf
 alter @vfine2[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_2 $&td"
 let td = fine_from + 2 * tf
 alter @vfine3[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_3 $&td"
 let td = fine_from + 3 * tf
 alter @vfine4[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_4 $&td"
 let td = fine_from + 4 * tf
 alter @vfine5[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_5 $&td"
 let td = fine_from + 5 * tf
 alter @vfine6[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_6 $&td"
 let td = fine_from + 6 * tf
 alter @vfine7[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_7 $&td"
 let td = fine_from + 7 * tf
 alter @vfine8[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_8 $&td"
 let td = fine_from + 8 * tf
 alter @vfine9[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_9 $&td"
 let td = fine_from + 9 * tf
 alter @vfine10[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_10 $&td"
 let td = fine_from + 10 * tf
 alter @vfine11[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 25 ]
+echo "raw fine_11 $&td"
 delete all
 resume
 
-* each decision frame against the PR differences that the core saw
-* A decision counts as wrong when SAL is wrong just after the strobe or just before
-* the next one, when a comparator is still undecided at the end of the strobe, or
-* when the firing edge or the regeneration falls outside the fine window.
+* each decision frame: the PR differences that the core saw, the held gradients
+* and the window, SAL around the strobe, the firing edge and the comparators'
+* regeneration, the plates against the recovered gradients, GRAD around
+* tracking, strobe and release, and the block's supply charge
 let all_decided = (v(xsaliency.hh_yes) + v(xsaliency.hh_no)) * (v(xsaliency.hl_yes) + v(xsaliency.hl_no))
 + * (v(xsaliency.vh_yes) + v(xsaliency.vh_no)) * (v(xsaliency.vl_yes) + v(xsaliency.vl_no))
 + / (supply * supply * supply * supply)
 meas tran cleared_start find v(sal) at=$&cleared_start
-let decision_errors = 0
-if cleared_start gt half
-  let decision_errors = decision_errors + 1
-end
-let window_misses = 0
-let worst_margin_mv = 1000
-let track_error_mv = 0
-let track_dip_mv = 0
-let kick_mv = 0
-let release_kick_mv = 0
-let fire_ns = 0
-let decided_ns = 0
-let delay_rise_ns = 0
-let delay_fall_ns = 0
-let energy_fj = 0
+echo "raw sal_cleared_start $&cleared_start"
 let k = 2
 while k < 12
-  let r = k + 2
+  let r = k + 3
   meas tran strobe_at when v(strobe)=half rise=$&r
   let read_at = strobe_at - 5n
   let at_h = strobe_at - 12u
@@ -250,251 +284,156 @@ while k < 12
   meas tran left find v(pr_left) at=$&at_h
   meas tran up find v(pr_up) at=$&at_v
   meas tran down find v(pr_down) at=$&at_v
-  let dh = right - left
-  let dv = up - down
-  let want = (abs(dh) gt 0.02) and (abs(dv) gt 0.02)
-
-  * held gradients against the window, in mV referred, positive on the expected side
   meas tran gh find v(grad_h) at=$&read_at
   meas tran gv find v(grad_v) at=$&read_at
   meas tran mid find v(vmid) at=$&read_at
   meas tran edge find v(vth) at=$&read_at
-  let margin_h = 1000 * (abs(gh - mid) - (edge - mid)) / gain
-  let margin_v = 1000 * (abs(gv - mid) - (edge - mid)) / gain
-  if abs(dh) lt 0.02
-    let margin_h = -margin_h
-  end
-  if abs(dv) lt 0.02
-    let margin_v = -margin_v
-  end
-  let worst_margin_mv = min(worst_margin_mv, min(margin_h, margin_v))
+  echo "raw strobe_$&k $&strobe_at"
+  echo "raw right_$&k $&right"
+  echo "raw left_$&k $&left"
+  echo "raw up_$&k $&up"
+  echo "raw down_$&k $&down"
+  echo "raw gh_$&k $&gh"
+  echo "raw gv_$&k $&gv"
+  echo "raw mid_$&k $&mid"
+  echo "raw edge_$&k $&edge"
 
-  * SAL just after the strobe and just before the next one
+  * SAL just before, just after the strobe, and just before the next one
+  let before = strobe_at - 10n
   let during = strobe_at + 0.5u
   let after = strobe_at + tf - 0.2u
   if k = 11
     let after = strobe_at + 1.5u
   end
-  let before = strobe_at - 10n
   meas tran level_before find v(sal) at=$&before
   meas tran level_during find v(sal) at=$&during
   meas tran level_after find v(sal) at=$&after
-  if abs(level_during - want * supply) gt half
-    let decision_errors = decision_errors + 1
-  end
-  if abs(level_after - want * supply) gt half
-    let decision_errors = decision_errors + 1
-  end
-  let dh_mv = 1000 * dh
-  let dv_mv = 1000 * dv
-  echo "frame $&k h $&dh_mv v $&dv_mv mV expected $&want sal $&level_during then $&level_after"
+  echo "raw sal_before_$&k $&level_before"
+  echo "raw sal_during_$&k $&level_during"
+  echo "raw sal_after_$&k $&level_after"
 
-  * firing edge and regeneration inside the fine window
-  let fine_start = fine_from + (k - 1) * tf
-  meas tran fire_at when v(xsaliency.fire)=half rise=1 td=$&strobe_at
-  let fire_late = fire_at - strobe_at
-  let fire_ns = max(fire_ns, 1e9 * fire_late)
+  * firing edge and regeneration
+  meas tran fire_delay trig v(strobe) val=$&half rise=$&r targ v(xsaliency.fire) val=$&half rise=1 td=$&strobe_at
+  echo "raw fire_delay_$&k $&fire_delay"
+  let fire_at = strobe_at + fire_delay
   let strobe_end = strobe_at + 0.9u
   meas tran decided_peak max all_decided from=$&fire_at to=$&strobe_end
+  echo "raw decided_peak_$&k $&decided_peak"
   if decided_peak gt 0.5
-    meas tran decided_at when all_decided=0.5 rise=1 td=$&fire_at
-    let decided_ns = max(decided_ns, 1e9 * (decided_at - strobe_at))
-    if (fire_at lt fine_start + 5n) or (decided_at gt fine_start + 50n)
-      let window_misses = window_misses + 1
-    end
-  else
-    let window_misses = window_misses + 1
+    meas tran decided_delay trig v(strobe) val=$&half rise=$&r targ all_decided val=0.5 rise=1 td=$&fire_at
+    echo "raw decided_delay_$&k $&decided_delay"
   end
 
   * strobe to SAL where SAL changes
   if level_before lt half and level_during gt half
-    meas tran sal_at when v(sal)=half rise=1 td=$&strobe_at
-    let delay_rise_ns = max(delay_rise_ns, 1e9 * (sal_at - strobe_at))
+    meas tran sal_delay trig v(strobe) val=$&half rise=$&r targ v(sal) val=$&half rise=1 td=$&strobe_at
+    echo "raw sal_rise_delay_$&k $&sal_delay"
   end
   if level_before gt half and level_during lt half
-    meas tran sal_at when v(sal)=half fall=1 td=$&strobe_at
-    let delay_fall_ns = max(delay_fall_ns, 1e9 * (sal_at - strobe_at))
+    meas tran sal_delay trig v(strobe) val=$&half rise=$&r targ v(sal) val=$&half fall=1 td=$&strobe_at
+    echo "raw sal_fall_delay_$&k $&sal_delay"
   end
 
-  * what the sampling plates saw, against each gradient once it has recovered
+  * the sampling plates, and each gradient once it has recovered
   let settled_at = strobe_at + 3u
   meas tran plate_h find v(xsaliency.x_hh.bx) at=$&strobe_at
   meas tran plate_v find v(xsaliency.x_vh.bx) at=$&strobe_at
   meas tran final_h find v(grad_h) at=$&settled_at
   meas tran final_v find v(grad_v) at=$&settled_at
-  let errors = vector(2)
-  let errors[0] = abs(plate_h - final_h)
-  let errors[1] = abs(plate_v - final_v)
-  let track_error_mv = max(track_error_mv, 1000 * vecmax(errors))
-  if k = 10
-    let grad_high_v = final_h
-    let grad_low_v = final_v
-    let settle_high_mv = 1000 * errors[0]
-    let settle_low_mv = 1000 * errors[1]
-  end
+  echo "raw plate_h_$&k $&plate_h"
+  echo "raw plate_v_$&k $&plate_v"
+  echo "raw final_h_$&k $&final_h"
+  echo "raw final_v_$&k $&final_v"
 
-  * disturbance of GRAD when tracking starts, while STROBE is high, and after it falls
+  * GRAD when tracking starts, while STROBE is high, and after it falls
   let track_from = strobe_at - 1.05u
-  let track_to = strobe_at - 0.5u
   meas tran pre_h find v(grad_h) at=$&track_from
   meas tran pre_v find v(grad_v) at=$&track_from
-  meas tran low_h min v(grad_h) from=$&track_from to=$&track_to
-  meas tran high_h max v(grad_h) from=$&track_from to=$&track_to
-  meas tran low_v min v(grad_v) from=$&track_from to=$&track_to
-  meas tran high_v max v(grad_v) from=$&track_from to=$&track_to
-  let swings = vector(4)
-  let swings[0] = pre_h - low_h
-  let swings[1] = high_h - pre_h
-  let swings[2] = pre_v - low_v
-  let swings[3] = high_v - pre_v
-  let track_dip_mv = max(track_dip_mv, 1000 * vecmax(swings))
-  let fall_at = strobe_at + 1u
-  let release_to = strobe_at + 1.8u
-  meas tran low_h min v(grad_h) from=$&strobe_at to=$&fall_at
-  meas tran high_h max v(grad_h) from=$&strobe_at to=$&fall_at
-  meas tran low_v min v(grad_v) from=$&strobe_at to=$&fall_at
-  meas tran high_v max v(grad_v) from=$&strobe_at to=$&fall_at
-  let swings[0] = gh - low_h
-  let swings[1] = high_h - gh
-  let swings[2] = gv - low_v
-  let swings[3] = high_v - gv
-  let kick_mv = max(kick_mv, 1000 * vecmax(swings))
-  meas tran low_h min v(grad_h) from=$&fall_at to=$&release_to
-  meas tran high_h max v(grad_h) from=$&fall_at to=$&release_to
-  meas tran low_v min v(grad_v) from=$&fall_at to=$&release_to
-  meas tran high_v max v(grad_v) from=$&fall_at to=$&release_to
-  let swings[0] = gh - low_h
-  let swings[1] = high_h - gh
-  let swings[2] = gv - low_v
-  let swings[3] = high_v - gv
-  let release_kick_mv = max(release_kick_mv, 1000 * vecmax(swings))
+  echo "raw pre_h_$&k $&pre_h"
+  echo "raw pre_v_$&k $&pre_v"
+  let from_track = strobe_at - 1.05u
+  let to_track = strobe_at - 0.5u
+  let from_kick = strobe_at
+  let to_kick = strobe_at + 1u
+  let from_release = to_kick
+  let to_release = strobe_at + 1.8u
+  foreach span track kick release
+    let from = from_{$span}
+    let to = to_{$span}
+    meas tran low_h min v(grad_h) from=$&from to=$&to
+    meas tran high_h max v(grad_h) from=$&from to=$&to
+    meas tran low_v min v(grad_v) from=$&from to=$&to
+    meas tran high_v max v(grad_v) from=$&from to=$&to
+    echo "raw {$span}_low_h_$&k $&low_h"
+    echo "raw {$span}_high_h_$&k $&high_h"
+    echo "raw {$span}_low_v_$&k $&low_v"
+    echo "raw {$span}_high_v_$&k $&high_v"
+  end
 
-  * supply energy of the block from just before tracking to just after the strobe
+  * supply charge of the block from just before tracking to just after the strobe
   if k lt 10
     let energy_from = strobe_at - 1.1u
     let energy_to = strobe_at + 1.9u
     meas tran charge integ i(vsal) from=$&energy_from to=$&energy_to
-    let energy_fj = energy_fj - charge * supply * 1e15 / 8
+    echo "raw charge_$&k $&charge"
   end
   if k = 2
     let idle_from = strobe_at - 10u
     let idle_to = strobe_at - 4u
     meas tran idle_current avg i(vsal) from=$&idle_from to=$&idle_to
-    let leakage_na = -1e9 * idle_current
+    echo "raw idle_current $&idle_current"
   end
   let k = k + 1
 end
-let decision_errors = decision_errors + window_misses
-
 meas tran cleared_end find v(sal) at=$&cleared_at
-if cleared_end gt half
-  let decision_errors = decision_errors + 1
-end
-
-let fire_1_ns = 1e9 * (fire_1 - strobe_1)
-echo "decision_errors = $&decision_errors"
-echo "window_misses = $&window_misses"
-echo "worst_margin_mv = $&worst_margin_mv"
-echo "gain_h = $&gain_h"
-echo "gain_v = $&gain_v"
-echo "gain = $&gain"
-echo "threshold_v = $&threshold"
-echo "v0_h_mv = $&v0_h_mv"
-echo "v0_v_mv = $&v0_v_mv"
-echo "fire_ns = $&fire_ns"
-echo "decided_ns = $&decided_ns"
-echo "delay_rise_ns = $&delay_rise_ns"
-echo "delay_fall_ns = $&delay_fall_ns"
-echo "track_dip_mv = $&track_dip_mv"
-echo "track_error_mv = $&track_error_mv"
-echo "grad_high_v = $&grad_high_v"
-echo "grad_low_v = $&grad_low_v"
-echo "settle_high_mv = $&settle_high_mv"
-echo "settle_low_mv = $&settle_low_mv"
-echo "kick_mv = $&kick_mv"
-echo "release_kick_mv = $&release_kick_mv"
-echo "energy_fj = $&energy_fj"
-echo "leakage_na = $&leakage_na"
+echo "raw sal_cleared_end $&cleared_end"
 
 * headroom nodes inside the core at the two full-range frames: frame 10 has H at
 * +150 mV and V at -150 mV, frame 11 the reverse, which takes each node further
 * than a 4:1 gradient (about 50 mV) does
-meas tran strobe_at when v(strobe)=half rise=12
-let quiet_at = strobe_at - 0.5u
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-let end_h = strobe_at - 9.5u
-let end_v = strobe_at - 1.5u
-meas tran head_tail_h find v(xcore.xdifference.source_h) at=$&at_h
-echo "frame10_tail_h_v = $&head_tail_h"
-meas tran head_tail_v find v(xcore.xdifference.source_v) at=$&at_v
-echo "frame10_tail_v_v = $&head_tail_v"
-meas tran head_mirror_h find v(xcore.xdifference.mirror) at=$&at_h
-echo "frame10_mirror_h_v = $&head_mirror_h"
-meas tran head_mirror_v find v(xcore.xdifference.mirror) at=$&at_v
-echo "frame10_mirror_v_v = $&head_mirror_v"
-meas tran head_drain_a_h find v(xcore.xdifference.drain_a) at=$&at_h
-echo "frame10_drain_a_h_v = $&head_drain_a_h"
-meas tran head_drain_b_h find v(xcore.xdifference.drain_b) at=$&at_h
-echo "frame10_drain_b_h_v = $&head_drain_b_h"
-meas tran head_drain_a_v find v(xcore.xdifference.drain_a) at=$&at_v
-echo "frame10_drain_a_v_v = $&head_drain_a_v"
-meas tran head_drain_b_v find v(xcore.xdifference.drain_b) at=$&at_v
-echo "frame10_drain_b_v_v = $&head_drain_b_v"
-meas tran head_int_h find v(int) at=$&end_h
-echo "frame10_int_h_v = $&head_int_h"
-meas tran head_int_v find v(int) at=$&end_v
-echo "frame10_int_v_v = $&head_int_v"
-meas tran head_load_a_h find v(xcore.xhold_h.load_a) at=$&end_h
-echo "frame10_load_a_h_v = $&head_load_a_h"
-meas tran head_load_b_h find v(xcore.xhold_h.load_b) at=$&end_h
-echo "frame10_load_b_h_v = $&head_load_b_h"
-meas tran head_load_a_v find v(xcore.xhold_v.load_a) at=$&end_v
-echo "frame10_load_a_v_v = $&head_load_a_v"
-meas tran head_load_b_v find v(xcore.xhold_v.load_b) at=$&end_v
-echo "frame10_load_b_v_v = $&head_load_b_v"
-meas tran head_hold_h find v(xcore.xhold_h.hold) at=$&quiet_at
-echo "frame10_hold_h_v = $&head_hold_h"
-meas tran head_hold_v find v(xcore.xhold_v.hold) at=$&quiet_at
-echo "frame10_hold_v_v = $&head_hold_v"
-meas tran strobe_at when v(strobe)=half rise=13
-let quiet_at = strobe_at - 0.5u
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-let end_h = strobe_at - 9.5u
-let end_v = strobe_at - 1.5u
-meas tran head_tail_h find v(xcore.xdifference.source_h) at=$&at_h
-echo "frame11_tail_h_v = $&head_tail_h"
-meas tran head_tail_v find v(xcore.xdifference.source_v) at=$&at_v
-echo "frame11_tail_v_v = $&head_tail_v"
-meas tran head_mirror_h find v(xcore.xdifference.mirror) at=$&at_h
-echo "frame11_mirror_h_v = $&head_mirror_h"
-meas tran head_mirror_v find v(xcore.xdifference.mirror) at=$&at_v
-echo "frame11_mirror_v_v = $&head_mirror_v"
-meas tran head_drain_a_h find v(xcore.xdifference.drain_a) at=$&at_h
-echo "frame11_drain_a_h_v = $&head_drain_a_h"
-meas tran head_drain_b_h find v(xcore.xdifference.drain_b) at=$&at_h
-echo "frame11_drain_b_h_v = $&head_drain_b_h"
-meas tran head_drain_a_v find v(xcore.xdifference.drain_a) at=$&at_v
-echo "frame11_drain_a_v_v = $&head_drain_a_v"
-meas tran head_drain_b_v find v(xcore.xdifference.drain_b) at=$&at_v
-echo "frame11_drain_b_v_v = $&head_drain_b_v"
-meas tran head_int_h find v(int) at=$&end_h
-echo "frame11_int_h_v = $&head_int_h"
-meas tran head_int_v find v(int) at=$&end_v
-echo "frame11_int_v_v = $&head_int_v"
-meas tran head_load_a_h find v(xcore.xhold_h.load_a) at=$&end_h
-echo "frame11_load_a_h_v = $&head_load_a_h"
-meas tran head_load_b_h find v(xcore.xhold_h.load_b) at=$&end_h
-echo "frame11_load_b_h_v = $&head_load_b_h"
-meas tran head_load_a_v find v(xcore.xhold_v.load_a) at=$&end_v
-echo "frame11_load_a_v_v = $&head_load_a_v"
-meas tran head_load_b_v find v(xcore.xhold_v.load_b) at=$&end_v
-echo "frame11_load_b_v_v = $&head_load_b_v"
-meas tran head_hold_h find v(xcore.xhold_h.hold) at=$&quiet_at
-echo "frame11_hold_h_v = $&head_hold_h"
-meas tran head_hold_v find v(xcore.xhold_v.hold) at=$&quiet_at
-echo "frame11_hold_v_v = $&head_hold_v"
+let k = 10
+while k < 12
+  let r = k + 3
+  meas tran strobe_at when v(strobe)=half rise=$&r
+  let quiet_at = strobe_at - 0.5u
+  let at_h = strobe_at - 12u
+  let at_v = strobe_at - 4u
+  let end_h = strobe_at - 9.5u
+  let end_v = strobe_at - 1.5u
+  meas tran head find v(xcore.xdifference.source_h) at=$&at_h
+  echo "raw headroom_tail_h_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.source_v) at=$&at_v
+  echo "raw headroom_tail_v_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.mirror) at=$&at_h
+  echo "raw headroom_mirror_h_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.mirror) at=$&at_v
+  echo "raw headroom_mirror_v_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.drain_a) at=$&at_h
+  echo "raw headroom_drain_a_h_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.drain_b) at=$&at_h
+  echo "raw headroom_drain_b_h_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.drain_a) at=$&at_v
+  echo "raw headroom_drain_a_v_v_$&k $&head"
+  meas tran head find v(xcore.xdifference.drain_b) at=$&at_v
+  echo "raw headroom_drain_b_v_v_$&k $&head"
+  meas tran head find v(int) at=$&end_h
+  echo "raw headroom_int_h_v_$&k $&head"
+  meas tran head find v(int) at=$&end_v
+  echo "raw headroom_int_v_v_$&k $&head"
+  meas tran head find v(xcore.xhold_h.load_a) at=$&end_h
+  echo "raw headroom_load_a_h_v_$&k $&head"
+  meas tran head find v(xcore.xhold_h.load_b) at=$&end_h
+  echo "raw headroom_load_b_h_v_$&k $&head"
+  meas tran head find v(xcore.xhold_v.load_a) at=$&end_v
+  echo "raw headroom_load_a_v_v_$&k $&head"
+  meas tran head find v(xcore.xhold_v.load_b) at=$&end_v
+  echo "raw headroom_load_b_v_v_$&k $&head"
+  meas tran head find v(xcore.xhold_h.hold) at=$&quiet_at
+  echo "raw headroom_hold_h_v_$&k $&head"
+  meas tran head find v(xcore.xhold_v.hold) at=$&quiet_at
+  echo "raw headroom_hold_v_v_$&k $&head"
+  let k = k + 1
+end
 .endc
 
 .end

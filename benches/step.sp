@@ -1,5 +1,12 @@
 photoreceptor settling after a one-decade fall in light
 
+.param fall=20u
+.param late=1m
+.param stop=1.2m
+.csparam fall={fall}
+.csparam late={late}
+.csparam stop={stop}
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -9,7 +16,7 @@ xbias iref nbias pbias pbias_pr vdd vss bias
 * receptor, light falls from 1 nA to 100 pA in 1 us at 20 us
 x1 pd pr pbias_pr vdd vss photoreceptor
 xdiode vss pd sky130_fd_pr__photodiode area=100 perim=40
-iph pd vss pwl(0 1n 20u 1n 21u 100p)
+iph pd vss pwl(0 1n {fall} 1n {fall+1u} 100p)
 
 * four neighbour pairs, one axis integrating
 * The far gates stay at the old PR level through the run, as a neighbour under unchanged light would.
@@ -33,19 +40,10 @@ cwire pr vss 20f
 .save v(pr)
 
 .control
-tran 0.1u 1.2m 0 0.5u
-meas tran start_v find v(pr) at=20u
-meas tran late_v find v(pr) at=1m
-meas tran final_v find v(pr) at=1.2m
-let step = start_v - final_v
-let band = 0.1 * abs(step)
-let error = abs(v(pr) - final_v) - band
-meas tran settled_s when error=0 cross=last
-let settle_us = (settled_s - 20u) * 1e6
-let step_mv = step * 1000
-let drift_uv = (late_v - final_v) * 1e6
-echo "step_mv = $&step_mv"
-echo "drift_uv = $&drift_uv"
-echo "settle_us = $&settle_us"
+tran 0.1u $&stop 0 0.5u
+echo "raw fall_s $&fall"
+echo "raw late_s $&late"
+echo "raw stop_s $&stop"
+wrdata step.txt v(pr)
 .endc
 .end
