@@ -11,7 +11,7 @@ SEQUENCER := build/rtl/bobgrad_sequencer.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl sequencer layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset flow noise model-records offset-split
+.PHONY: all netlists rtl sequencer layout picture sim signoff unit test clean frame-mismatch crossed-corners comparator-offset flow noise model-records parameter-check offset-split bench-cost
 
 all: netlists rtl layout
 
@@ -77,27 +77,29 @@ unit:
 comparator-offset: all
 	set -o pipefail; tclsh scripts/comparator_offset.tcl -samples 30 -jobs 2 | tee build/comparator_offset.txt
 
-# noise estimate from .noise at the three corners, about 2 CPU minutes;
-# the results are recorded in doc/noise.rst
+# noise estimate from .noise at the three corners (or CORNERS=NAME), about
+# 20 CPU seconds a corner; the results are recorded in doc/noise.rst
 noise: netlists
 	@mkdir -p build
-	set -o pipefail; tclsh scripts/noise.tcl -jobs 2 | tee build/noise.txt
+	set -o pipefail; tclsh scripts/noise.tcl -jobs 2 $(CORNERS) | tee build/noise.txt
 
-# threshold sensitivity of every matched device at the three corners, about
-# 13 minutes on two cores; the results are recorded in doc/error_budget.rst
-offset-split: netlists
+# threshold sensitivity of every matched device at the three corners (or
+# CORNERS=NAME), G from the offset bench of each corner, about 6 CPU minutes a
+# corner; the results are recorded in doc/error_budget.rst
+offset-split: netlists rtl
 	@mkdir -p build
-	set -o pipefail; tclsh scripts/offset_split.tcl -jobs 2 | tee build/offset_split.txt
+	set -o pipefail; tclsh scripts/offset_split.tcl -jobs 2 $(CORNERS) | tee build/offset_split.txt
 
 # the model bench at the three corners, the model's ripple record over the
 # phase of the sine, the datasheet curves made from them (doc/*.png), and the
-# figures at typical that the sequencer bench reads; about 8 minutes on three cores
+# figures at typical that the sequencer bench reads; the corners run one after
+# another, each with two decks at a time, about 2 CPU minutes a corner
 CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_70C
 model-records: all
 	rm -rf build/model_records && mkdir -p build/model_records/runs
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model_records/$$corner > build/model_records/$$corner.log 2>&1 & \
-	done; wait
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model_records/$$corner > build/model_records/$$corner.log 2>&1; \
+	done
 	set -e; for corner in $(CORNERS); do \
 	  grep -q "^model $$corner: .*agreement=" build/model_records/$$corner.log || { echo "model bench failed at $$corner"; exit 1; }; \
 	  cp -r build/model_records/$$corner/spec/model/$$corner build/model_records/runs/$$corner; \
@@ -108,10 +110,27 @@ model-records: all
 	  cat build/model_records/runs/tt_1v80_27C/parameters.txt ) > model/parameters/tt_1v80_27C.txt
 	grep -h "agreement\|worst_referred" build/model_records/*.log build/model_records/runs/*.ripple.txt
 
-# the whole check: sign-off of every configuration, the open items, then the script tests
+# The model bench at typical in a sign-off run leaves its figures in
+# build/model/parameters. This compares them with the committed copy through the
+# model over the whole-cell patterns, held to the model's own agreement limit, and
+# runs the sequencer bench on them; it needs a sign-off run first.
+parameter-check:
+	tclsh scripts/parameter_check.tcl
+
+# CPU time of every bench over the runs that its rows need, as signoff runs them;
+# the results are recorded in doc/ci_cost.rst
+COST_BENCHES := frame trim offset ripple model saliency power hold hold_loop step receptor_loop sequencer flow
+bench-cost: all
+	@mkdir -p build
+	set -o pipefail; tclsh scripts/bench_cost.tcl -jobs $(JOBS) $(CONFIG) $(COST_BENCHES) | tee build/bench_cost.txt
+
+# the whole check: sign-off of every configuration, the model figures that the
+# sequencer bench reads against the ones just built, the open items, then the
+# script tests
 test: all
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	tclsh scripts/parameter_check.tcl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	tclsh tests/all.tcl

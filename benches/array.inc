@@ -18,6 +18,11 @@ xcell vdd 0 pd pr pr_left pr_right pr_up pr_down iref vmid vth
 xpd 0 pd sky130_fd_pr__photodiode area=100 perim=40
 xload pr vdd_nb 0 receptor_load
 
+* the array's readout on the held gradients and the salient bit
+creadout_h grad_h 0 100f
+creadout_v grad_v 0 100f
+creadout_sal sal 0 20f
+
 * four neighbours on their own supply, each with its own bias as in the array,
 * its photodiode and the rest of its array load
 xbias_left iref_left nbias_left pbias_left pbias_pr_left vdd_nb 0 bias

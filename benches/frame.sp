@@ -2,10 +2,14 @@
 
 .param iph=1e-9
 .param vmid_level=1.1
-.param t0=100u
 * Photoreceptors settle about ten times faster at 1 nA than at 100 pA, so the
-* frames can follow each other sooner there.
-.param tf={iph < 3e-10 ? 60u : 45u}
+* frames can follow each other sooner there. Each pattern is applied 21 us after
+* its frame's shutter edge, once the strobe before it has ended, which leaves the
+* photoreceptors 8.5 us (1 nA and up, 1 % of a 4:1 fall takes about 5.5 us) or
+* 33.5 us (100 pA, about 3 %) before the next integration. The bench clock's
+* burst of start-up must end before the first frame's burst begins.
+.param t0={iph < 3e-10 ? 100u : 55u}
+.param tf={iph < 3e-10 ? 50u : 25u}
 .param small=1.12
 .param bright=4
 
@@ -25,9 +29,10 @@ rvth vth_source vth 1k
 * a frame on each shutter edge, CLEAR while rst_n is low
 * The first frame, at t0 - tf, only settles the cell: the first integration
 * after start-up leaves GRAD about 0.9 mV from where every later one does.
-* the bench clock runs during reset and around each frame
-vrun_reset run_reset 0 pwl(0 {vdd} 26u {vdd} 26.01u 0)
-vrun run run_reset pulse(0 {vdd} {t0-tf-1u} 10n 10n 24u {tf})
+* The bench clock runs throughout. Frames a whole number of periods apart then
+* start at one phase of the clock, so every frame fires at the same time after
+* its shutter edge and the fine steps below can be short.
+vrun run 0 {vdd}
 vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd})
 vshutter shutter 0 pulse(0 {vdd} {t0-tf} 2n 2n 2u {tf})
 
@@ -55,12 +60,12 @@ ipd pd 0 pwl(0 0 5u {iph})
 *   up       1  small 4  1  4  1  1  1  1  1  4  1
 *   down     1  1     1  1  1  4  4  1  1  4  1  1
 *   SAL      -  -     1  0  0  1  0  0  0  1  1  0
-.param c1={t0+0*tf+25u} c2={t0+1*tf+25u} c3={t0+2*tf+25u} c4={t0+3*tf+25u}
-.param c5={t0+4*tf+25u} c6={t0+5*tf+25u} c7={t0+6*tf+25u} c8={t0+7*tf+25u}
-.param c9={t0+8*tf+25u} c10={t0+9*tf+25u} c11={t0+10*tf+25u}
+.param c1={t0+0*tf+21u} c2={t0+1*tf+21u} c3={t0+2*tf+21u} c4={t0+3*tf+21u}
+.param c5={t0+4*tf+21u} c6={t0+5*tf+21u} c7={t0+6*tf+21u} c8={t0+7*tf+21u}
+.param c9={t0+8*tf+21u} c10={t0+9*tf+21u} c11={t0+10*tf+21u}
 .param e=1u
 .csparam half={vdd/2}
-.csparam calibrated={t0+tf+30u}
+.csparam calibrated={t0+tf+21u}
 .csparam tf={tf}
 .csparam tstop={t0+12*tf}
 iright pd_right 0 pwl(0 0 5u {iph} {c1} {iph} {c1+e} {small*iph} {c2} {small*iph} {c2+e} {bright*iph}
@@ -77,21 +82,19 @@ idown pd_down 0 pwl(0 0 5u {iph} {c5} {iph} {c5+e} {bright*iph} {c7} {bright*iph
 * fine steps over each firing edge
 * A StrongARM near balance regenerates within a nanosecond, and a longer step can
 * leave it at its midpoint, so each of these unloaded trains puts a breakpoint
-* every 0.5 ns over 160 ns. They start mid-frame and are moved onto the firing
-* edge once frames 0 and 1 have shown where it lies; a pulse source takes a later
-* start only if it meets its old one first. The burst clock puts alternate frames
-* at two phases, so frame k fires as frame k mod 2 did, k - k mod 2 frames later,
-* give or take the 40 ns that the burst clock wanders from frame to frame.
-vfine2 fine2 0 pulse(0 1m {t0+2*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine3 fine3 0 pulse(0 1m {t0+3*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine4 fine4 0 pulse(0 1m {t0+4*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine5 fine5 0 pulse(0 1m {t0+5*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine6 fine6 0 pulse(0 1m {t0+6*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine7 fine7 0 pulse(0 1m {t0+7*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine8 fine8 0 pulse(0 1m {t0+8*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine9 fine9 0 pulse(0 1m {t0+9*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine10 fine10 0 pulse(0 1m {t0+10*tf+10u} 0.5n 0.5n 0.5n 2n 80)
-vfine11 fine11 0 pulse(0 1m {t0+11*tf+10u} 0.5n 0.5n 0.5n 2n 80)
+* every 0.5 ns over 60 ns. They start mid-frame and are moved onto the firing
+* edge, from 20 ns before it, once frame 1 has shown where it lies; a pulse
+* source takes a later start only if it meets its old one first.
+vfine2 fine2 0 pulse(0 1m {t0+2*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine3 fine3 0 pulse(0 1m {t0+3*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine4 fine4 0 pulse(0 1m {t0+4*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine5 fine5 0 pulse(0 1m {t0+5*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine6 fine6 0 pulse(0 1m {t0+6*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine7 fine7 0 pulse(0 1m {t0+7*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine8 fine8 0 pulse(0 1m {t0+8*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine9 fine9 0 pulse(0 1m {t0+9*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine10 fine10 0 pulse(0 1m {t0+10*tf+10u} 0.5n 0.5n 0.5n 2n 30)
+vfine11 fine11 0 pulse(0 1m {t0+11*tf+10u} 0.5n 0.5n 0.5n 2n 30)
 
 .control
 save v(sal) v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
@@ -134,40 +137,36 @@ let gain = (gain_h + gain_v) / 2
 let threshold = mid0 + 0.02 * gain
 alter vvth dc = $&threshold
 let fine_from = vector(12)
-let td = fire_0 + 2 * tf - 70n
-let fine_from[2] = td
-alter @vfine2[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_1 + 2 * tf - 70n
-let fine_from[3] = td
-alter @vfine3[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_0 + 4 * tf - 70n
-let fine_from[4] = td
-alter @vfine4[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_1 + 4 * tf - 70n
-let fine_from[5] = td
-alter @vfine5[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_0 + 6 * tf - 70n
-let fine_from[6] = td
-alter @vfine6[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_1 + 6 * tf - 70n
-let fine_from[7] = td
-alter @vfine7[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_0 + 8 * tf - 70n
-let fine_from[8] = td
-alter @vfine8[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_1 + 8 * tf - 70n
-let fine_from[9] = td
-alter @vfine9[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_0 + 10 * tf - 70n
-let fine_from[10] = td
-alter @vfine10[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
-let td = fire_1 + 10 * tf - 70n
-let fine_from[11] = td
-alter @vfine11[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 80 ]
+let k = 2
+while k < 12
+  let fine_from[k] = fire_1 + (k - 1) * tf - 20n
+  let k = k + 1
+end
+let td = fine_from[2]
+alter @vfine2[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[3]
+alter @vfine3[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[4]
+alter @vfine4[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[5]
+alter @vfine5[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[6]
+alter @vfine6[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[7]
+alter @vfine7[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[8]
+alter @vfine8[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[9]
+alter @vfine9[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[10]
+alter @vfine10[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
+let td = fine_from[11]
+alter @vfine11[pulse] = [ 0 1m $&td 0.5n 0.5n 0.5n 2n 30 ]
 delete all
 resume
 
 compose expected values 1 0 0 1 0 0 0 1 1 0
+echo "expect frames 11"
 meas tran cleared find v(sal) at=19u
 echo "frame 0 expected 0 sal $&cleared fine 1"
 let k = 2
@@ -179,7 +178,7 @@ while k < 12
   meas tran level find v(sal) at=$&read_at
   meas tran fire when v(xcell.xsaliency.fire)=half rise=1 td=$&strobe_at
   let early = fire - fine_from[k]
-  let fine = (early gt 5n) and (early lt 150n)
+  let fine = (early gt 5n) and (early lt 55n)
   let index = k - 2
   let want = expected[index]
   echo "frame $&k expected $&want sal $&level fine $&fine"

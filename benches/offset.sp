@@ -1,13 +1,13 @@
 * bobgrad offset bench: held gradients under uniform light, before trim
 
 .param iph=1e-9
-.param t0=40u
-.param tf=40u
+.param first=3u
+.param tf=25u
 .param small=1.12
 .csparam half={vdd/2}
-.csparam tstop={t0+2*tf+30u}
+.csparam tstop={first+2*tf+17.5u}
 
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/fixture_table.inc
 
 vdd vdd 0 {vdd}
 vnb vdd_nb 0 {vdd}
@@ -15,11 +15,13 @@ vbench vbench 0 {vdd}
 vvmid vmid_source 0 1.1
 vvth vth 0 1.208
 
-* the bench clock runs during reset and around each frame
-vrun_reset run_reset 0 pwl(0 {vdd} 26u {vdd} 26.01u 0)
-vrun run run_reset pulse(0 {vdd} {t0-1u} 10n 10n 24u {tf})
-vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd})
-vshutter shutter 0 pulse(0 {vdd} {t0} 2n 2n 2u {tf})
+* Frame 0 only settles the cell: the first integration after start-up leaves
+* GRAD about 0.9 mV from where every later one does. Frame 1 is uniform, and
+* frame 2 has a small step on the right and up neighbours for the gain. The
+* step comes right after the strobe of frame 1, which leaves the photoreceptors
+* 9 us to settle before frame 2 integrates (about 5 us to 1 % at 1 nA).
+xframes axis integrate reset sample_h sample_v strobe clear vdd frame_table
++ first={first} period={tf} frames=3
 
 vtrim_h4 trim_h4 0 0
 vtrim_h3 trim_h3 0 0
@@ -32,56 +34,35 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* Frame 0 only settles the cell: the first integration after start-up leaves
-* GRAD about 0.9 mV from where every later one does. Frame 1 is uniform, and
-* frame 2 has a small step on the right and up neighbours for the gain.
-.param c1={t0+tf+25u}
+.param c2={first+tf+18u}
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
-iright pd_right 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph})
-iup pd_up 0 pwl(0 {iph} {c1} {iph} {c1+1u} {small*iph})
+iright pd_right 0 pwl(0 {iph} {c2} {iph} {c2+1u} {small*iph})
+iup pd_up 0 pwl(0 {iph} {c2} {iph} {c2+1u} {small*iph})
 
 .control
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 tran 20n $&tstop 0 200n
 
-meas tran strobe_at when v(strobe)=half rise=2
-
-let quiet_at = strobe_at - 0.5u
-meas tran gh0 find v(grad_h) at=$&quiet_at
-meas tran gv0 find v(grad_v) at=$&quiet_at
-meas tran mid find v(vmid) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right0 find v(pr_right) at=$&at_h
-meas tran left0 find v(pr_left) at=$&at_h
-meas tran up0 find v(pr_up) at=$&at_v
-meas tran down0 find v(pr_down) at=$&at_v
-
-meas tran strobe_at when v(strobe)=half rise=3
-
-let quiet_at = strobe_at - 0.5u
-meas tran gh1 find v(grad_h) at=$&quiet_at
-meas tran gv1 find v(grad_v) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right1 find v(pr_right) at=$&at_h
-meas tran left1 find v(pr_left) at=$&at_h
-meas tran up1 find v(pr_up) at=$&at_v
-meas tran down1 find v(pr_down) at=$&at_v
-
-let gain_h = (gh1 - gh0) / ((right1 - left1) - (right0 - left0))
-let gain_v = (gv1 - gv0) / ((up1 - down1) - (up0 - down0))
-let horizontal_mv = 1000 * (gh0 - mid) / gain_h
-let vertical_mv = 1000 * (gv0 - mid) / gain_v
-let receptor_h_mv = 1000 * (right0 - left0)
-let receptor_v_mv = 1000 * (up0 - down0)
-echo "gain_h = $&gain_h"
-echo "gain_v = $&gain_v"
-echo "horizontal_mv = $&horizontal_mv"
-echo "vertical_mv = $&vertical_mv"
-echo "receptor_h_mv = $&receptor_h_mv"
-echo "receptor_v_mv = $&receptor_v_mv"
+* each held gradient half a cycle before its strobe, each PR mid-integration
+echo "expect frames 2"
+let k = 1
+while k < 3
+  let r = k + 1
+  meas tran strobe_at when v(strobe)=half rise=$&r
+  let quiet_at = strobe_at - 0.5u
+  let at_h = strobe_at - 12u
+  let at_v = strobe_at - 4u
+  meas tran gh find v(grad_h) at=$&quiet_at
+  meas tran gv find v(grad_v) at=$&quiet_at
+  meas tran mid find v(vmid) at=$&quiet_at
+  meas tran right find v(pr_right) at=$&at_h
+  meas tran left find v(pr_left) at=$&at_h
+  meas tran up find v(pr_up) at=$&at_v
+  meas tran down find v(pr_down) at=$&at_v
+  echo "frame $&k strobe $&strobe_at grad_h $&gh grad_v $&gv vmid $&mid right $&right left $&left up $&up down $&down"
+  let k = k + 1
+end
 .endc
 .end

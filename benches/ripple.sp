@@ -2,23 +2,28 @@
 
 .param iph=1e-9
 .param ripple=0.02
-.param t0=40u
-.param tf=30u
+.param first=3u
+.param tf=20u
 .param small=1.12
-* Frame 0 only settles the cell, since the first integration after start-up
-* leaves GRAD about 0.9 mV from where every later one does. Frame 1 is the quiet
-* reference. The sine starts before frame 2 and runs 1/8 period per frame ahead
-* of the 1 MHz clock, so frames 2 to 9 see the sample edge at eight phases of the
-* ripple. It stops after frame 9, and frames 10 and 11 measure the gain.
+* Frames 0 and 1 only settle the cell. The first integration after start-up
+* leaves GRAD about 0.9 mV from where every later one does, and the comparators'
+* kick when they start tracking in frame 1 still differs from the later frames'
+* by 0.8 mV at GRAD. Frame 2 is the quiet reference. The sine starts once its
+* strobe has ended and runs 1/8 period per frame ahead of the frame table,
+* whose period is a whole number of microseconds, so frames 3 to 10 see the
+* sample edge at eight phases exactly 45 degrees apart. It stops after frame
+* 10, and frames 11 and 12 measure the gain; frame 12 comes 5 us later than
+* the table's period, so the photoreceptors settle after the step.
 .param frequency={1e6 + 1/(8*tf)}
-.param onset={t0+2*tf-10u}
-.param finish={t0+9*tf+25u}
+.param onset={first+2*tf+18u}
+.param finish={first+10*tf+18u}
+.param c12={first+11*tf+18u}
 .csparam half={vdd/2}
-.csparam tstop={t0+12*tf}
+.csparam tstop={first+12*tf+5u+17.5u}
 .csparam frequency={1e6 + 1/(8*tf)}
-.csparam onset={t0+2*tf-10u}
+.csparam onset={first+2*tf+18u}
 
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/fixture_table.inc
 
 * the neighbours share the rippled supply, as in an array
 bvdd vdd 0 v={vdd} + {ripple} * sin(2 * pi * {frequency} * (time - {onset})) * u(time - {onset}) * u({finish} - time)
@@ -27,11 +32,8 @@ vbench vbench 0 {vdd}
 vvmid vmid_source 0 1.1
 vvth vth 0 1.208
 
-* the bench clock runs during reset and around each frame
-vrun_reset run_reset 0 pwl(0 {vdd} 26u {vdd} 26.01u 0)
-vrun run run_reset pulse(0 {vdd} {t0-1u} 10n 10n 24u {tf})
-vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd})
-vshutter shutter 0 pulse(0 {vdd} {t0} 2n 2n 2u {tf})
+xframes axis integrate reset sample_h sample_v strobe clear vdd frame_table
++ first={first} period={tf} frames=13 split=12 gap=5u
 
 vtrim_h4 trim_h4 0 0
 vtrim_h3 trim_h3 0 0
@@ -44,48 +46,60 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* frame 11 carries a small step on the right and up neighbours for the gain, all else uniform
-.param c11={t0+10*tf+21u}
+* frame 12 carries a small step on the right and up neighbours for the gain, all else uniform
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
-iright pd_right 0 pwl(0 {iph} {c11} {iph} {c11+1u} {small*iph})
-iup pd_up 0 pwl(0 {iph} {c11} {iph} {c11+1u} {small*iph})
+iright pd_right 0 pwl(0 {iph} {c12} {iph} {c12+1u} {small*iph})
+iup pd_up 0 pwl(0 {iph} {c12} {iph} {c12+1u} {small*iph})
+
+* short steps from the H sample edge to the strobe
+* The step is long elsewhere. In frames 2 to 10 these unloaded trains put a
+* breakpoint every 12.5 ns from cycle 6.5, half a cycle before H holds, to
+* cycle 16.5, past the strobe, so both sample edges and every hold window
+* are resolved alike in the quiet and the rippled frames.
+.param span=10u
+.param count={span/25n}
+vfine2 fine2 0 pulse(0 1m {first+2*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine3 fine3 0 pulse(0 1m {first+3*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine4 fine4 0 pulse(0 1m {first+4*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine5 fine5 0 pulse(0 1m {first+5*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine6 fine6 0 pulse(0 1m {first+6*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine7 fine7 0 pulse(0 1m {first+7*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine8 fine8 0 pulse(0 1m {first+8*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine9 fine9 0 pulse(0 1m {first+9*tf+6.5u} 12.5n 12.5n 0 25n {count})
+vfine10 fine10 0 pulse(0 1m {first+10*tf+6.5u} 12.5n 12.5n 0 25n {count})
 
 .control
 set wr_singlescale
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(sample_h) v(sample_v) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-tran 25n $&tstop 0 25n
+tran 25n $&tstop 0 200n
 
-* gain from frames 10 and 11
-meas tran strobe_at when v(strobe)=half rise=11
-let quiet_at = strobe_at - 0.5u
-meas tran gh0 find v(grad_h) at=$&quiet_at
-meas tran gv0 find v(grad_v) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right0 find v(pr_right) at=$&at_h
-meas tran left0 find v(pr_left) at=$&at_h
-meas tran up0 find v(pr_up) at=$&at_v
-meas tran down0 find v(pr_down) at=$&at_v
-meas tran strobe_at when v(strobe)=half rise=12
-let quiet_at = strobe_at - 0.5u
-meas tran gh1 find v(grad_h) at=$&quiet_at
-meas tran gv1 find v(grad_v) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right1 find v(pr_right) at=$&at_h
-meas tran left1 find v(pr_left) at=$&at_h
-meas tran up1 find v(pr_up) at=$&at_v
-meas tran down1 find v(pr_down) at=$&at_v
-let gain_h = (gh1 - gh0) / ((right1 - left1) - (right0 - left0))
-let gain_v = (gv1 - gv0) / ((up1 - down1) - (up0 - down0))
-let gain = (gain_h + gain_v) / 2
-echo "gain = $&gain"
+* gain frames 11 and 12, each held gradient half a cycle before its strobe and
+* each PR mid-integration
+echo "expect frames 2"
+let k = 11
+while k < 13
+  let r = k + 1
+  meas tran strobe_at when v(strobe)=half rise=$&r
+  let quiet_at = strobe_at - 0.5u
+  let at_h = strobe_at - 12u
+  let at_v = strobe_at - 4u
+  meas tran gh find v(grad_h) at=$&quiet_at
+  meas tran gv find v(grad_v) at=$&quiet_at
+  meas tran mid find v(vmid) at=$&quiet_at
+  meas tran right find v(pr_right) at=$&at_h
+  meas tran left find v(pr_left) at=$&at_h
+  meas tran up find v(pr_up) at=$&at_v
+  meas tran down find v(pr_down) at=$&at_v
+  echo "frame $&k strobe $&strobe_at grad_h $&gh grad_v $&gv vmid $&mid right $&right left $&left up $&up down $&down"
+  let k = k + 1
+end
 
 * hold windows, from just after each sample edge to the rise of the strobe
-let r = 2
-while r < 11
+echo "expect windows 8"
+let r = 3
+while r < 12
   meas tran hold_h when v(sample_h)=half fall=$&r
   meas tran hold_v when v(sample_v)=half fall=$&r
   meas tran decided when v(strobe)=half rise=$&r
@@ -93,7 +107,7 @@ while r < 11
   let start_v = hold_v + 0.3u
   let cycles = (hold_h - onset) * frequency
   let phase = 360 * (cycles - floor(cycles))
-  if r = 2
+  if r = 3
     echo "quiet h $&start_h $&decided"
     echo "quiet v $&start_v $&decided"
   else

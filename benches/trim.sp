@@ -1,16 +1,16 @@
 * bobgrad trim bench: held gradients under uniform light after a linear trim search
 
 .param iph=1e-9
-.param t0=40u
-.param tf=40u
+.param first=3u
+.param tf=25u
 .param small=1.12
 .csparam half={vdd/2}
-.csparam offset_known={t0+tf+30u}
-.csparam step_known={t0+2*tf+30u}
-.csparam tstop={t0+4*tf+30u}
+.csparam offset_known={first+tf+17.5u}
+.csparam step_known={first+2*tf+17.5u}
+.csparam tstop={first+4*tf+17.5u}
 .csparam level={vdd}
 
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/fixture_table.inc
 
 vdd vdd 0 {vdd}
 vnb vdd_nb 0 {vdd}
@@ -18,11 +18,12 @@ vbench vbench 0 {vdd}
 vvmid vmid_source 0 1.1
 vvth vth 0 1.208
 
-* the bench clock runs during reset and around each frame
-vrun_reset run_reset 0 pwl(0 {vdd} 26u {vdd} 26.01u 0)
-vrun run run_reset pulse(0 {vdd} {t0-1u} 10n 10n 24u {tf})
-vrst rst_n 0 pwl(0 0 20u 0 20.002u {vdd})
-vshutter shutter 0 pulse(0 {vdd} {t0} 2n 2n 2u {tf})
+* Frame 0 only settles the cell, as in the offset bench. Frame 1 is uniform,
+* frame 2 has trim code +8, frame 3 the chosen code, and frame 4 keeps that code
+* and adds a small step on the right and up neighbours for the gain, right after
+* the strobe of frame 3.
+xframes axis integrate reset sample_h sample_v strobe clear vdd frame_table
++ first={first} period={tf} frames=5
 
 vtrim_h4 trim_h4 0 0
 vtrim_h3 trim_h3 0 0
@@ -35,10 +36,7 @@ vtrim_v2 trim_v2 0 0
 vtrim_v1 trim_v1 0 0
 vtrim_v0 trim_v0 0 0
 
-* Frame 0 only settles the cell, as in the offset bench. Frame 1 is uniform,
-* frame 2 has trim code +8, frame 3 the chosen code, and frame 4 keeps that code
-* and adds a small step on the right and up neighbours for the gain.
-.param c4={t0+3*tf+25u}
+.param c4={first+3*tf+18u}
 ipd pd 0 {iph}
 ileft pd_left 0 {iph}
 idown pd_down 0 {iph}
@@ -49,7 +47,7 @@ iup pd_up 0 pwl(0 {iph} {c4} {iph} {c4+1u} {small*iph})
 save v(grad_h) v(grad_v) v(vmid) v(strobe) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
 stop when time > $&offset_known
 tran 20n $&tstop 0 200n
-
+echo "expect frames 4"
 meas tran strobe_at when v(strobe)=half rise=2
 let quiet_at = strobe_at - 0.5u
 meas tran gh0 find v(grad_h) at=$&quiet_at
@@ -74,6 +72,7 @@ let code_h = (code_h gt 15) * 15 + (code_h lt -15) * (-15) + (code_h ge -15) * (
 let code_v = (code_v gt 15) * 15 + (code_v lt -15) * (-15) + (code_v ge -15) * (code_v le 15) * code_v
 let code_h = floor(code_h + 0.5)
 let code_v = floor(code_v + 0.5)
+echo "code 1 h $&code_h v $&code_v"
 
 let sign_h = code_h lt 0
 let sign_v = code_v lt 0
@@ -114,46 +113,24 @@ alter vtrim_v0 dc = $&value
 
 delete all
 resume
-meas tran strobe_at when v(strobe)=half rise=4
-let quiet_at = strobe_at - 0.5u
-meas tran ght find v(grad_h) at=$&quiet_at
-meas tran gvt find v(grad_v) at=$&quiet_at
-meas tran midt find v(vmid) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right2 find v(pr_right) at=$&at_h
-meas tran left2 find v(pr_left) at=$&at_h
-meas tran up2 find v(pr_up) at=$&at_v
-meas tran down2 find v(pr_down) at=$&at_v
 
-meas tran strobe_at when v(strobe)=half rise=5
-let quiet_at = strobe_at - 0.5u
-meas tran gh3 find v(grad_h) at=$&quiet_at
-meas tran gv3 find v(grad_v) at=$&quiet_at
-let at_h = strobe_at - 12u
-let at_v = strobe_at - 4u
-meas tran right3 find v(pr_right) at=$&at_h
-meas tran left3 find v(pr_left) at=$&at_h
-meas tran up3 find v(pr_up) at=$&at_v
-meas tran down3 find v(pr_down) at=$&at_v
-
-let gain_h = (gh3 - ght) / ((right3 - left3) - (right2 - left2))
-let gain_v = (gv3 - gvt) / ((up3 - down3) - (up2 - down2))
-let offset_h = 1000 * (gh0 - mid) / gain_h
-let offset_v = 1000 * (gv0 - mid) / gain_v
-let step_h = 1000 * (gh8 - gh0) / gain_h / 8
-let step_v = 1000 * (gv8 - gv0) / gain_v / 8
-let horizontal_mv = 1000 * (ght - midt) / gain_h
-let vertical_mv = 1000 * (gvt - midt) / gain_v
-echo "gain_h = $&gain_h"
-echo "gain_v = $&gain_v"
-echo "untrimmed_h_mv = $&offset_h"
-echo "untrimmed_v_mv = $&offset_v"
-echo "step_h_mv = $&step_h"
-echo "step_v_mv = $&step_v"
-echo "code_h = $&code_h"
-echo "code_v = $&code_v"
-echo "horizontal_mv = $&horizontal_mv"
-echo "vertical_mv = $&vertical_mv"
+* each held gradient half a cycle before its strobe, each PR mid-integration
+let k = 1
+while k < 5
+  let r = k + 1
+  meas tran strobe_at when v(strobe)=half rise=$&r
+  let quiet_at = strobe_at - 0.5u
+  let at_h = strobe_at - 12u
+  let at_v = strobe_at - 4u
+  meas tran gh find v(grad_h) at=$&quiet_at
+  meas tran gv find v(grad_v) at=$&quiet_at
+  meas tran mid find v(vmid) at=$&quiet_at
+  meas tran right find v(pr_right) at=$&at_h
+  meas tran left find v(pr_left) at=$&at_h
+  meas tran up find v(pr_up) at=$&at_v
+  meas tran down find v(pr_down) at=$&at_v
+  echo "frame $&k strobe $&strobe_at grad_h $&gh grad_v $&gv vmid $&mid right $&right left $&left up $&up down $&down"
+  let k = k + 1
+end
 .endc
 .end

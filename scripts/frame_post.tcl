@@ -20,6 +20,7 @@ close $handle
 
 if {[catch {
     set frames [measure::read_frames $text]
+    measure::check_count $text frames [llength $frames]
     set errors [measure::decision_errors $frames $env(SIGNOFF_VDD)]
 } message]} {
     puts stderr "frame_post: $message"

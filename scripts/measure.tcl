@@ -113,7 +113,8 @@ proc measure::value_at {times values time} {
 # The quiet frame is compared point by point rather than through its mean, so
 # that what every frame does alike (the kick of the comparators when they start
 # tracking, the hold pedestal settling) cancels and only the ripple's part stays.
-proc measure::ripple_shift {text table} {
+# A gain given as the third argument is used in place of the log's.
+proc measure::ripple_shift {text table {given_gain ""}} {
     set windows [dict create quiet,h {} quiet,v {} hold,h {} hold,v {}]
     set gain ""
     foreach line [split $text \n] {
@@ -129,6 +130,12 @@ proc measure::ripple_shift {text table} {
         } elseif {[regexp {^\s*gain\s*=\s*(\S+)\s*$} $line -> value]} {
             set gain $value
         }
+    }
+    if {$given_gain ne ""} {
+        if {$gain ne ""} {
+            error "a gain is given and the log has one too"
+        }
+        set gain $given_gain
     }
     if {$gain eq "" || ![string is double -strict $gain] || $gain <= 0} {
         error "no positive gain in the log"
@@ -280,4 +287,65 @@ proc measure::check_count {text name found} {
         error "$found $name in the log, expected $count"
     }
     return $count
+}
+
+# records "WORD INDEX NAME VALUE ..." as dicts with their index, in log order;
+# each must carry every name, as a finite number, and no index may repeat
+proc measure::records {text word names} {
+    set found {}
+    set seen [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $word} {
+            continue
+        }
+        set index [lindex $fields 1]
+        set pairs [lrange $fields 2 end]
+        if {![string is integer -strict $index] || [llength $pairs] % 2 != 0} {
+            error "garbled $word record: [string trim $line]"
+        }
+        if {[dict exists $seen $index]} {
+            error "$word $index recorded twice"
+        }
+        dict set seen $index 1
+        set record [dict create index $index]
+        foreach {name value} $pairs {
+            if {![finite $value]} {
+                error "garbled $word record: [string trim $line]"
+            }
+            dict set record $name $value
+        }
+        foreach name $names {
+            if {![dict exists $record $name]} {
+                error "$word $index has no $name"
+            }
+        }
+        lappend found $record
+    }
+    return $found
+}
+
+# sample phases "sample phase DEGREES": the count that the log expects, spread
+# evenly over the sine's period within a tolerance in degrees
+proc measure::sample_phases {text tolerance} {
+    set phases {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*sample\s+phase\M} $line]} {
+            continue
+        }
+        if {![regexp {^\s*sample\s+phase\s+(\S+)\s*$} $line -> phase] || ![finite $phase]
+            || $phase < 0 || $phase >= 360} {
+            error "garbled sample phase: [string trim $line]"
+        }
+        lappend phases $phase
+    }
+    set count [check_count $text windows [llength $phases]]
+    set spacing [expr {360.0 / $count}]
+    set sorted [lsort -real $phases]
+    foreach phase $sorted next [concat [lrange $sorted 1 end] [expr {[lindex $sorted 0] + 360.0}]] {
+        if {abs($next - $phase - $spacing) > $tolerance} {
+            error [format "sample phases %.2f and %.2f degrees are not %.2f degrees apart" $phase $next $spacing]
+        }
+    }
+    return $phases
 }

@@ -174,6 +174,44 @@ test bench-figures-garbled "a figure that is no number fails" -body {
     measure::bench_figures "frame.gain = nan\n" frame
 } -returnCodes error -match glob -result {garbled figure*}
 
+test ripple-given-gain "a gain given by the post is used in place of the log's" -body {
+    set bare [string map {"gain = 5.4\n" ""} $log]
+    lmap value [measure::ripple_shift $bare [ripple_case 0.0054 0.0108] 2.7] {format %.2f $value}
+} -result {2.00 4.00 2.70}
+
+test ripple-two-gains "a gain given while the log has one too fails" -body {
+    measure::ripple_shift $log [ripple_case 0 0] 5.4
+} -returnCodes error -result {a gain is given and the log has one too}
+
+# sample phases
+proc phase_log {phases {count 8}} {
+    set lines [list "expect windows $count"]
+    foreach phase $phases {
+        lappend lines "sample phase $phase"
+    }
+    return [join $lines \n]
+}
+
+test phases-known "eight phases 45 degrees apart pass, in any order" -body {
+    llength [measure::sample_phases [phase_log {218.25 38.25 83.25 128.25 173.25 263.25 308.25 353.25}] 0.5]
+} -result 8
+
+test phases-uneven "a phase 2 degrees off its place fails" -body {
+    measure::sample_phases [phase_log {38.25 85.25 128.25 173.25 218.25 263.25 308.25 353.25}] 0.5
+} -returnCodes error -match glob -result {sample phases 38.25 and 85.25 degrees are not 45.00 degrees apart}
+
+test phases-short "a log with seven of its eight phases fails" -body {
+    measure::sample_phases [phase_log {38.25 83.25 128.25 173.25 218.25 263.25 308.25}] 0.5
+} -returnCodes error -result {7 windows in the log, expected 8}
+
+test phases-garbled "a phase that is no number fails" -body {
+    measure::sample_phases [phase_log {38.25 x}] 0.5
+} -returnCodes error -match glob -result {garbled sample phase*}
+
+test phases-out-of-range "a phase of a full turn or more fails" -body {
+    measure::sample_phases [phase_log {360.0}] 0.5
+} -returnCodes error -match glob -result {garbled sample phase*}
+
 # statistics
 test statistics-known "mean, sample sigma, least and largest" -body {
     lmap value [measure::statistics {2 4 4 4 5 5 7 9}] {format %.4f $value}

@@ -73,3 +73,66 @@ edges also wander by up to 36 ns from frame to frame within one phase. With
 sf, 1.62 V and 0 C fired 36 ns early, 3.6 ns before its window, and was
 counted as a wrong decision although SAL was right. The window now starts
 70 ns ahead and spans 160 ns.
+
+Ripple phases missed the comparators' kick
+------------------------------------------
+
+The ripple bench stepped the sine 1/8 period a frame against the sample edge,
+but the burst clock put alternate frames 0.5 us apart, so the comparators began
+tracking at phases that were not the ones the bench meant to cover, and the
+quiet reference was the first frame after the settling one. Without any sine
+that quiet frame still differed from every later frame by 0.8 mV at GRAD at
+the start of tracking (cycle 15) and by 0.17 mV on GRAD_V, while all later
+frames agreed within 0.01 mV. The ripple bench now takes its control lines
+from the frame table, whose frame period is a whole number of microseconds, so
+the eight phases are exactly 45 degrees apart at every edge of the frame, and
+it settles on two frames before its quiet one. The start of tracking is where
+the ripple moves GRAD most (up to 1.7 mV at GRAD at 156 degrees), and the
+20 mV figure at typical went from 0.153 to 0.40 mV referred on the extracted
+core (limit 1 mV).
+
+Droop bench held short of the range
+-----------------------------------
+
+The hold bench made its held levels by integrating a PR step of 60 mV, which
+left GRAD at 0.87 to 1.34 V at ff, so the droop row never saw the ends of the
+0.8 to 1.4 V range. A step of 150 mV saturates the pair, but four cycles of
+integration still stopped at 0.816 and 1.388 V at ss and 70 C, where
+I_tail T_int / C_int is about 290 mV. The level frames of the bench now reset
+for one cycle and integrate for five, and its post fails when the held levels
+do not reach both ends. In single `signoff sim` runs on the extracted core at
+70 C the levels are now 0.712 to 1.509 V at tt, 0.751 to 1.452 V at ss and
+0.669 to 1.573 V at ff. The droop stays at 0.51, 0.36 and 0.67 mV, while the
+pedestal, read at the highest level, grows to 2.0, 1.7 and 4.7 mV.
+
+Saliency bench took its gain from a frame that had not settled
+--------------------------------------------------------------
+
+At ss the first gain frame integrated GRAD_H about 2.2 mV lower than GRAD_V
+for the same -2 mV PR difference, while the second frame and every later one
+agreed on both axes. G came out at 4.87 on H against 4.30 on V, V_0 on H at
+-1.75 mV, and the threshold from their mean about 5 % high. That frame was the
+second after the supplies rose. We did not find the node that had not
+settled: PBIAS is within 0.1 mV of its final value by then, and the
+sequencer's phases are the same in every frame. The gain frames now follow
+two settling frames instead of one, which costs 20 us of simulated time. In a
+`signoff sim` run at ss on the extracted core the axes then give G of 4.358
+and 4.352 and V_0 of -0.56 and -0.65 mV, against 4.36 and -0.66 mV from the
+frame bench in the sign-off run of 96c3477, and the smallest decision margin
+grows from 0.70 to 2.04 mV.
+
+Saliency bench drove the core from ideal PR sources
+---------------------------------------------------
+
+The saliency bench drove each pair input from a source at 0.9 V through
+10 kOhm, while the cell's PR sits at 0.64 to 0.83 V at ff and 0.91 to 1.06 V
+at ss, and a photoreceptor's output impedance is about 1 MOhm. Each input is
+now a neighbour photoreceptor with its own bias leaf, photodiode and array
+load at 1 nA, and a source in series adds half the pattern's difference. The
+neighbours sit on a supply that is up from the start, so they begin at their
+operating point and the run is no longer. The core's pairs load the real
+outputs, so the differences at the inputs come out up to 0.6 mV from the
+pattern (0.42, 0.31 and 0.57 mV at tt, ss and ff). The bench reads them at
+the inputs and judges each decision against what it read. With the extra
+devices and the second settling frame, a run takes about 1.9 times the CPU
+time it did.
