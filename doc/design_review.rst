@@ -246,3 +246,95 @@ Cases found later, while the changes were made, follow the first seven.
        and the decision margin 1.92 mV (saliency bench).
      - saliency and frame benches at the sixteen crossings; frame bench V_0 and
        power bench at the locked corners on the extracted core.
+
+Signed-off cell, before tiling
+------------------------------
+
+With every row met, the signed-off cell was read again for what tiling it into
+an array needs: its circuits, its benches and their scripts, and its layout.
+The lines below are the findings on the benches and on the cost of CI. The
+findings on the circuits (D2 to D7) and on the drawn pixel (D14 to D18) are
+listed in ``signoff/pending`` until the work that answers them lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - make test took 3793 s and about 370 CPU minutes in CI (frame 108, trim
+       82, ripple 57, offset 52, model 23 and its planted fault 24, saliency
+       13). A machine with 2 cores would need about 3.1 hours, past the 2 hours
+       that CI allows.
+     - serious
+     - The offset, trim, ripple and power benches take their control lines
+       from the frame table (``benches/frame_table.inc``), edges and levels as
+       the sequencer gives them, instead of co-simulating the sequencer. They
+       start at their operating point and space their frames by the
+       photoreceptor's settling. The frame bench keeps the sequencer, runs its
+       clock throughout with frames a whole number of periods apart, and so
+       needs 60 ns of fine steps a strobe instead of 160 ns. The ripple bench
+       steps short only from the H sample edge to the strobe. The model bench
+       runs two decks at a time and bisects the edges of both axes together,
+       and its planted fault is caught at every corner. Every simulation
+       solves with KLU.
+     - ``.ci/run`` prints the wall and CPU time of make test; ``make
+       bench-cost`` and its record in ``doc/ci_cost.rst``.
+   * - D8
+     - hold.sp held its levels at 0.87 to 1.34 V at ff (PR step 0.06), not
+       across 0.8 to 1.4 V, and nothing failed when they fell short.
+     - moderate
+     - PR step 0.15, and the two level frames integrate for five cycles, since
+       four left 0.816 to 1.388 V at ss and 70 C. The post fails when a level
+       falls short of 0.8 or 1.4 V.
+     - droop rows of both configurations.
+   * - D9
+     - The saliency bench drove the pair inputs at 0.9 V through 10 kOhm,
+       while the cell's PR is 0.64 to 1.06 V over the corners and has about
+       1 MOhm of output impedance.
+     - moderate
+     - Each pair input is a neighbour photoreceptor at 1 nA with its own bias
+       leaf, photodiode and array load, and the pattern's half difference comes
+       from a bench source in series with it. The bench settles on two frames,
+       because at ss the second frame after start-up still left GRAD_H 2 mV
+       off and put G 13 % high on H.
+     - decision_edges row.
+   * - D10
+     - A frame log cut after frame 0 gave decision_errors = 0, and the hold
+       post accepted one window.
+     - moderate
+     - Every deck prints the count of its records (``expect NAME COUNT``), and
+       every post fails short of it.
+     - tests with short logs in ``tests/posts.test``,
+       ``tests/cell_post.test`` and the bench post tests.
+   * - D11
+     - The row figures of power, hold, step, receptor_loop, hold_loop, offset
+       and saliency were computed in ngspice control blocks that no known
+       answer exercised.
+     - moderate
+     - The decks print raw measures. ``scripts/cell_post.tcl`` (offset, trim,
+       power) and ``scripts/benches_post.tcl`` (hold, step, both loops,
+       saliency) compute the figures.
+     - known answers, swapped signs and edges, a worst in both orders, garbled
+       and missing input in the post tests.
+   * - D12
+     - The sequencer bench read model figures that only ``make model-records``
+       wrote, so a circuit change left its gain and threshold stale.
+     - moderate
+     - The model bench at typical also writes its figures into
+       ``build/model/parameters``. After the sign-off run
+       ``scripts/parameter_check.tcl`` holds the committed copy to them through
+       the model (agreement at most 1) and runs the sequencer bench on them.
+     - make test, after the sign-off of both configurations.
+   * - D13
+     - The array fixture left GRAD without the 100 fF and SAL without the
+       20 fF of the array's readout.
+     - moderate
+     - ``benches/array.inc`` loads GRAD_H, GRAD_V and SAL as the readout will,
+       so the frame, ripple, offset, trim, power and whole-cell model benches
+       carry them. The hold, hold_loop and saliency benches had them already.
+     - hold_phase_margin and every cell row.

@@ -136,3 +136,32 @@ pattern (0.42, 0.31 and 0.57 mV at tt, ss and ff). The bench reads them at
 the inputs and judges each decision against what it read. With the extra
 devices and the second settling frame, a run takes about 1.9 times the CPU
 time it did.
+
+Fine steps took half of the frame run
+-------------------------------------
+
+After a breakpoint ngspice cuts its next step to a tenth of the step before,
+so each 0.5 ns breakpoint of the fine trains costs about four steps. Over
+160 ns a strobe that was about 1450 time points a frame, 14000 of the 28700
+of a 1 nA frame run at typical. The trains were that long because the burst
+clock put alternate frames 0.5 us apart and let the edges wander by tens of
+nanoseconds. The frame bench now runs its clock throughout, every frame starts
+a whole number of clock periods after the one before, and FIRE comes within
+0.1 ns of the same time after each strobe. The trains cover 60 ns from 20 ns
+before the edge that frame 1 shows, and a decision outside 5 to 55 ns of its
+train counts as wrong. The same run takes 19760 time points, and about 20 %
+less CPU time run beside the old deck.
+
+The trapezoidal rule rang on VMID in the cell benches
+-----------------------------------------------------
+
+In the offset bench VMID read 1.09992 V before the strobe of one frame and
+1.10093 V before the next, though no current flows into it through its
+1 kOhm source then, and the held gradients alternated by about 0.3 mV from
+one 200 ns step to the next while the comparators tracked. The trapezoidal
+rule rings on a stiff node once its step is much longer than the node's own
+time constant, and every reading landed on one side of the ringing or the
+other. The model bench had met the same in its decks. Every simulation of
+both sign-off configurations now damps the rule a little (``xmu=0.45`` in the
+configuration's ngspice options), and VMID reads 1.09999 V in both frames.
+KLU came in with it and solves the same time points about 20 % faster.

@@ -136,10 +136,17 @@ Run the frame bench at typical and print the salient decisions:
 
     make sim BENCH=frame CORNER=tt_1v80_27C
 
-Run the tests (sign-off of every configuration, the open items, then the tests
-of the scripts):
+Run the tests (sign-off of every configuration, the check of the committed
+model figures against the ones the sign-off run just made, the open items, then
+the tests of the scripts):
 
     make test
+
+`.ci/run` prints the wall and CPU time of `make test`, which must stay within
+200 CPU minutes so that a machine with 2 cores finishes inside the two hours
+that CI allows. `make bench-cost` gives each bench's CPU time over the runs that
+its rows need, and `doc/ci_cost.rst` keeps the table; a new bench is costed
+there before it is added.
 
 `make sim` takes any bench of `signoff/bobgrad.toml` and any corner of the
 limits file or any crossing of the ranges (`fs_1v62_70C`, `ss_1v62_0C_rclow`),
@@ -162,6 +169,7 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `make noise` | the noise estimate from `.noise` at the three corners | `doc/noise.rst` |
 | `make offset-split` | the threshold sensitivity of every matched device, for the error budget | `doc/error_budget.rst` |
 | `make model-records` | the model bench at the three corners, the model over 36 phases of a supply sine, the datasheet curves and the model figures that the sequencer bench reads | `doc/model.rst`, `doc/datasheet.rst` |
+| `make bench-cost` | every bench of `signoff/bobgrad.toml` over all the runs that its rows need, with its CPU time | `doc/ci_cost.rst` |
 
 ## Layout of the repository
 
@@ -173,7 +181,7 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `rtl/` | the frame sequencer, and in `rtl/tb/` its self-checking bench and reset test for Icarus |
 | `model/` | the real-number SystemVerilog model of the pixel, its benches in `model/bench/`, and the figures at typical in `model/parameters/` |
 | `flow/` | the sequencer's settings and constraints for the OpenROAD flow, and the timing and check scripts run on its result (`make flow`, `doc/flow.rst`) |
-| `benches/` | ngspice testbenches and the fixture that places the cell among four neighbours |
+| `benches/` | ngspice testbenches, the fixtures that place the cell among four neighbours with the sequencer or with its frame table, and the frame table |
 | `scripts/` | Tcl run, sweep and measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | tcltest tests of the scripts, their own cases, and the planted faults |
