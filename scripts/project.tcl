@@ -91,6 +91,21 @@ proc project::spice_options {} {
     return ""
 }
 
+# the ngspice start-up lines that the sign-off configuration gives every run
+proc project::spice_init {} {
+    variable root
+    foreach block [toml_blocks [file join $root signoff bobgrad.toml] spice] {
+        if {[dict exists $block init]} {
+            set value [dict get $block init]
+            if {![regexp {^\[(.*)\]$} $value -> inner]} {
+                error "spice init '$value' is not a list"
+            }
+            return [lmap {whole line} [regexp -all -inline {"([^"]*)"} $inner] {set line}]
+        }
+    }
+    return {}
+}
+
 # a locked corner, or a crossing of the ranges named PROCESS_1V62_70C with an
 # optional _rclow or _rchigh for the passives, e.g. fs_1v62_0C or ss_1v62_70C_rclow
 proc project::corner {name} {
@@ -285,8 +300,14 @@ proc project::compose {text corner_name args} {
 proc project::run_folder {folder} {
     file delete -force $folder
     file mkdir $folder
+    set lines [list "set num_threads=1" "set ngbehavior=hsa"]
+    foreach line [spice_init] {
+        if {$line ni $lines} {
+            lappend lines $line
+        }
+    }
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    puts $handle [join $lines \n]
     close $handle
 }
 

@@ -169,6 +169,16 @@ test run-folder "a run folder starts empty with one thread for ngspice" -body {
     list [glob -nocomplain -tails -directory $folder *] [string match "*set num_threads=1*" $init]
 } -result {{} 1}
 
+test run-folder-init "a run folder takes the configuration's start-up lines once each" -body {
+    set folder [makeDirectory run_init]
+    project::run_folder $folder
+    set handle [open [file join $folder .spiceinit]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list [llength [lsearch -all $lines "set num_threads=1"]] [expr {[llength [project::spice_init]] > 0}] \
+        [expr {[lsearch -exact $lines [lindex [project::spice_init] end]] >= 0}]
+} -result {1 1 1}
+
 if {$real_kit ne ""} {
     set ::env(PDK_ROOT) $real_kit
 }
