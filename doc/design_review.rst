@@ -280,8 +280,9 @@ listed in ``signoff/pending`` until the work that answers them lands.
        needs 60 ns of fine steps a strobe instead of 160 ns. The ripple bench
        steps short only from the H sample edge to the strobe. The model bench
        runs two decks at a time and bisects the edges of both axes together,
-       and its planted fault is caught at every corner. Every simulation
-       solves with KLU.
+       and its planted fault is caught at every corner. The frame and
+       saliency benches keep ngspice's own time-step tolerance although they
+       hold XSPICE devices.
      - ``.ci/run`` prints the wall and CPU time of make test; ``make
        bench-cost`` and its record in ``doc/ci_cost.rst``.
    * - D8

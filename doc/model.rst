@@ -122,7 +122,7 @@ Under the trapezoidal rule the held gradients rang from one time step to the
 next while the comparators tracked, about 1.5 mV peak to peak at typical, and
 a reading fell on either level (``doc/failures/model_bench.rst``). The
 sign-off configuration now damps the rule a little for every simulation
-(``options = "xmu=0.45 klu"`` under ``[spice]``), which also solves with KLU.
+(``options = "xmu=0.45"`` under ``[spice]``).
 With the ringing gone, steps of up to 1 us
 between the frames move no reading of the whole-cell and difference decks by
 more than 0.25 mV against 200 ns, so both decks take 1 us.

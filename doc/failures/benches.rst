@@ -164,4 +164,13 @@ time constant, and every reading landed on one side of the ringing or the
 other. The model bench had met the same in its decks. Every simulation of
 both sign-off configurations now damps the rule a little (``xmu=0.45`` in the
 configuration's ngspice options), and VMID reads 1.09999 V in both frames.
-KLU came in with it and solves the same time points about 20 % faster.
+
+KLU stalled the trim bench
+--------------------------
+
+KLU solved the frame bench's time points about 20 % faster, and it came into
+the configuration's options with the damping. The trim bench then took from
+150 s to over 20 minutes a sample. One sample took 73000 Newton iterations for
+3700 time points with KLU alone, against 9500 for 2300 with ngspice's default
+solver, and with the damping as well it had not passed the first change of the
+trim code after ten minutes. The configuration keeps the default solver.
