@@ -3,6 +3,12 @@
 .param iph=1e-9
 .csparam half={vdd/2}
 
+* The frame's charge is the trapezoidal integral of i(vdd), which equals the
+* charge that the devices moved only under the plain trapezoidal rule. The
+* damping that the configuration gives every run (xmu 0.45) put about 70 pC
+* into one frame at typical that no device moved, so this bench takes xmu 0.5.
+.option xmu=0.5
+
 .include $ROOT/benches/fixture_table.inc
 
 vdd vdd 0 {vdd}
