@@ -8,11 +8,10 @@
 .subckt sequencer RUN SHUTTER RST_N AXIS INTEGRATE RESET SAMPLE_H SAMPLE_V STROBE CLEAR VDD
 
 * bench clock
-* Every clock edge costs the analog solver a burst of short steps, so the 1 MHz
-* clock runs only while RUN is high and drops to 1 Hz between frames. Each edge is
-* an analog ramp, so the solver steps finely across it: an edge that reaches Icarus
-* inside a long step that is then rejected would ask Icarus to go back in time,
-* which it cannot.
+* The 1 MHz clock runs while RUN is high and drops to 1 Hz otherwise, since every
+* edge costs the analog solver a few short steps. Each edge is an analog ramp, so
+* the solver steps finely across it: an edge that reaches Icarus inside a long
+* step that is then rejected would ask Icarus to go back in time, which it cannot.
 aclock RUN clock_d bench_clock
 .model bench_clock d_osc cntl_array=[0 {vdd}] freq_array=[1 1e6] duty_cycle=0.5
 + init_phase=0 rise_delay=100p fall_delay=100p

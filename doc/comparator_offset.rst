@@ -84,9 +84,11 @@ decision error budget is 3.1 to 3.9 mV at three sigma. This is open. By hand fro
 the kit's AVT, the input pair alone gives 3.4 mV at the gates, about 0.75 mV
 referred, so the latch devices (nfet_01v8 1 by 0.3 um and pfet_01v8_lvt 1 by
 0.35 um) are the likely rest. ``make offset-split`` has since split it by
-device (the decision error budget, section "Offset split by device"): each
-input device gives 0.63 mV referred at tt and each latch PMOS 0.35 to 0.40 mV
-(0.50 mV at ff), 1.09 mV for the edge in all, inside the measured range. A
+device (the decision error budget, section "Offset split by device"). In its
+run on commit 6e000c0, referred through the G of the schematic offset bench
+(4.83 at tt), each input device gives 0.57 mV at tt and each latch PMOS 0.31 to
+0.36 mV (0.45 mV at ff), 0.98 mV for the edge in all, a little below the
+measured range, which was referred through G = 4.662. A
 larger input pair gains more before the latch regenerates, and larger latch
 devices have less mismatch themselves; either one has to be checked again
 against the window edges at every corner.

@@ -10,12 +10,16 @@ Orthogonal Gradient Detector, so a corner is found in the pixel and the raw
 frame need not leave the die. A frame sequencer in the array periphery drives
 the control lines of every pixel from a 1 MHz clock.
 
-Unless a line says otherwise, the figures come from ``signoff run`` on
-``signoff/bobgrad.toml`` at commit 96c3477 (in its working tree, SIGNOFF
-PASS), in which the difference circuit and both sample-and-holds are their
-netlist extracted from the layout and the photoreceptor, bias, drivers and
-saliency leaves are schematics. Model figures come from ``make
-model-records`` (``doc/model.rst``).
+Unless a line says otherwise, the figures come from the clean-clone CI run of
+commit 5c0b3da, in which ``signoff run`` ended SIGNOFF PASS on
+``signoff/bobgrad.toml`` and on ``signoff/core.toml``. In every bench that
+holds them, the difference circuit and both sample-and-holds are their netlist
+extracted from the layout, and the photoreceptor, bias, drivers and saliency
+leaves are schematics. Model figures come from the model bench of the same run
+(``doc/model.rst``). The supply current comes from ``signoff sim
+signoff/bobgrad.toml power`` at commit 522a15c, which puts the power bench back
+on the plain trapezoidal rule. The CI run's 1.319 uA was an artifact of the
+damped rule.
 
 Pins
 ----
@@ -197,9 +201,9 @@ held gradient follows the tanh law of a weak-inversion pair::
 
     GRAD - VMID = P + g (V_0 + (I_tail T_int / C_int) tanh(kappa dPR / 2 U_T))
 
-A 4:1 photocurrent ratio gives a PR difference of 44 to 47 mV at ss, 48 to
-51 mV at tt and 54 to 58 mV at ff (200 pA to 5 nA, model bench), and moves
-GRAD by 166 to 230 mV over the corners. The small-signal gain G is 4.2 to 4.4.
+A 4:1 photocurrent ratio gives a PR difference of 43 to 47 mV at ss, 48 to
+51 mV at tt and 53 to 59 mV at ff (200 pA to 5 nA, model bench), and moves
+GRAD by 168 to 231 mV over the corners. The small-signal gain G is 4.2 to 4.4.
 To set the threshold at 20 mV of PR difference, VTH is VMID plus 20 mV times
 G, with G measured at the array's own corner from a PR difference of 5 mV or
 less. Each trim step moves the gradient by 0.70 to 1.38 mV referred to the PR
@@ -217,17 +221,17 @@ difference.
      - 0.986 V, 33.2 mV
      - 0.731 V, 41.7 mV
    * - swing I_tail T_int / C_int, kappa
-     - 360 mV, 0.634
-     - 324 mV, 0.636
-     - 423 mV, 0.591
+     - 359 mV, 0.634
+     - 324 mV, 0.635
+     - 423 mV, 0.592
    * - hold pedestal P at GRAD, H / V
-     - -2.25 / -2.03 mV
-     - -0.33 / -0.40 mV
-     - -2.54 / -2.00 mV
+     - -1.42 / -1.50 mV
+     - -0.15 / -0.14 mV
+     - -2.06 / -2.08 mV
    * - small-signal gain G (fit)
+     - 4.36
      - 4.32
-     - 4.28
-     - 4.18
+     - 4.22
 
 Results
 -------
@@ -258,15 +262,15 @@ schematic leaves around it, as described above.
      - extracted, saliency bench
    * - held shift under a 20 mV, 1 MHz supply sine, referred
      - 1 mV
-     - 0.153 mV
-     - 0.159 mV
-     - 0.144 mV
+     - 0.383 mV
+     - 0.165 mV
+     - 0.240 mV
      - extracted, ripple bench
    * - the same with 100 mV (stretch)
      - 1 mV
-     - 0.641 mV
-     - 0.814 mV
-     - 0.720 mV
+     - 0.675 mV
+     - 0.565 mV
+     - 0.681 mV
      - extracted, ripple bench
    * - gradient offset sigma before trim, H / V
      - 4 mV
@@ -276,7 +280,7 @@ schematic leaves around it, as described above.
      - extracted, offset bench, 30 seeds
    * - gradient offset sigma after trim, H / V (stretch)
      - 1 mV
-     - 0.37 / 0.30 mV
+     - 0.38 / 0.30 mV
      -
      -
      - extracted, trim bench, 30 seeds
@@ -284,20 +288,20 @@ schematic leaves around it, as described above.
      - 500 us
      - 22.4 us
      - 23.1 us
-     - 21.1 us
+     - 21.2 us
      - schematic, step bench
-   * - droop over 1 ms at 70 C
+   * - droop over 1 ms at 70 C, over the held range
      - 2 mV
-     - 0.513 mV
-     - 0.338 mV
-     - 0.664 mV
+     - 0.52 mV
+     - 0.36 mV
+     - 0.67 mV
      - extracted, hold bench
    * - supply current with IREF, 1 nA, 1 kHz frames
      - 2.2 uA
-     - 1.250 uA
+     - 1.251 uA
      -
      -
-     - extracted, power bench
+     - extracted, power bench at 522a15c
    * - photoreceptor phase margin, 100 pA / 10 nA
      - 45 deg
      - 89.6 / 60.9 deg
@@ -312,9 +316,9 @@ schematic leaves around it, as described above.
      - extracted, hold_loop bench
    * - model agreement on GRAD - VMID
      - 1
-     - 0.50
-     - 0.27
-     - 0.60
+     - 0.29
+     - 0.26
+     - 0.52
      - model against extracted, model bench
    * - sequencer bench and reset test failures
      - 0
@@ -329,12 +333,24 @@ schematic leaves around it, as described above.
      -
      - OpenROAD flow on sky130hd (``doc/flow.rst``)
 
-Other figures: the zero-gradient offset V_0 at GRAD is -1.07 / -0.66 /
--0.31 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
-70 C is 1.14 / 0.87 / 2.71 mV (hold bench, extracted), the comparators decide
-108 / 165 / 81 ns after STROBE (saliency bench, extracted), and the noise of
-the decision is 0.50 to 0.74 mV sigma referred at 1 nA and 0.92 mV at ff and
-100 pA (``doc/noise.rst``, an estimate from ``.noise`` on the schematic).
+In the sign-off run of 96c3477 the ripple rows read 0.153, 0.159 and
+0.144 mV with 20 mV and 0.641, 0.814 and 0.720 mV with 100 mV. The ripple
+bench now takes its eight phases exactly 45 degrees apart from the frame table,
+and the start of the comparators' tracking, where the ripple moves GRAD most,
+falls on every phase (``doc/failures/benches.rst``). The hold bench now holds
+its levels from 0.67 to 1.57 V over the corners, where it held 0.87 to 1.34 V
+at ff before.
+
+Other figures: the zero-gradient offset V_0 at GRAD is -0.92 / -0.62 /
+-0.24 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
+70 C, read at the highest held level (1.51, 1.45 and 1.57 V), is 2.01 / 2.03 /
+4.62 mV (hold bench, extracted), the decisions 3 mV either side of the
+threshold keep at least 2.07 / 2.05 / 2.13 mV referred (saliency bench,
+extracted), and the comparators decide 108 / 164 / 82 ns after STROBE
+(saliency bench, extracted). The noise of the decision is 0.50 to 0.74 mV
+sigma referred at 1 nA and 0.92 mV at ff and 100 pA (``doc/noise.rst``, an
+estimate from ``.noise`` on the schematic at commit c9bf5f5, not run again
+since).
 
 Curves
 ------
@@ -351,8 +367,11 @@ points of the whole cell and of the difference circuit with its holds
 .. image:: gradient.png
 
 The held shift under a 1 MHz supply sine against its phase at the start of
-the frame, from the model over 36 phases (``make model-records``). The model
-reads 10 to 55 % above the ripple bench on the transistors (``doc/model.rst``):
+the frame, from the model over 36 phases (``make model-records``). With 20 mV
+the model reads about half of the ripple bench's figure at tt and within 10 %
+of it at ss and ff, and with 100 mV it reads 42 to 63 % above the bench. The
+model's transfer is linear and takes all of its supply feedthrough from the
+hold (``doc/model.rst``):
 
 .. image:: ripple.png
 
@@ -364,8 +383,9 @@ Known limits
 ------------
 
 - The comparator offset sigma is 1.04 to 1.31 mV referred (30 seeds at tt,
-  schematic, ``doc/comparator_offset.rst``), above the 1 mV that the plan gave
-  it in the decision error budget (``doc/error_budget.rst``).
+  schematic, ``doc/comparator_offset.rst``, run before the park switch was
+  removed and not repeated), above the 1 mV that the plan gave it in the
+  decision error budget (``doc/error_budget.rst``).
 - The trim step is 0.70, 0.98 and 1.38 mV referred at ss, tt and ff (model
   bench), so a trim code found at one corner does not hold at another.
 - The core is 54.1 um high, above the 50 um that the pixel pitch gives it in

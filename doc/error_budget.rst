@@ -34,37 +34,34 @@ Sources of the figures
      - Run
      - Netlist
    * - Mismatch split by device, all corners
-     - ``make offset-split`` on commit 00a2c56 (below)
+     - ``make offset-split`` on the working tree of commit 6e000c0 (below)
      - schematic leaves with the core's estimated wire loads
-   * - Gradient offset sigma before trim, 3.40 (H) and 3.06 (V) mV
-     - offset bench, 30 seeds at tt, CI run of commit 700117a ("bobgrad", Results)
+   * - Gradient offset sigma before trim, 2.90 (H) and 2.77 (V) mV
+     - offset bench, 30 seeds at tt, CI run of commit 5c0b3da ("bobgrad", Results)
      - extracted core, schematic photoreceptors, bias and drivers
    * - Comparator offset sigma, 1.04 to 1.31 mV at G = 4.662
-     - ``make comparator-offset``, 30 seeds at tt ("Comparator offset", Results)
+     - ``make comparator-offset``, 30 seeds at tt ("Comparator offset", Results), not run again
      - schematic, before the park switch was removed
-   * - G, V_0, hold pedestal, window edges, PR difference at 4:1
-     - model bench, ``make model-records`` on commit 002520b, each corner
+   * - G, V_0, hold pedestal, window edges, PR difference and held gradient at 4:1
+     - model bench, CI run of commit 5c0b3da, each corner
      - extracted core, schematic photoreceptors, bias, drivers and saliency
-   * - Hold pedestal at 70 C
-     - hold bench, CI run of commit 700117a ("bobgrad", Results)
+   * - Hold pedestal at 70 C at the highest held level, for comparison
+     - hold bench, CI run of commit 5c0b3da ("bobgrad", Results)
      - extracted core
    * - Held shift under 20 mV ripple, referred
-     - ripple bench, CI run of commit 700117a ("bobgrad", Results)
+     - ripple bench, CI run of commit 5c0b3da ("bobgrad", Results)
      - extracted core
    * - Noise, photoreceptors at 100 pA
-     - ``make noise`` on commit c9bf5f5 ("Noise estimate", Results)
+     - ``make noise`` on commit c9bf5f5 ("Noise estimate", Results), not run again
      - schematic, an estimate from ``.noise``
 
-The model bench gave G = 4.337, 4.292 and 4.315 at tt, ss and ff from its law
+The model bench gave G = 4.362, 4.325 and 4.217 at tt, ss and ff from its law
 fit, and every figure at GRAD below is divided by the G of its own corner.
 
-These runs predate commit 96c3477, which keeps the difference circuit's tail
-on between integrations. Its sign-off run gave a smaller offset sigma (2.90 and
-2.77 mV against 3.40 and 3.06 mV), V_0 at INT of at most 0.68, 0.44 and
-2.06 mV at GRAD (tt, ss, ff, model bench at commits 604fc0d and fefab57), and
-held shifts under ripple of 0.153, 0.159 and 0.144 mV. The budget below was
-not worked out again with them; with the smaller offset its random part would
-shrink by about 1.5 mV at three sigma.
+The comparator-offset run and the noise estimate were not run again after the
+tail change of commit 96c3477 and the bench repairs that followed, so the
+budget quotes them from their own records. Every other figure comes from runs
+on the current circuit.
 
 Offset split by device
 ----------------------
@@ -107,12 +104,16 @@ the two axes of the offset bench, which the script runs first at each corner
 through ``scripts/run_bench.tcl`` on the same schematic netlists. Its output
 stays in ``gain.txt`` in the corner's folder, and ``-gains FOLDER`` reads
 those files from an earlier run instead. The window of the comparator deck is
-20 mV times that G. The run recorded below predates this and divided by the
-model bench's G of 4.337, 4.292 and 4.315.
+20 mV times that G. The comparator's devices are split over two edge decks at
+each corner, and the first of them also finds the nominal trip.
 
-The run took 755 s on two cores (three corners, 9 ngspice runs). Each cell
-below gives the slope (referred mV per mV at the gate) and, after the slash,
-the referred sigma in mV.
+The run recorded below is ``make offset-split`` on the working tree of commit
+6e000c0, with G = 4.83, 4.71 and 4.80 at tt, ss and ff from its own offset
+runs. The schematic's G lies 9 to 14 % above the model bench's on the
+extracted core, so the sample-and-hold and comparator rows are referred
+through the larger gain. The run took 1050 s on two cores (three corners, 12
+ngspice runs). Each cell below gives the slope (referred mV per mV at the
+gate) and, after the slash, the referred sigma in mV.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +158,9 @@ the referred sigma in mV.
    * - Mirror MLOAD, MOUT (each)
      - pfet_01v8_lvt, 1 by 16
      - 2.725
-     - 0.358 / 0.976
-     - 0.356 / 0.971
-     - 0.370 / 1.007
+     - 0.358 / 0.974 to 0.976
+     - 0.356 / 0.969 to 0.971
+     - 0.368 to 0.370 / 1.004 to 1.007
    * - Cascodes MCASA, MCASB (each)
      - nfet_01v8_lvt, 8 by 0.5, nf 2
      - 2.750
@@ -175,65 +176,65 @@ the referred sigma in mV.
    * - Hold OTA pair MINP, MINN (each)
      - nfet_01v8, 4 by 2, nf 2
      - 1.202
-     - 0.229 / 0.275
-     - 0.231 / 0.278
-     - 0.230 / 0.277
+     - 0.206 / 0.247
+     - 0.211 / 0.254
+     - 0.207 / 0.249
    * - Hold OTA loads MLOADA, MLOADB, MCOPYA, MCOPYB (each)
      - pfet_01v8_lvt, 1 by 4
      - 5.450
-     - 0.122 to 0.125 / 0.67 to 0.68
-     - 0.124 to 0.127 / 0.67 to 0.69
-     - 0.126 to 0.129 / 0.69 to 0.70
+     - 0.110 to 0.112 / 0.60 to 0.61
+     - 0.113 to 0.116 / 0.61 to 0.63
+     - 0.113 to 0.116 / 0.62 to 0.63
    * - Hold OTA sinks MSINKD, MSINK (each)
      - nfet_01v8, 2 by 4, nf 2
      - 1.202
-     - 0.208 / 0.251
-     - 0.209 / 0.252
-     - 0.213 / 0.256
+     - 0.187 to 0.188 / 0.225 to 0.226
+     - 0.190 to 0.192 / 0.229 to 0.231
+     - 0.191 to 0.192 / 0.229 to 0.230
    * - Hold follower MFOLLOW
      - pfet_01v8_lvt, 2 by 0.5
      - 10.900
-     - 0.002 / 0.019
-     - 0.002 / 0.019
-     - 0.002 / 0.019
+     - 0.002 / 0.017
+     - 0.002 / 0.017
+     - 0.002 / 0.017
    * - Comparator pair MI_x, MI_y (each)
      - nfet_01v8, 4 by 0.5, nf 2
      - 2.404
-     - 0.262 / 0.630 to 0.637
-     - 0.262 / 0.630
-     - 0.272 / 0.653 to 0.660
+     - 0.238 / 0.572
+     - 0.251 to 0.254 / 0.605 to 0.611
+     - 0.244 to 0.247 / 0.587 to 0.593
    * - Comparator latch MN_p, MN_q (each)
      - nfet_01v8, 1 by 0.3
      - 6.208
-     - 0.022 / 0.134 to 0.151
-     - 0.033 / 0.203
-     - 0.022 / 0.135
+     - 0.019 to 0.022 / 0.120 to 0.136
+     - 0.032 to 0.035 / 0.201 to 0.216
+     - 0.020 / 0.121
    * - Comparator latch MP_p, MP_q (each)
      - pfet_01v8_lvt, 1 by 0.35
      - 18.424
-     - 0.019 / 0.349 to 0.398
-     - 0.008 / 0.151
-     - 0.027 / 0.500
+     - 0.017 to 0.019 / 0.313 to 0.358
+     - 0.005 to 0.007 / 0.092 to 0.138
+     - 0.024 / 0.450
    * - Comparator plate switches MS_xe, MS_ye, MS_xt, MS_yt (each)
      - pfet_01v8_lvt, 0.42 by 0.35
      - 28.429
-     - 0.003 to 0.005 / 0.08 to 0.15
-     - 0.003 to 0.006 / 0.08 to 0.16
-     - 0.005 / 0.15
+     - 0.002 to 0.005 / 0.07 to 0.14
+     - 0 to 0.012 / 0 to 0.35
+     - 0.005 / 0.14
    * - Comparator precharge and tracking switches (8)
      - pfet_01v8 and lvt devices, 0.42 wide
      - 21.9 to 28.4
      - 0 / 0
-     - 0 / 0
+     - 0 to 0.002 / 0 to 0.06
      - 0 / 0
 
 The V axis gives the same figures as the H axis to the third decimal, since
 its pair, sample-and-hold and mirror are the same devices or copies of them.
-The trim reads zero because at code 00000 no trim current flows. The
-comparator's switches move the trip by less than one step of the search
-(0.0027 referred per mV at the gate), so a zero there means under about
-0.08 mV, and the switches that read one or two steps are at the resolution
-of the run.
+The trim reads zero because at code 00000 no trim current flows. One step of
+the comparator's search is 0.0024 to 0.0025 referred per mV at the gate, so a
+zero among its switches means under about 0.07 mV, and a switch that reads one
+or two steps is at the resolution of the run. At ss the plate switches MS_xe
+and MS_ye read five steps each, 0.35 mV referred.
 
 Block sums, root sums of squares of the column above, in mV sigma referred to
 the PR difference:
@@ -259,53 +260,60 @@ the PR difference:
      - 1.824
      - 1.862
    * - Sample-and-hold, one axis
-     - 1.447
-     - 1.465
-     - 1.487
+     - 1.299
+     - 1.336
+     - 1.336
    * - Held gradient, estimate
-     - 3.069
-     - 3.056
-     - 3.130
-   * - Held gradient, offset bench (30 seeds)
-     - 3.40 (H), 3.06 (V)
+     - 3.002
+     - 2.997
+     - 3.061
+   * - Held gradient, offset bench (30 seeds, extracted core)
+     - 2.90 (H), 2.77 (V)
      - not run
      - not run
    * - Upper H comparator edge, estimate
-     - 1.087
-     - 1.000
-     - 1.222
+     - 0.980
+     - 1.062
+     - 1.098
    * - Comparator edges, comparator-offset run
      - 1.04 to 1.31 at G = 4.662
      - not run
      - not run
 
-The estimate of the held gradient is within 10 % of both measured axes, well
+The estimate of the held gradient lies 4 and 8 % above the two measured axes,
 inside the spread of a 30-seed sigma (about 13 %). Three findings stand out.
 The receptor amplifier and feedback devices, not the PMOS load, set the
 receptor's share, because the long load reaches PR with a slope of only 0.1 to
 0.2. The lvt mirror contributes as much as the pair, because its 16 um2 of
 pfet_01v8_lvt has a sigma of 2.7 mV and still reaches the output with a third
 of its gate shift. The sample-and-hold, which the planned budget leaves out, adds
-1.45 mV through the lvt loads of its OTA. In the comparator the input pair
-carries most of the offset, and each latch PMOS reaches 0.5 mV at ff. The
-estimate for the edge (1.09 mV at tt) lies inside the measured 1.04 to 1.31 mV,
-and it leaves out the mismatch of the sampling capacitors.
+1.30 to 1.34 mV through the lvt loads of its OTA. In the comparator the input
+pair carries most of the offset, and each latch PMOS reaches 0.45 mV at ff. The
+estimate for the edge, 0.98 mV at tt, lies a little below the measured 1.04 to
+1.31 mV. The two are referred through different gains, 4.83 here and 4.662 in
+the comparator-offset run, and at the latter the same trip would read 1.02 mV.
+The estimate also leaves out the mismatch of the sampling capacitors.
 
 Budget
 ------
 
 The split sets the shares, and the measured totals set the size. The three
-mismatch rows are the split's figures times 3.40 / 3.069 = 1.108, so that
-together they give the 3.40 mV of the worse axis in the offset bench. No
+mismatch rows are the split's figures times 2.90 / 3.002 = 0.966, so that
+together they give the 2.90 mV of the worse axis in the offset bench. No
 mismatch run exists at ss and ff, so the same factor is used there. The
 comparator row is the worst edge of the comparator-offset run, 1.31 mV at
 G = 4.662, that is 6.11 mV at GRAD, referred again through the model bench's
-G of 4.337, and at ss and ff scaled by the split's ratio of that corner to tt.
-The noise row is the total of the noise estimate with the photoreceptors at
-100 pA. The systematic rows take the larger of the H and V axes, and for the
-pedestal the larger of the model bench at the corner and the hold bench at
-70 C. The window edges are the largest of the four trip offsets with nominal
-devices.
+G of 4.362. At ss and ff it is scaled by the split's ratio of that corner to
+tt, 1.056 and 1.114, taken at GRAD because the split refers each corner
+through its own G. The noise row is the total of the noise estimate with the
+photoreceptors at 100 pA. The systematic rows take the larger of the H and V
+axes from the model bench. The window edges are the largest of the four trip
+offsets with nominal devices.
+
+The pedestal row takes the model bench alone. The hold bench now reads its
+pedestal at the highest held level, 1.45 to 1.57 V, where it grows to 2.01,
+2.03 and 4.62 mV at GRAD, while the model bench fits P over held gradients
+within about 0.23 V of VMID, the range of the threshold and the 4:1 signals.
 
 All figures are in mV referred to the PR difference. Random rows give sigma.
 
@@ -318,97 +326,101 @@ All figures are in mV referred to the PR difference. Random rows give sigma.
      - ss, 1.62 V, 0 C
      - ff, 1.98 V, 70 C
    * - Photoreceptor mismatch, two receptors
-     - 2.21
-     - 2.18
-     - 2.25
+     - 1.93
+     - 1.90
+     - 1.96
    * - Difference offset
-     - 2.03
-     - 2.02
-     - 2.06
+     - 1.77
+     - 1.76
+     - 1.80
    * - Sample-and-hold offset
-     - 1.60
-     - 1.62
-     - 1.65
+     - 1.25
+     - 1.29
+     - 1.29
    * - Comparator offset
-     - 1.41
-     - 1.30
-     - 1.58
+     - 1.40
+     - 1.49
+     - 1.61
    * - Noise (estimate from ``.noise``)
      - 0.75
      - 0.65
      - 0.92
    * - Random, root sum of squares
-     - 3.76
-     - 3.68
-     - 3.92
+     - 3.31
+     - 3.32
+     - 3.49
    * - Random, 3 sigma
-     - 11.27
-     - 11.05
-     - 11.77
-   * - V_0 of the integrator (0.44, 0.67, 2.16 mV at GRAD)
+     - 9.92
+     - 9.96
+     - 10.47
+   * - V_0 of the integrator (0.68, 0.42, 2.09 mV at INT)
+     - 0.15
      - 0.10
-     - 0.16
      - 0.50
-   * - Hold pedestal (2.11, 1.17, 3.22 mV at GRAD)
+   * - Hold pedestal (1.50, 0.15, 2.08 mV at GRAD)
+     - 0.34
+     - 0.04
      - 0.49
-     - 0.27
-     - 0.75
-   * - Window edges, nominal devices (1.19, 3.94, 0.69 mV at GRAD)
-     - 0.27
-     - 0.92
-     - 0.16
+   * - Window edges, nominal devices (1.06, 1.44, 0.81 mV at GRAD)
+     - 0.24
+     - 0.33
+     - 0.19
    * - Supply ripple, 20 mV at 1 MHz
+     - 0.38
      - 0.16
-     - 0.16
-     - 0.18
+     - 0.24
    * - Systematic, sum
-     - 1.02
-     - 1.51
-     - 1.59
+     - 1.11
+     - 0.63
+     - 1.42
    * - Total, 3 sigma plus systematic
-     - 12.29
-     - 12.56
-     - 13.35
+     - 11.03
+     - 10.59
+     - 11.89
    * - Smallest PR difference at 4:1 (200 pA, 1 nA, 5 nA)
-     - 48.47
-     - 43.86
-     - 53.88
+     - 47.61
+     - 43.16
+     - 52.61
    * - Set side, margin from the PR difference
-     - 28.47
-     - 23.86
-     - 33.88
+     - 27.61
+     - 23.16
+     - 32.61
    * - Set side, margin from the held 4:1 gradient through G
-     - 23.44
-     - 19.28
-     - 26.89
+     - 22.76
+     - 18.84
+     - 27.79
    * - Clear side, margin
      - 20.00
      - 20.00
      - 20.00
    * - Left on the set side (held gradient)
-     - 11.15
-     - 6.72
-     - 13.54
+     - 11.73
+     - 8.25
+     - 15.90
    * - Left on the clear side
-     - 7.71
-     - 7.44
-     - 6.65
+     - 8.97
+     - 9.41
+     - 8.11
 
 The held gradient follows a tanh, so a 4:1 pattern gives less at GRAD than G
 times its PR difference. We therefore also read the set side from the held 4:1
-gradient of the weaker axis divided by G (188.4, 168.6 and 202.4 mV at GRAD in
+gradient of the weaker axis divided by G (186.5, 168.0 and 201.5 mV at GRAD in
 the model bench's whole-cell run), which is the tighter of the two and is the
 one the table leaves over. Errors that enter at the photoreceptors see only
-0.64 of G at 4:1, so this reading is conservative for them. The clear side is
-the tightest at tt and ff, and the set side at ss, where the 4:1 signal is
-smallest. Every corner keeps at least 6.6 mV, about a third of the threshold.
+0.69 to 0.77 of G at 4:1 (the slope of the tanh law with the model bench's
+kappa), so this reading is conservative for them. The clear side is the
+tightest at tt and ff, and the set side at ss, where the 4:1 signal is
+smallest. Every corner keeps at least 8.1 mV, about 40 % of the threshold.
+With the hold bench's pedestal at the highest held level in place of the model
+bench's, the clear side at ff would keep 7.5 mV.
 
 Against the planned budget in section "Decision error budget" of "bobgrad
-architecture" (9.3 mV random plus 3 mV) the random part is about 2 mV larger,
-mostly from the sample-and-hold offset that it leaves out, from noise and from the
-comparator. The comparator's sigma of 1.30 to 1.58 mV is above the 1 mV that
-the planned budget allots to it, and the row comparator_offset stays open in
-``signoff/pending``.
+architecture" (9.3 mV random plus 3 mV) the random part is 0.6 to 1.2 mV
+larger, from the sample-and-hold offset that it leaves out, from noise and
+from the comparator, while the photoreceptors and the difference circuit stay
+within their shares. The comparator's sigma of 1.40 to 1.61 mV is above the
+1 mV that the planned budget allots to it, and the row comparator_offset stays
+open in ``signoff/pending``.
 
 Not covered
 -----------
@@ -416,8 +428,8 @@ Not covered
 - Crossed corners. Before commit 96c3477 V_0 at GRAD reached about 9 mV
   (2 mV referred) at fs and 70 C on the schematic. With the tail kept on it
   stays within -3.5 to +0.7 mV at GRAD (0.6 mV referred) at the sixteen
-  crossings of the saliency bench (``doc/crossed_corners.rst``); the budget was
-  not worked out at the crossings.
+  crossings of the saliency bench (``doc/crossed_corners.rst``, not run again
+  after the bench repairs); the budget was not worked out at the crossings.
 - Mismatch away from tt. The offset bench and the comparator-offset run are at
   tt only, and ss and ff use the tt scale factor on their own split.
 - The trim. The budget is before trim. The split reads the trim devices at
@@ -425,7 +437,8 @@ Not covered
   themselves is not in it.
 - Gain mismatch. VTH is common to the array, so a cell whose G differs from
   the nominal one sees a different referred threshold. The frame bench's 30
-  seeds gave a G sigma of 0.24 (about 5 %), that is about 1 mV at the
+  seeds gave a G sigma of 0.24 (about 5 %, ``make frame-mismatch``, run before
+  the park switch was removed and not repeated), that is about 1 mV at the
   threshold, which the table does not include.
 - The mismatch of capacitors (C_int, C_hold and the comparator's plates), of
   the bias leaf and of the tail devices, which the split does not shift. The

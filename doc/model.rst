@@ -319,24 +319,28 @@ without the sine and referred through G.
      - 0.19 mV
      - 0.18 mV
      - 0.22 mV
-   * - transistors, 20 mV peak (ripple row, sign-off run of 96c3477)
-     - 0.153 mV
-     - 0.159 mV
-     - 0.144 mV
+   * - transistors, 20 mV peak (ripple row, CI run of 5c0b3da)
+     - 0.383 mV
+     - 0.165 mV
+     - 0.240 mV
    * - model, 100 mV peak
      - 0.96 mV
      - 0.89 mV
      - 1.11 mV
-   * - transistors, 100 mV peak (stretch row, sign-off run of 96c3477)
-     - 0.641 mV
-     - 0.814 mV
-     - 0.720 mV
+   * - transistors, 100 mV peak (stretch row, CI run of 5c0b3da)
+     - 0.675 mV
+     - 0.565 mV
+     - 0.681 mV
 
-The model's figures are from the ``make model-records`` run of this change,
-which gave the same bench figures as the runs above.
+The model's figures are from the ``make model-records`` run of this change.
 
 The model's transfer is linear and takes all of its supply feedthrough from
-the hold, so it reads 9 to 54 % above the transistors, most at ff. Its curve
+the hold. With 100 mV it reads 42 to 63 % above the transistors. With 20 mV it
+reads about half the transistors' figure at tt and within 10 % at ss and ff,
+because the ripple bench now catches the start of the comparators' tracking at
+every phase, where at tt the kick on GRAD takes one sign or the other with the
+phase of the supply, about 1 mV at GRAD whatever the ripple's size; the model
+has no such term. Its curve
 (``doc/ripple.png``) shows where the worst phase lies: a frame whose sine
 starts near 70 or 250 degrees.
 

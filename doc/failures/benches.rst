@@ -87,9 +87,10 @@ frames agreed within 0.01 mV. The ripple bench now takes its control lines
 from the frame table, whose frame period is a whole number of microseconds, so
 the eight phases are exactly 45 degrees apart at every edge of the frame, and
 it settles on two frames before its quiet one. The start of tracking is where
-the ripple moves GRAD most (up to 1.7 mV at GRAD at 156 degrees), and the
-20 mV figure at typical went from 0.153 to 0.40 mV referred on the extracted
-core (limit 1 mV).
+the ripple moves GRAD most (up to 1.7 mV at GRAD at 156 degrees in a
+`signoff sim` run at typical), and in the clean-clone CI run of commit 5c0b3da
+the 20 mV figure at typical is 0.383 mV referred on the extracted core, against
+0.153 mV before (limit 1 mV).
 
 Droop bench held short of the range
 -----------------------------------
@@ -164,6 +165,19 @@ time constant, and every reading landed on one side of the ringing or the
 other. The model bench had met the same in its decks. Every simulation of
 both sign-off configurations now damps the rule a little (``xmu=0.45`` in the
 configuration's ngspice options), and VMID reads 1.09999 V in both frames.
+
+XSPICE devices tightened the time steps of the whole circuit
+------------------------------------------------------------
+
+Once a circuit holds an XSPICE device, ngspice cuts its truncation tolerance
+trtol from 7 to 1 for every node, which the frame and saliency benches paid
+for because of the sequencer's bridges and d_cosim. A 1 nA frame run took
+69900 Newton iterations for 19700 time points; with trtol kept at 7 (``set
+xtrtol=7`` in the configuration's start-up lines) it takes 48000 for 13800,
+every decision the same, G within 0.2 % and V_0 within 0.16 mV at GRAD. The
+digital edges reach the analog side through ramps whose ends are breakpoints,
+and the fine steps over each strobe are breakpoints too, so neither depends
+on trtol.
 
 KLU stalled the trim bench
 --------------------------

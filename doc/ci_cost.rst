@@ -1,0 +1,136 @@
+CI cost
+=======
+
+``make test`` signs off both configurations, checks the committed model
+figures against the ones the sign-off run has just made, and runs the script
+tests. Almost all of its CPU time goes into ngspice runs, one thread each,
+which signoff starts side by side up to the machine's core count. CI stops
+after two hours and a machine may have only 2 cores, so make test must stay
+within 200 CPU minutes. ``.ci/run`` prints the wall and CPU time of make test
+on every run.
+
+Every bench is costed before it is added. ``make bench-cost`` (``tclsh
+scripts/bench_cost.tcl``) runs each bench of ``signoff/bobgrad.toml`` through
+``signoff sim`` over every run that its rows need (each corner, each value of
+``at``, each mismatch sample) and takes the user and system time of that
+command and its children. One bench alone is costed with ``tclsh
+scripts/bench_cost.tcl signoff/bobgrad.toml NAME``. A planted fault reruns its
+row at every corner, so it costs what its bench costs over that row.
+
+Bench costs
+-----------
+
+Both columns were measured on the same machine (8 cores of a shared AMD EPYC
+host, four benches at a time, two runs each). Before is commit 887ef16, with
+the cost script copied into a clone of it, since the target did not exist
+then. After is ``make bench-cost`` on commit 4bda856.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 16 16 16
+
+   * - Bench
+     - Runs
+     - Before, s a run
+     - Before, CPU min
+     - After, s a run
+     - After, CPU min
+   * - frame
+     - 10
+     - 301
+     - 50.2
+     - 163
+     - 27.1
+   * - trim
+     - 30
+     - 81
+     - 40.6
+     - 30
+     - 15.0
+   * - offset
+     - 30
+     - 54
+     - 26.9
+     - 19
+     - 9.5
+   * - ripple
+     - 6
+     - 310
+     - 31.0
+     - 73
+     - 7.3
+   * - saliency
+     - 3
+     - 160
+     - 8.0
+     - 131
+     - 6.5
+   * - model
+     - 3
+     - 288
+     - 14.4
+     - 120
+     - 6.0
+   * - flow
+     - 1
+     - 124
+     - 2.1
+     - 90
+     - 1.5
+   * - power
+     - 1
+     - 58
+     - 1.0
+     - 19
+     - 0.3
+   * - hold_loop, hold, step, receptor_loop, sequencer
+     - 16
+     - 
+     - 1.3
+     - 
+     - 1.0
+   * - all benches
+     - 100
+     - 
+     - 175.3
+     - 
+     - 74.2
+
+The planted model fault reruns the model bench at every corner, about
+6 CPU minutes now against 14 before (24 in the CI of 887ef16). The other
+planted faults rerun short rows (receptor_loop, the sequencer bench, and LVS of
+the drawn core) and cost under a CPU minute together. Building the netlists and
+the layout, the drawn core's configuration, the parameter check and the script
+tests add about 2 CPU minutes.
+
+make test as a whole took 83.3 CPU minutes and 792 s on 8 cores in the
+clean-clone CI run of commit 5c0b3da, against 194.5 CPU minutes and 3018 s for
+commit 887ef16 on the same machine, that run sharing its cores with other work.
+The CI that reported 3793 s and about 370 CPU minutes for 887ef16 counted 1.6
+to 2.2 times this machine's CPU time for the same benches (frame 108, trim 82,
+ripple 57, offset 52, model 23, saliency 13 CPU minutes there), about 1.96 over
+those six, so the same factor puts make test at about 165 CPU minutes there.
+
+Where the time went
+-------------------
+
+- The frame bench keeps the sequencer in d_cosim. Its clock now runs
+  throughout, every frame starts a whole number of clock periods after the one
+  before, and the fine steps over each strobe shrink from 160 to 60 ns. ngspice
+  no longer tightens trtol for the whole circuit because of the XSPICE bridges.
+  Frames at 1 nA and above follow each other every 25 us, at 100 pA every
+  50 us.
+- The offset, trim, ripple and power benches take their control lines from the
+  frame table (``benches/frame_table.inc``), start at their operating point,
+  and space their frames by the photoreceptors' settling (25 us, 20 us for the
+  ripple frames).
+- The ripple bench steps short only from the H sample edge to the strobe of
+  frames 2 to 10.
+- The model bench runs two decks at a time, bisects the edges of both axes
+  together and shortens its whole-cell frames.
+- The saliency bench grew, because its pair inputs now come from real
+  photoreceptors with their bias leaves and it settles on two frames.
+
+The CPU seconds of one run on this machine spread by up to 40 % with what runs
+beside it, since its cores are shared: the frame bench took 19.5 CPU minutes
+in a run beside one other bench and 27.1 beside three.

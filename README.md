@@ -39,63 +39,71 @@ starts with every hold node at VSS and is not valid; the array discards it.
 
 ## Results
 
-The figures below come from `signoff run signoff/core.toml` (SIGNOFF PASS) and
-`signoff run signoff/bobgrad.toml` (SIGNOFF PASS, every row met and the three
-planted faults caught, 60 minutes on 8 cores beside other runs) on commit
-96c3477 in its working tree, after the tail gate switch was removed. That run
-was not in a clean clone; CI runs the same two commands there. In every bench
-that holds the core, the core is its netlist extracted from the Magic layout
-(capacitance only); the photoreceptor, bias, drivers and saliency leaves are
-their schematic netlists. `signoff` prints "met on the schematic" for these
-rows because some leaves are still schematics. The mismatch rows use 30 fixed
-seeds at typical.
+The figures below come from the clean-clone CI run of commit 5c0b3da:
+`signoff run signoff/core.toml` and `signoff run signoff/bobgrad.toml` both
+ended SIGNOFF PASS, every row met and every planted fault caught, and make test
+took 792 s on 8 cores and 83.3 CPU minutes. The supply current comes from
+`signoff sim signoff/bobgrad.toml power` at commit 522a15c, after the power
+bench went back to the plain trapezoidal rule; no other bench changed. In
+every bench that holds the core, the core is its netlist extracted from the
+Magic layout (capacitance only); the photoreceptor, bias, drivers and saliency
+leaves are their schematic netlists. `signoff` prints "met on the schematic"
+for these rows because some leaves are still schematics. The mismatch rows use
+30 fixed seeds at typical.
 
 | row | limit | tt, 1.80 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C |
 |---|---|---|---|---|
 | wrong salient bits, 100 pA / 1 nA / 2.5 nA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | wrong decisions 3 mV either side of the threshold (project row) | 0 | 0 | 0 | 0 |
-| held shift under 20 mV ripple, referred | 1 mV | 0.153 mV | 0.159 mV | 0.144 mV |
-| held shift under 100 mV ripple (stretch) | 1 mV | 0.641 mV | 0.814 mV | 0.720 mV |
+| held shift under 20 mV ripple, referred | 1 mV | 0.383 mV | 0.165 mV | 0.240 mV |
+| held shift under 100 mV ripple (stretch) | 1 mV | 0.675 mV | 0.565 mV | 0.681 mV |
 | gradient offset sigma before trim, H / V | 4 mV | 2.90 / 2.77 mV | | |
-| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.37 / 0.30 mV | | |
-| settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.1 us |
-| droop over 1 ms at 70 C | 2 mV | 0.513 mV | 0.338 mV | 0.664 mV |
-| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.250 uA | | |
+| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.38 / 0.30 mV | | |
+| settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.2 us |
+| droop over 1 ms at 70 C, held from 0.7 to 1.6 V | 2 mV | 0.52 mV | 0.36 mV | 0.67 mV |
+| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.251 uA | | |
 | photoreceptor phase margin, 100 pA / 10 nA | 45 deg | 89.6 / 60.9 deg | 89.8 / 62.1 deg | 89.2 / 60.0 deg |
 | sample-and-hold phase margin | 45 deg | 73.5 deg | 75.4 deg | 71.6 deg |
-| model agreement on GRAD - VMID (model bench) | 1 | 0.50 | 0.27 | 0.60 |
+| model agreement on GRAD - VMID (model bench) | 1 | 0.29 | 0.26 | 0.52 |
 | sequencer bench and reset test failures | 0 | 0 | | |
 | flow violations; worst setup / hold slack at slow and fast, 5 % derate | 0; 0 ns | 0; 9.27 / 0.113 ns | | |
 
+The ripple rows moved from 0.153 / 0.159 / 0.144 mV (20 mV) in the run of
+96c3477 because the bench now takes its eight phases exactly 45 degrees apart
+from the frame table, and the start of the comparators' tracking, where the
+ripple moves GRAD most, now falls on every phase (`doc/failures/benches.rst`).
+The droop rows hold a wider range than before (0.87 to 1.34 V at ff then).
+
 The planted faults of the same run: the photoreceptor amplifier ten times too
 wide (receptor phase margin 30.6 degrees at ff and 10 nA), the integration one
-cycle short in the sequencer (96 failed checks), and one stack of the bias
-leaf's reference diode (model agreement 1.84 at ss). The drawn core alone
-(`signoff/core.toml`): no DRC violation in Magic's full rules or the kit's
-KLayout deck (antenna and density rules not run), LVS match of 84 devices and
-34 ports, 2520 um2 (46.6 by 54.1 um), 611.7 fF of extracted wiring, droop
-0.513 / 0.338 / 0.664 mV (tt / ss / ff, limit 2 mV), and the planted layout
-fault caught by LVS.
+cycle short in the sequencer (96 failed checks), and one side of C_int typed a
+tenth of its size in the core's layout script (model agreement 8.3 to 18.0,
+every corner). The drawn core alone (`signoff/core.toml`): no DRC violation in
+Magic's full rules or the kit's KLayout deck (antenna and density rules not
+run), LVS match of 84 devices and 34 ports, 2520 um2 (46.6 by 54.1 um),
+611.7 fF of extracted wiring, droop 0.52 / 0.36 / 0.67 mV (tt / ss / ff,
+limit 2 mV), and the planted layout fault caught by LVS.
 
 Other figures of the same run (extracted core):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain G at 1 nA, from a 1.12:1 step | 4.43 | 4.36 | 4.28 |
-| GRAD at 4:1, bright right / bright left, 1 nA | 1.296 / 0.903 V | 1.276 / 0.923 V | 1.325 / 0.884 V |
-| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -1.07 mV (-0.24) | -0.66 mV (-0.15) | -0.31 mV (-0.07) |
-| smallest margin of the decisions 3 mV from the threshold, referred | 2.08 mV | 0.70 mV | 2.24 mV |
+| gain G at 1 nA, from a 1.12:1 step (frame bench) | 4.44 | 4.36 | 4.28 |
+| GRAD at 4:1, bright right / bright left, 1 nA | 1.296 / 0.903 V | 1.277 / 0.923 V | 1.325 / 0.884 V |
+| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -0.92 mV (-0.21) | -0.62 mV (-0.14) | -0.24 mV (-0.06) |
+| smallest margin of the decisions 3 mV from the threshold, referred | 2.07 mV | 2.05 mV | 2.13 mV |
 | PD at 1 nA | 0.45 V | 0.49 V | 0.39 V |
-| hold pedestal at GRAD (hold bench, 70 C) | 1.14 mV | 0.87 mV | 2.71 mV |
-| VDD to GRAD at 1 MHz, sampling / holding | -30.5 / -37.1 dB | -31.4 / -37.7 dB | -29.6 / -36.6 dB |
-| comparator delay from STROBE, saliency bench | 108 ns | 165 ns | 81 ns |
+| hold pedestal at GRAD at the highest level (hold bench, 70 C) | 2.01 mV | 2.03 mV | 4.62 mV |
+| VDD to GRAD at 1 MHz, sampling / holding | -30.5 / -37.4 dB | -31.4 / -37.8 dB | -29.6 / -36.8 dB |
+| comparator delay from STROBE to SAL, saliency bench | 108 ns | 164 ns | 82 ns |
 
 The model (`doc/model.rst`) takes its figures from block runs on the extracted
 core at each corner and is held to the whole cell with its photoreceptors at
 200 pA, 1 nA and 5 nA; the datasheet (`doc/datasheet.rst`) gathers the cell's
 pins, timing, results and curves, and the decision error budget
-(`doc/error_budget.rst`) leaves at least 6.6 mV of the 20 mV threshold at every
-locked corner. The sequencer bench (`doc/sequencer.rst`) and the flow
+(`doc/error_budget.rst`) leaves at least 8.1 mV of the 20 mV threshold at every
+locked corner (7.5 mV with the pedestal taken at the top of the hold bench's
+range). The sequencer bench (`doc/sequencer.rst`) and the flow
 (`doc/flow.rst`) have their own records.
 
 Longer runs outside CI are recorded in `doc/`: each block's shortest bench at
@@ -185,4 +193,4 @@ Longer sweeps stay out of CI, and their results are recorded:
 | `scripts/` | Tcl run, sweep and measurement scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | tcltest tests of the scripts, their own cases, and the planted faults |
-| `doc/` | the datasheet, the model, the error budget, the design review table, the layout, the sequencer and its flow, the noise estimate, the sweeps, and notes on each design failure |
+| `doc/` | the datasheet, the model, the error budget, the design review table, the layout, the sequencer and its flow, the noise estimate, the sweeps, the cost of CI, and notes on each design failure |
