@@ -103,13 +103,15 @@ the drawn core) and cost under a CPU minute together. Building the netlists and
 the layout, the drawn core's configuration, the parameter check and the script
 tests add about 2 CPU minutes.
 
-make test as a whole took 83.3 CPU minutes and 792 s on 8 cores in the
-clean-clone CI run of commit 5c0b3da, against 194.5 CPU minutes and 3018 s for
-commit 887ef16 on the same machine, that run sharing its cores with other work.
+make test as a whole took 72.6 CPU minutes and 735 s on 8 cores in the
+clean-clone CI run of commit cfdc13b (83.3 and 792 s for commit 5c0b3da, beside
+other work), against 194.5 CPU minutes and 3018 s for commit 887ef16 on the
+same machine, that run sharing its cores with other work too.
 The CI that reported 3793 s and about 370 CPU minutes for 887ef16 counted 1.6
 to 2.2 times this machine's CPU time for the same benches (frame 108, trim 82,
 ripple 57, offset 52, model 23, saliency 13 CPU minutes there), about 1.96 over
-those six, so the same factor puts make test at about 165 CPU minutes there.
+those six, so the same factor puts make test at about 140 to 165 CPU minutes
+there.
 
 Where the time went
 -------------------

@@ -12,7 +12,8 @@ the control lines of every pixel from a 1 MHz clock.
 
 Unless a line says otherwise, the figures come from the clean-clone CI run of
 commit 5c0b3da, in which ``signoff run`` ended SIGNOFF PASS on
-``signoff/bobgrad.toml`` and on ``signoff/core.toml``. In every bench that
+``signoff/bobgrad.toml`` and on ``signoff/core.toml``. The CI run of commit
+cfdc13b gave the same figures, the supply current included. In every bench that
 holds them, the difference circuit and both sample-and-holds are their netlist
 extracted from the layout, and the photoreceptor, bias, drivers and saliency
 leaves are schematics. Model figures come from the model bench of the same run

@@ -39,13 +39,12 @@ starts with every hold node at VSS and is not valid; the array discards it.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 5c0b3da:
+The figures below come from the clean-clone CI run of commit cfdc13b:
 `signoff run signoff/core.toml` and `signoff run signoff/bobgrad.toml` both
 ended SIGNOFF PASS, every row met and every planted fault caught, and make test
-took 792 s on 8 cores and 83.3 CPU minutes. The supply current comes from
-`signoff sim signoff/bobgrad.toml power` at commit 522a15c, after the power
-bench went back to the plain trapezoidal rule; no other bench changed. In
-every bench that holds the core, the core is its netlist extracted from the
+took 735 s on 8 cores and 72.6 CPU minutes. The run of commit 5c0b3da before
+it gave the same figures but for the supply current, which the power bench
+took under the damped integration then (1.319 uA). In every bench that holds the core, the core is its netlist extracted from the
 Magic layout (capacitance only); the photoreceptor, bias, drivers and saliency
 leaves are their schematic netlists. `signoff` prints "met on the schematic"
 for these rows because some leaves are still schematics. The mismatch rows use
