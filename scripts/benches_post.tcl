@@ -388,13 +388,7 @@ proc benches_post::format_figure {name value} {
 
 # the figure lines of BENCH from the run in FOLDER
 proc benches_post::report {bench folder} {
-    set log [file join $folder run.log]
-    if {![file readable $log]} {
-        error "missing $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [measure::run_log $folder]
     switch -- $bench {
         hold - receptor_loop - hold_loop - saliency {
             set figures [$bench $text]

@@ -125,13 +125,7 @@ proc cell_post::main {bench} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set log [file join $::env(SIGNOFF_DIR) run.log]
-    if {![file readable $log]} {
-        error "missing $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [measure::run_log $::env(SIGNOFF_DIR)]
     if {[lsearch -exact {offset trim power} $bench] < 0} {
         error "unknown bench '$bench'"
     }

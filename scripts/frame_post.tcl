@@ -9,14 +9,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         exit 1
     }
 }
-set log [file join $env(SIGNOFF_DIR) run.log]
-if {![file readable $log]} {
-    puts stderr "frame_post: missing $log"
+if {[catch {measure::run_log $env(SIGNOFF_DIR)} text]} {
+    puts stderr "frame_post: $text"
     exit 1
 }
-set handle [open $log]
-set text [read $handle]
-close $handle
 
 if {[catch {
     set frames [measure::read_frames $text]

@@ -349,3 +349,15 @@ proc measure::sample_phases {text tolerance} {
     }
     return $phases
 }
+
+# the text of run.log in a run folder
+proc measure::run_log {folder} {
+    set log [file join $folder run.log]
+    if {![file readable $log]} {
+        error "missing $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return $text
+}

@@ -12,13 +12,9 @@ if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
 set folder $env(SIGNOFF_DIR)
-set log [file join $folder run.log]
-if {![file readable $log]} {
-    fail "missing $log"
+if {[catch {measure::run_log $folder} text]} {
+    fail $text
 }
-set handle [open $log]
-set text [read $handle]
-close $handle
 
 # The hold windows of every rippled frame must be there, at phases 45 degrees
 # apart, or the worst over the phase is not the worst.

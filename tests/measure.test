@@ -212,6 +212,17 @@ test phases-out-of-range "a phase of a full turn or more fails" -body {
     measure::sample_phases [phase_log {360.0}] 0.5
 } -returnCodes error -match glob -result {garbled sample phase*}
 
+# run logs
+test run-log-known "the log of a run folder is read whole" -body {
+    set folder [makeDirectory log_folder]
+    makeFile "frame 0 expected 0 sal 0.1 fine 1" run.log $folder
+    string trim [measure::run_log $folder]
+} -result {frame 0 expected 0 sal 0.1 fine 1}
+
+test run-log-missing "a run folder without its log fails" -body {
+    measure::run_log [file join [temporaryDirectory] no_such_folder]
+} -returnCodes error -match glob -result {missing */run.log}
+
 # statistics
 test statistics-known "mean, sample sigma, least and largest" -body {
     lmap value [measure::statistics {2 4 4 4 5 5 7 9}] {format %.4f $value}

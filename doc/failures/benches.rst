@@ -188,3 +188,16 @@ the configuration's options with the damping. The trim bench then took from
 3700 time points with KLU alone, against 9500 for 2300 with ngspice's default
 solver, and with the damping as well it had not passed the first change of the
 trim code after ten minutes. The configuration keeps the default solver.
+
+The damped rule put charge into the power bench
+-----------------------------------------------
+
+With the damping in the configuration's options, the clean-clone CI run of
+commit 5c0b3da gave a supply current of 1.319 uA against 1.251 uA before,
+with the same idle current: one frame's charge had grown from 38 to 107 pC.
+The bench takes that charge as the trapezoidal integral of i(vdd), which equals
+the charge the devices moved only when the simulation itself steps by the
+plain trapezoidal rule; under the damped rule the source current swings from
+step to step around each edge and its integral no longer adds up. The power
+bench sets ``xmu=0.5`` in its own deck, which the configuration's line before
+it gives way to, and reads 1.251 uA again (CI run of commit cfdc13b).
