@@ -283,6 +283,11 @@ proc model_fit::cell_patterns {} {
                                   [expr {$level / $root}] [expr {$level * $root}] 0]
         }
     }
+    # V at 1:1 after H at 4:1, 10:1 and 1:10
+    foreach {left right} {1e-9 4e-9 1e-9 10e-9 10e-9 1e-9} {
+        incr index
+        lappend patterns [list $index $left $right 1e-9 1e-9 0]
+    }
     return $patterns
 }
 

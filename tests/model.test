@@ -146,10 +146,17 @@ test records-none "a log without records fails" -body {
 } -returnCodes error -match glob -result {no frame record}
 
 # the patterns match the deck's comment table
-test patterns-count "thirteen frames, the first one only settling" -body {
+test patterns-count "sixteen frames, the first one only settling" -body {
     set patterns [model_fit::cell_patterns]
     list [llength $patterns] [lindex $patterns 0 5] [lindex $patterns 1 5]
-} -result {13 1 0}
+} -result {16 1 0}
+
+test patterns-one-axis "frames 13 to 15 hold V at 1:1 at 1 nA after H at 4:1, 10:1 and 1:10" -body {
+    lmap pattern [lrange [model_fit::cell_patterns] 13 15] {
+        lassign $pattern index left right up down
+        list $index [format %.3g [expr {$right / $left}]] [format %.3g $up] [format %.3g $down]
+    }
+} -result {{13 4 1e-09 1e-09} {14 10 1e-09 1e-09} {15 0.1 1e-09 1e-09}}
 
 test patterns-ratio "frame 4 is 4:1 right over left at 200 pA and up under down" -body {
     lassign [lindex [model_fit::cell_patterns] 4] index left right up down
