@@ -25,6 +25,11 @@ array set size {
     difference.XMCASA     {nfet_01v8_lvt 8 0.5 2}
     difference.XMCASB     {nfet_01v8_lvt 8 0.5 2}
     difference.XMCONNECT  {pfet_01v8_lvt 0.42 0.35 1}
+    difference.XMBREAK    {nfet_01v8 4 2 1}
+    difference.XMSWRIGHT  {nfet_01v8 1 0.15 1}
+    difference.XMSWLEFT   {nfet_01v8 1 0.15 1}
+    difference.XMSWUP     {nfet_01v8 1 0.15 1}
+    difference.XMSWDOWN   {nfet_01v8 1 0.15 1}
     sample_hold.XMTAIL    {nfet_01v8 1 4 1}
     sample_hold.XMINP     {nfet_01v8 4 2 2}
     sample_hold.XMINN     {nfet_01v8 4 2 2}
@@ -419,10 +424,10 @@ foreach {name k lvl} [list tinth 0 $SB taxh 1 $SE tposh 0 $SC tnegh 0 $SE tnegh 
 }
 
 # tracks above the row, risers and side spines
-set px 20.0; set py 18.9
-set pc3 [expr {$px - 2.29}]; set pc5 [expr {$px + 2.29}]
+set px 19.5; set py 18.9
+set pc3 [expr {$px - 1.5 * 2.29}]; set pc5 [expr {$px + 1.5 * 2.29}]
 set xsbh 1.9; set xt4h 1.4; set xsbv 39.4; set xt4v 38.9
-set xrsh 16.95; set xrsb 9.2; set xrsv 25.46; set xmir 10.3; set xout 29.7
+set xrsh 16.95; set xrsb 9.2; set xrsv 25.46; set xmir 8.7; set xout 30.4
 path metal1 [list $xsbh $SA [col invnh 0] $SA]
 path metal1 [list $pc3 $SA [col steerh 0] $SA]
 path metal1 [list [col steerv 1] $SA $pc5 $SA]
@@ -441,21 +446,33 @@ path metal1 [list $xrsb $G5 [gx tposh 0] $G5]
 stub $xrsv $SE $G4
 path metal1 [list $xrsv $G4 [gx tposv 0] $G4]
 
-# input pairs: RIGHT LEFT LEFT RIGHT UP DOWN DOWN UP, a dummy at each end, half the trim diode beyond
-strip pair $px $py [in difference XMRIGHT XMLEFT XMLEFT XMRIGHT XMUP XMDOWN XMDOWN XMUP]
+# input pairs: RIGHT LEFT LEFT RIGHT, the held-off break finger, UP DOWN DOWN UP, a dummy
+# at each end, half the trim diode beyond. Columns: DA_R 0 4, SOURCE_H 1 3, DB_L 2,
+# DA_U 5 9, SOURCE_V 6 8, DB_D 7.
+strip pair $px $py [in difference XMRIGHT XMLEFT XMLEFT XMRIGHT XMBREAK XMUP XMDOWN XMDOWN XMUP]
 set dx [expr {[xr pair] + 0.3 + 1.29 - $px}]
 mos dum_l nfet_01v8 4 2 1 [expr {$px - $dx}] $py
 mos dum_r nfet_01v8 4 2 1 [expr {$px + $dx}] $py
-strip diode_l 4.5 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
-strip diode_r 34.935 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
+strip diode_l 3.33 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
+strip diode_r 35.67 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
 
-# cascodes side by side over the pair, a dummy on each side. CASB stands over the DRAIN_B
-# track and CASA just beyond its end, so that both drop straight onto their own track.
-set yC [expr {$py + 5.625}]
-strip casb 23.4 $yC [in difference XMCASB XMCASB] topc 0 botc 1
-strip casa 25.8 $yC [in difference XMCASA XMCASA] topc 0 botc 1
-mos cdum_l nfet_01v8_lvt 4 0.5 1 [expr {[col casb 0] - 1.055}] $yC topc 0 botc 1
-mos cdum_r nfet_01v8_lvt 4 0.5 1 [expr {[col casa 2] + 1.055}] $yC topc 1 botc 0
+# drain switches in a row over the pair, each with its pair-side column over the
+# pair drain that it serves. Their gates take the AXIS lines at the top, so that an
+# AXIS edge runs 2 um from the PR_RIGHT and PR_UP gate line and not beside it.
+set ysw [expr {$py + 4.1}]
+strip swleft [expr {[col pair 2] + 0.22}] $ysw [in difference XMSWLEFT] topc 1 botc 0
+strip swright [expr {[col pair 4] - 0.22}] $ysw [in difference XMSWRIGHT] topc 1 botc 0
+strip swup [expr {[col pair 5] + 0.22}] $ysw [in difference XMSWUP] topc 1 botc 0
+strip swdown [expr {[col pair 7] + 0.22}] $ysw [in difference XMSWDOWN] topc 1 botc 0
+set yB [expr {$ysw + 1.3}]; set yA [expr {$ysw + 1.95}]
+
+# cascodes side by side over the switches, a dummy on each side. CASA stands between
+# the DRAIN_A columns of its switches, CASB beyond them over the DRAIN_B line.
+set yC [expr {$yA + 0.45 + 2.275}]
+strip casa $px $yC [in difference XMCASA XMCASA] topc 0 botc 1
+strip casb [expr {$px + 2.9}] $yC [in difference XMCASB XMCASB] topc 0 botc 1
+mos cdum_l nfet_01v8_lvt 4 0.5 1 [expr {[col casa 0] - 1.055}] $yC topc 0 botc 1
+mos cdum_r nfet_01v8_lvt 4 0.5 1 [expr {[col casb 2] + 1.055}] $yC topc 1 botc 0
 set yR2 [expr {$py - 3.3}]; set yR3 [expr {[dtop casa] + 0.825}]
 ring p 0.4 $yR2 38.6 $yR3
 foreach {name k} {invnh 1 tail 1 invnv 0} { li_to $name $k $yR2 }
@@ -464,51 +481,75 @@ rect locali [expr {[col cdum_l 0]-0.085}] [expr {[padb cdum_l]-0.085}] [expr {[c
 li_to cdum_l 0 $yR3
 rect locali [expr {[col cdum_r 0]-0.085}] [expr {[padt cdum_r]-0.085}] [expr {[col cdum_r 1]+0.085}] $yR3
 
-# DRAIN_A, DRAIN_B and the sources over the pair
+# pair drains and sources over the pair; each drain rises to its switch
 set yda [expr {$py + 0.4}]; set ydb [expr {$py + 1.2}]; set ysrc [expr {$py - 1.2}]
-path metal2 [list [col pair 2] $ydb [col pair 6] $ydb]
-path metal2 [list [col pair 0] $yda [col pair 8] $yda]
+path metal2 [list [col pair 0] $yda [col pair 4] $yda]
+path metal2 [list [col pair 5] $yda [col pair 9] $yda]
 path metal2 [list [col pair 1] $ysrc [col pair 3] $ysrc]
-path metal2 [list [col pair 5] $ysrc [col pair 7] $ysrc]
-foreach k {0 4 8} { v1 [col pair $k] $yda }
-foreach k {2 6} { v1 [col pair $k] $ydb }
-foreach k {1 3 5 7} { v1 [col pair $k] $ysrc }
+path metal2 [list [col pair 6] $ysrc [col pair 8] $ysrc]
+foreach k {0 4 5 9} { v1 [col pair $k] $yda }
+foreach k {2 7} { v1 [col pair $k] $ydb }
+foreach k {1 3 6 8} { v1 [col pair $k] $ysrc }
 path metal2 [list $pc3 $ysrc $pc3 $SA]; v1 $pc3 $SA
 path metal2 [list $pc5 $ysrc $pc5 $SA]; v1 $pc5 $SA
-foreach {d y} [list casb $ydb casa $yda] {
-    foreach k {0 2} { v1 [col $d $k] $yC; path metal2 [list [col $d $k] $yC [col $d $k] $y] }
+foreach {k y sw c} [list 2 $ydb swleft 0 4 $yda swright 1 5 $yda swup 0 7 $ydb swdown 0] {
+    path metal2 [list [col pair $k] $y [col pair $k] $ysw]
+    v1 [col $sw $c] $ysw
+}
+
+# switch gates: AXIS_B from a spine on the left, AXIS_T from one on the right
+set xab 2.4; set xat 37.4
+bar swleft [padt swleft] $xab [expr {[gx swright 0] + 0.115}]
+bar swup [padt swup] [expr {[gx swup 0] - 0.115}] $xat
+stub $xab $G2 [padt swleft]
+stub $xat $G2 [padt swup]
+
+# DRAIN_B on metal 1 over the AXIS lines, DRAIN_A on metal 2 above it
+foreach sw {swleft swdown} { stub [col $sw 1] $ysw $yB }
+path metal1 [list [col swleft 1] $yB [col swdown 1] $yB] 0.23
+foreach {sw c} {swright 0 swup 1} {
+    v1 [col $sw $c] $ysw
+    path metal2 [list [col $sw $c] $ysw [col $sw $c] $yA]
+}
+path metal2 [list [col swright 0] $yA [col swup 1] $yA]
+foreach k {0 2} {
+    v1 [col casa $k] $yC; path metal2 [list [col casa $k] $yC [col casa $k] $yA]
+    v1 [col casb $k] $yC; path metal2 [list [col casb $k] $yC [col casb $k] $yB]; v1 [col casb $k] $yB
 }
 
 # cascode gates on VMID, a bar under both that runs out to the right
 set xvm 40.0
-bar casb [padb casb] [expr {[col casb 0] - 0.115}] $xvm
-v1 $xvm [padb casb] h
+bar casa [padb casa] [expr {[col casa 0] - 0.115}] $xvm
+v1 $xvm [padb casa] h
 
 # cascode drains: MIRROR and OUT on m1 tracks above the strip, each down to its branch track
-# beyond the ends of DRAIN_A
-set ymt [expr {[dtop casa] + 0.425}]; set yot [expr {$ymt + 0.5}]
+# beyond the ends of the pair's drain tracks. MIRROR rises to the mirror at xmr, clear of
+# the sign and bit-4 lines that run to the H inverter.
+set ymt [expr {[dtop casa] + 0.425}]; set yot [expr {$ymt + 0.5}]; set xmr [expr {$px + 0.8}]
 v1 [col casa 1] $yC
 v1 [col casb 1] $yC
 stub [col casb 1] $yC $yot
 stub $xmir $SC $ymt
 stub $xout $SD $yot
-v1 [col casa 1] $ymt
-path metal1 [list $xmir $ymt [col casa 1] $ymt]
+stub [col casa 1] $yC $ymt
+path metal1 [list $xmir $ymt $xmr $ymt]
 
-# pair gates: RIGHT and UP on li over the top, LEFT and DOWN on m1 under the bottom
+# pair gates: RIGHT and UP on li over the top, LEFT and DOWN on m1 under the bottom,
+# the break finger's gate on li down to the ring
 set ygt [expr {[padt pair] + 0.5}]; set ygb [expr {$py - 2.85}]
-foreach k {0 3 4 7} { rect locali [expr {[gx pair $k]-0.15}] [padt pair] [expr {[gx pair $k]+0.15}] $ygt }
+foreach k {0 3 5 8} { rect locali [expr {[gx pair $k]-0.15}] [padt pair] [expr {[gx pair $k]+0.15}] $ygt }
 path locali [list 2.3 $ygt [gx pair 3] $ygt] 0.3
-path locali [list [gx pair 4] $ygt 37.8 $ygt] 0.3
+path locali [list [gx pair 5] $ygt 37.8 $ygt] 0.3
+rect locali [expr {[gx pair 4]-0.085}] $yR2 [expr {[gx pair 4]+0.085}] [padb pair]
 lc 2.3 $ygt; lc 37.8 $ygt
 path metal1 [list -0.2 $ygt 2.3 $ygt]
 path metal1 [list 37.8 $ygt 41.0 $ygt]
-foreach {a b c} {1 2 2 5 6 6} {
+foreach {a b c} {1 2 2 6 7 7} {
     rect metal1 [expr {[gx pair $a]-0.9}] [expr {[padb pair]-0.115}] [expr {[gx pair $b]+0.9}] [expr {[padb pair]+0.115}]
     path metal1 [list [col pair $c] [padb pair] [col pair $c] $ygb]
 }
 path metal1 [list -0.2 $ygb [col pair 2] $ygb]
-path metal1 [list [col pair 6] $ygb 41.0 $ygb]
+path metal1 [list [col pair 7] $ygb 41.0 $ygb]
 
 # dummies and diode sources to the ring
 foreach d {dum_l dum_r} {
@@ -553,8 +594,9 @@ bar tref [padt tref] -0.2
 # mirror: diode column into the gate bar, which MIRROR reaches from CASA
 bar mirror [padb mirror]
 diode mirror 0 1 [padb mirror]
-path metal2 [list [col casa 1] $yC [col casa 1] [padb mirror]]
-v1 [col casa 1] [padb mirror] h
+v1 $xmr $ymt
+path metal2 [list $xmr $ymt $xmr [padb mirror]]
+v1 $xmr [padb mirror] h
 
 # OUT from CASB to the mirror output and the INT switch
 stub [col mirror 2] $yot $yPA
@@ -582,7 +624,7 @@ foreach {d y} [list resetx [expr {$yPA + 0.92}] reset [expr {$yPA + 1.42}]] {
 set yvm [expr {$yPA - 0.6}]
 v1 [col reset 1] $yvm
 path metal2 [list [col reset 1] $yvm 41.0 $yvm]
-path metal2 [list $xvm [padb casb] $xvm $yvm]
+path metal2 [list $xvm [padb casa] $xvm $yvm]
 
 # sign inverters, where the sign and bit-4 spines end
 set yt4 [expr {$yPB + 0.63}]; set ysb [expr {$yPB - 0.05}]

@@ -101,7 +101,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -1230 0 0 {name=l17 lab=DRAIN_A}
+C {lab_pin.sym} 1820 -1230 0 0 {name=l17 lab=DA_R}
 C {lab_pin.sym} 1780 -1200 0 0 {name=l18 lab=PR_RIGHT}
 C {lab_pin.sym} 1820 -1170 0 0 {name=l19 lab=SOURCE_H}
 C {lab_pin.sym} 1820 -1200 0 0 {name=l20 lab=VSS}
@@ -120,7 +120,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -1230 0 0 {name=l21 lab=DRAIN_B}
+C {lab_pin.sym} 2220 -1230 0 0 {name=l21 lab=DB_L}
 C {lab_pin.sym} 2180 -1200 0 0 {name=l22 lab=PR_LEFT}
 C {lab_pin.sym} 2220 -1170 0 0 {name=l23 lab=SOURCE_H}
 C {lab_pin.sym} 2220 -1200 0 0 {name=l24 lab=VSS}
@@ -139,7 +139,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -1230 0 0 {name=l25 lab=DRAIN_A}
+C {lab_pin.sym} 2620 -1230 0 0 {name=l25 lab=DA_U}
 C {lab_pin.sym} 2580 -1200 0 0 {name=l26 lab=PR_UP}
 C {lab_pin.sym} 2620 -1170 0 0 {name=l27 lab=SOURCE_V}
 C {lab_pin.sym} 2620 -1200 0 0 {name=l28 lab=VSS}
@@ -158,7 +158,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -1230 0 0 {name=l29 lab=DRAIN_B}
+C {lab_pin.sym} 3020 -1230 0 0 {name=l29 lab=DB_D}
 C {lab_pin.sym} 2980 -1200 0 0 {name=l30 lab=PR_DOWN}
 C {lab_pin.sym} 3020 -1170 0 0 {name=l31 lab=SOURCE_V}
 C {lab_pin.sym} 3020 -1200 0 0 {name=l32 lab=VSS}
@@ -927,3 +927,98 @@ C {lab_pin.sym} 980 400 0 0 {name=l910 lab=INTEGRATE_B}
 C {lab_pin.sym} 1020 370 0 0 {name=l911 lab=OUT}
 C {lab_pin.sym} 1020 400 0 0 {name=l912 lab=VDD}
 T {joins OUT to INT only while integrating, so the mirror needs no park} 940 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MSWRIGHT
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 670 0 0 {name=l913 lab=DRAIN_A}
+C {lab_pin.sym} 180 700 0 0 {name=l914 lab=AXIS_B}
+C {lab_pin.sym} 220 730 0 0 {name=l915 lab=DA_R}
+C {lab_pin.sym} 220 700 0 0 {name=l916 lab=VSS}
+T {drain switch, minimum length: a few kOhm at 50 nA, about 1.5 fC of channel charge at an axis edge; open, it keeps the idle pair off the mirror} 140 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MSWLEFT
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 670 0 0 {name=l917 lab=DRAIN_B}
+C {lab_pin.sym} 580 700 0 0 {name=l918 lab=AXIS_B}
+C {lab_pin.sym} 620 730 0 0 {name=l919 lab=DB_L}
+C {lab_pin.sym} 620 700 0 0 {name=l920 lab=VSS}
+T {matches MSWRIGHT} 540 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=MSWUP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 670 0 0 {name=l921 lab=DRAIN_A}
+C {lab_pin.sym} 980 700 0 0 {name=l922 lab=AXIS_T}
+C {lab_pin.sym} 1020 730 0 0 {name=l923 lab=DA_U}
+C {lab_pin.sym} 1020 700 0 0 {name=l924 lab=VSS}
+T {matches MSWRIGHT} 940 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MSWDOWN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 670 0 0 {name=l925 lab=DRAIN_B}
+C {lab_pin.sym} 1380 700 0 0 {name=l926 lab=AXIS_T}
+C {lab_pin.sym} 1420 730 0 0 {name=l927 lab=DB_D}
+C {lab_pin.sym} 1420 700 0 0 {name=l928 lab=VSS}
+T {matches MSWRIGHT} 1340 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MBREAK
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 670 0 0 {name=l929 lab=DA_R}
+C {lab_pin.sym} 1780 700 0 0 {name=l930 lab=VSS}
+C {lab_pin.sym} 1820 730 0 0 {name=l931 lab=DA_U}
+C {lab_pin.sym} 1820 700 0 0 {name=l932 lab=VSS}
+T {held off: a finger of the pair strip between the H and V drains} 1740 745 0 0 0.2 0.2 {}

@@ -131,3 +131,63 @@ whose smallest decision margin went from 0.39 to 1.92 mV referred (``make sim``
 of each bench at that crossing). The locked corners on the extracted core and
 the crossed corners are in the README and in the crossed-corner record.
 
+
+GRAD_V after a large H gradient
+-------------------------------
+
+Seen: the model bench's whole-cell frames with V at 1:1 after H at 4:1, 10:1
+and 1:10 in the same frame (frames 13 to 15, added for this) read GRAD_V 1.0 to
+1.5 mV from the model's V_0, and model_agreement rose to 1.49 (ff), 1.17 (tt) and
+1.06 (ss) (``signoff sim`` of the model bench on commit a55457d, extracted core).
+A V_0 that depends on the other axis is outside the model, which keeps one V_0 per
+axis.
+
+Cause, from analysis runs at ff on a copy of that run's whole-cell deck with the
+photocurrents set to one-axis patterns at 1 nA, the core on its schematic
+netlists, and zero-volt probes in every branch of INT, of the pair drains and of
+the mirror, each integrated over the V integration. Against a uniform frame, the
+extra charge through the INT switch was +0.93 fC after H at 10:1 and +1.35 fC after
+1:10. The mirror carried under 0.12 fC of it. Two carriers did the rest:
+
+- When AXIS switched the tail to V, the idle H pair kept charging its source node
+  (about 46 fF) from the shared pair drains through the input device that the H
+  gradient had turned on. The current fell from about 1.5 nA to 0.2 nA over the V
+  integration, about 1.0 fC, with the sign of the H gradient.
+- After a negative H gradient OUT fell to 0.31 V once INTEGRATE opened its switch,
+  pulled DRAIN_B down through MCASB, and through the idle DOWN device pulled
+  SOURCE_V to 0.33 V. The V pair then started from there at the axis edge and
+  kicked PR_UP - PR_DOWN by -7.4 mV; it was still +0.95 mV at the start of the V
+  integration, about +2.5 fC in all.
+
+Both have the sign of the H gradient, but after 1:10 the second outweighs the
+first, so both signs read high.
+
+Attempts, each an analysis run of the same deck (GRAD_V after H at 10:1 / 1:10,
+against the uniform frame's -0.24 mV):
+
+1. OUT joined to MIRROR by a PMOS switch while INTEGRATE is low, so that the mirror
+   rests at half the tail and OUT never rails: +0.98 / -1.39 mV. It removes the
+   second carrier and leaves the first. Not taken.
+2. The same, with each idle pair's source pulled to VMID: dependence down to
+   0.24 mV, but each reselection starves the mirror for about 0.4 us while the
+   source slews down, and the H pair's channel charge lands on the pair drains at
+   the axis edge. Not taken.
+3. A drain switch in series with each input device, on its own pair's AXIS phase,
+   so that the idle pair neither draws charge from the shared drains nor sees them
+   move: -0.33 / -0.40 mV against -0.40 mV uniform. Taken alone; with the switch of
+   attempt 1 beside it the figures moved by under 0.03 mV.
+
+Fix: XMSWRIGHT, XMSWLEFT, XMSWUP and XMSWDOWN (nfet_01v8, W 1, L 0.15) join the
+input devices to DRAIN_A and DRAIN_B, the H ones on AXIS_B and the V ones on
+AXIS_T. The two pairs no longer share a drain column, so a held-off finger of the
+pair's size (XMBREAK, gate on VSS) now splits the pair row between the H and V
+drains. The switches stand in a row over the pair, and the cascodes moved up over
+them.
+
+The first drawing of that row ran the switches' gate lines at their bottom, 0.55 um
+beside the PR_RIGHT and PR_UP gate line. The AXIS edge then kicked PR_UP - PR_DOWN
+by +2.9 mV at ff, which was still -0.3 mV over the V integration, and GRAD_V of a
+uniform frame read -0.84 mV against the block runs' -0.2 mV (model_agreement 0.74
+at ff). The gate lines now run over the top of the switches, 2 um from the PR
+lines: GRAD_V of a uniform frame read -0.16 mV, and after H at 10:1, 1:10 and 4:1
+it stayed within 0.22 mV of it (the same analysis deck on the extracted core).
