@@ -106,7 +106,10 @@ tests add about 2 CPU minutes.
 make test as a whole took 72.6 CPU minutes and 735 s on 8 cores in the
 clean-clone CI run of commit cfdc13b (83.3 and 792 s for commit 5c0b3da, beside
 other work), against 194.5 CPU minutes and 3018 s for commit 887ef16 on the
-same machine, that run sharing its cores with other work too.
+same machine, that run sharing its cores with other work too. The model
+bench's whole-cell deck has since gained three frames (633 us simulated
+where it had 513), and the clean-clone CI run of commit 3ca1281 took
+85.0 CPU minutes and 843 s; ``make bench-cost`` was not run again for it.
 The CI that reported 3793 s and about 370 CPU minutes for 887ef16 counted 1.6
 to 2.2 times this machine's CPU time for the same benches (frame 108, trim 82,
 ripple 57, offset 52, model 23, saliency 13 CPU minutes there), about 1.96 over

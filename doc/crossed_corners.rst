@@ -23,7 +23,9 @@ VDD from 295 fF to 1.6 pF, which changes how PBIAS follows the supply, and
 commit 79483af removed the mirror's park switch from the difference circuit,
 which changes G and V_0. The tables under Results are from before these; the
 saliency and frame benches were run again afterwards (After the PBIAS capacitor
-and the park switch, below).
+and the park switch, below), after commit 96c3477 kept the tail on, and after
+commit 3ca1281 gave the input devices drain switches (After the drain switches,
+below).
 
 Results
 -------
@@ -652,6 +654,178 @@ No case gave a wrong bit, and V_0 at 1 nA stays within -2.42 to +0.49 mV at
 GRAD, 0.59 mV referred at the most (sf, 1.62 V, 70 C), where the fs crossings
 had reached +3.0 to +8.2 mV before. Only the saliency and frame benches were
 run again after this change.
+
+After the drain switches
+------------------------
+
+Commit 3ca1281 gave each input device of the difference circuit a drain
+switch (``doc/failures/difference.rst``). ``make crossed-corners
+BENCHES="saliency frame" JOBS=8`` ran again on that commit, on the schematic
+netlists with the core's estimated wire loads (V_0 at GRAD in mV, the decision
+margin referred, in mV). It printed "cases: 64, failed or incomplete: 0".
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - saliency: wrong decisions
+     - decision margin
+     - G
+     - V_0, H
+     - V_0, V
+     - frame: wrong bits, 100 pA / 1 nA / 2.5 nA
+     - frame: V_0 at 1 nA
+   * - ff_1v62_0C
+     - 2
+     - 1.89
+     - 5.21
+     - -1.56
+     - -1.77
+     - 0 / 0 / 1
+     - -1.75
+   * - ff_1v62_70C
+     - 0
+     - 2.50
+     - 4.11
+     - -1.75
+     - -1.92
+     - 0 / 0 / 0
+     - -1.94
+   * - ff_1v98_0C
+     - 0
+     - 2.10
+     - 5.22
+     - -0.79
+     - -0.99
+     - 0 / 0 / 0
+     - -0.96
+   * - ff_1v98_70C_rchigh
+     - 0
+     - 2.41
+     - 3.66
+     - -0.86
+     - -1.01
+     - 0 / 0 / 0
+     - -1.00
+   * - fs_1v62_0C
+     - 0
+     - 2.22
+     - 5.24
+     - -1.36
+     - -1.55
+     - 0 / 0 / 0
+     - -1.57
+   * - fs_1v62_70C
+     - 0
+     - 2.14
+     - 4.17
+     - -0.68
+     - -0.77
+     - 0 / 0 / 0
+     - -0.90
+   * - fs_1v98_70C
+     - 0
+     - 1.83
+     - 4.15
+     - +0.69
+     - +0.57
+     - 0 / 0 / 1
+     - +0.53
+   * - sf_1v62_0C
+     - 0
+     - 1.89
+     - 5.20
+     - -1.25
+     - -1.50
+     - 0 / 0 / 0
+     - -1.47
+   * - sf_1v62_70C
+     - 0
+     - 1.87
+     - 4.10
+     - -2.02
+     - -2.23
+     - 0 / 0 / 0
+     - -2.23
+   * - sf_1v98_70C
+     - 0
+     - 2.10
+     - 4.11
+     - -1.11
+     - -1.32
+     - 0 / 0 / 0
+     - -1.31
+   * - ss_1v62_0C_rclow
+     - 0
+     - 1.95
+     - 5.91
+     - -1.01
+     - -1.28
+     - 0 / 0 / 0
+     - -1.28
+   * - ss_1v62_70C
+     - 0
+     - 1.93
+     - 4.14
+     - -1.70
+     - -1.91
+     - 0 / 0 / 0
+     - -1.90
+   * - ss_1v98_0C
+     - 0
+     - 2.00
+     - 5.26
+     - -0.01
+     - -0.23
+     - 0 / 0 / 0
+     - -0.22
+   * - ss_1v98_70C
+     - 0
+     - 2.14
+     - 4.15
+     - -0.97
+     - -1.18
+     - 0 / 0 / 0
+     - -1.14
+   * - tt_1v62_27C
+     - 0
+     - 1.90
+     - 4.76
+     - -1.56
+     - -1.76
+     - 0 / 0 / 0
+     - -1.76
+   * - tt_1v98_27C
+     - 0
+     - 2.09
+     - 4.77
+     - -0.81
+     - -1.00
+     - 0 / 0 / 0
+     - -0.98
+
+Three cases fail, where none did on commit 96c3477:
+
+- The saliency bench at ff, 1.62 V, 0 C left SAL low in its frame with H and V
+  both 23 mV apart on opposite signs (two counts, after the strobe and before
+  the next one). Its held gradients stood 13.7 mV (H) and 11.3 mV (V) at GRAD
+  beyond the nominal window edge, 2.6 and 2.2 mV referred, so a comparator
+  there trips more than 2.2 mV referred beyond the edge.
+- The frame bench at ff, 1.62 V, 0 C and at fs, 1.98 V, 70 C, both at 2.5 nA,
+  set every bit right, but in one frame each the decision fell outside the fine
+  time steps over the strobe, which the post counts as an error.
+
+The same three cases on commit a55457d, before the switches (``make sim`` of
+each), gave no error, and its saliency run at ff, 1.62 V, 0 C held V at
+12.7 mV beyond the edge in that frame. A copy of both saliency decks that also
+wrote the PR lines shows why: before the switches, the axis edge kicked PR_UP -
+PR_DOWN toward the pattern, and over that frame's V integration it read 23.05 to
+23.78 mV where the pattern gives 23.00 mV, 0.3 mV more at the bench's reading;
+with the switches it reads 22.94 to 22.99 mV. The switches took away an error
+that had enlarged every V gradient, and what is left is the comparator's own
+trip at that crossing, which the open comparator offset item
+(``signoff/pending``, comparator_offset) covers; the row is listed there too
+(crossed_decisions).
 
 What failed on the way
 ----------------------

@@ -11,16 +11,12 @@ frame need not leave the die. A frame sequencer in the array periphery drives
 the control lines of every pixel from a 1 MHz clock.
 
 Unless a line says otherwise, the figures come from the clean-clone CI run of
-commit 5c0b3da, in which ``signoff run`` ended SIGNOFF PASS on
-``signoff/bobgrad.toml`` and on ``signoff/core.toml``. The CI run of commit
-cfdc13b gave the same figures, the supply current included. In every bench that
+commit 3ca1281, in which ``signoff run`` ended SIGNOFF PASS on
+``signoff/bobgrad.toml`` and on ``signoff/core.toml``. In every bench that
 holds them, the difference circuit and both sample-and-holds are their netlist
 extracted from the layout, and the photoreceptor, bias, drivers and saliency
 leaves are schematics. Model figures come from the model bench of the same run
-(``doc/model.rst``). The supply current comes from ``signoff sim
-signoff/bobgrad.toml power`` at commit 522a15c, which puts the power bench back
-on the plain trapezoidal rule. The CI run's 1.319 uA was an artifact of the
-damped rule.
+(``doc/model.rst``).
 
 Pins
 ----
@@ -207,7 +203,7 @@ A 4:1 photocurrent ratio gives a PR difference of 43 to 47 mV at ss, 48 to
 GRAD by 168 to 231 mV over the corners. The small-signal gain G is 4.2 to 4.4.
 To set the threshold at 20 mV of PR difference, VTH is VMID plus 20 mV times
 G, with G measured at the array's own corner from a PR difference of 5 mV or
-less. Each trim step moves the gradient by 0.70 to 1.38 mV referred to the PR
+less. Each trim step moves the gradient by 0.69 to 1.37 mV referred to the PR
 difference.
 
 .. list-table::
@@ -222,17 +218,17 @@ difference.
      - 0.986 V, 33.2 mV
      - 0.731 V, 41.7 mV
    * - swing I_tail T_int / C_int, kappa
-     - 359 mV, 0.634
-     - 324 mV, 0.635
-     - 423 mV, 0.592
+     - 361 mV, 0.634
+     - 325 mV, 0.636
+     - 424 mV, 0.592
    * - hold pedestal P at GRAD, H / V
-     - -1.42 / -1.50 mV
-     - -0.15 / -0.14 mV
-     - -2.06 / -2.08 mV
+     - -1.43 / -1.50 mV
+     - -0.13 / -0.12 mV
+     - -2.06 / -2.09 mV
    * - small-signal gain G (fit)
-     - 4.36
-     - 4.32
-     - 4.22
+     - 4.38
+     - 4.35
+     - 4.23
 
 Results
 -------
@@ -263,25 +259,25 @@ schematic leaves around it, as described above.
      - extracted, saliency bench
    * - held shift under a 20 mV, 1 MHz supply sine, referred
      - 1 mV
-     - 0.383 mV
-     - 0.165 mV
-     - 0.240 mV
+     - 0.393 mV
+     - 0.230 mV
+     - 0.304 mV
      - extracted, ripple bench
    * - the same with 100 mV (stretch)
      - 1 mV
-     - 0.675 mV
-     - 0.565 mV
-     - 0.681 mV
+     - 0.725 mV
+     - 0.578 mV
+     - 0.674 mV
      - extracted, ripple bench
    * - gradient offset sigma before trim, H / V
      - 4 mV
-     - 2.90 / 2.77 mV
+     - 3.41 / 2.83 mV
      -
      -
      - extracted, offset bench, 30 seeds
    * - gradient offset sigma after trim, H / V (stretch)
      - 1 mV
-     - 0.38 / 0.30 mV
+     - 0.37 / 0.40 mV
      -
      -
      - extracted, trim bench, 30 seeds
@@ -302,7 +298,7 @@ schematic leaves around it, as described above.
      - 1.251 uA
      -
      -
-     - extracted, power bench at 522a15c
+     - extracted, power bench
    * - photoreceptor phase margin, 100 pA / 10 nA
      - 45 deg
      - 89.6 / 60.9 deg
@@ -317,9 +313,9 @@ schematic leaves around it, as described above.
      - extracted, hold_loop bench
    * - model agreement on GRAD - VMID
      - 1
-     - 0.29
+     - 0.28
      - 0.26
-     - 0.52
+     - 0.50
      - model against extracted, model bench
    * - sequencer bench and reset test failures
      - 0
@@ -334,20 +330,16 @@ schematic leaves around it, as described above.
      -
      - OpenROAD flow on sky130hd (``doc/flow.rst``)
 
-In the sign-off run of 96c3477 the ripple rows read 0.153, 0.159 and
-0.144 mV with 20 mV and 0.641, 0.814 and 0.720 mV with 100 mV. The ripple
-bench now takes its eight phases exactly 45 degrees apart from the frame table,
-and the start of the comparators' tracking, where the ripple moves GRAD most,
-falls on every phase (``doc/failures/benches.rst``). The hold bench now holds
-its levels from 0.67 to 1.57 V over the corners, where it held 0.87 to 1.34 V
-at ff before.
+The offset rows are one draw of 30 samples; over 90, with two more draws by
+``signoff sim --seed``, the sigma before trim is 3.17 / 3.33 mV (H / V), and one
+draw reached 3.86 mV on V (``doc/error_budget.rst``).
 
-Other figures: the zero-gradient offset V_0 at GRAD is -0.92 / -0.62 /
--0.24 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
-70 C, read at the highest held level (1.51, 1.45 and 1.57 V), is 2.01 / 2.03 /
-4.62 mV (hold bench, extracted), the decisions 3 mV either side of the
-threshold keep at least 2.07 / 2.05 / 2.13 mV referred (saliency bench,
-extracted), and the comparators decide 108 / 164 / 82 ns after STROBE
+Other figures: the zero-gradient offset V_0 at GRAD is -0.94 / -0.62 /
+-0.26 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
+70 C, read at the highest held level (1.51, 1.45 and 1.57 V), is 2.07 / 2.12 /
+4.63 mV (hold bench, extracted), the decisions 3 mV either side of the
+threshold keep at least 2.03 / 2.03 / 2.27 mV referred (saliency bench,
+extracted), and the comparators decide 109 / 163 / 82 ns after STROBE
 (saliency bench, extracted). The noise of the decision is 0.50 to 0.74 mV
 sigma referred at 1 nA and 0.92 mV at ff and 100 pA (``doc/noise.rst``, an
 estimate from ``.noise`` on the schematic at commit c9bf5f5, not run again
@@ -369,14 +361,14 @@ points of the whole cell and of the difference circuit with its holds
 
 The held shift under a 1 MHz supply sine against its phase at the start of
 the frame, from the model over 36 phases (``make model-records``). With 20 mV
-the model reads about half of the ripple bench's figure at tt and within 10 %
-of it at ss and ff, and with 100 mV it reads 42 to 63 % above the bench. The
+the model reads about half of the ripple bench's figure at tt and 22 and 28 %
+below it at ss and ff, and with 100 mV it reads 34 to 65 % above the bench. The
 model's transfer is linear and takes all of its supply feedthrough from the
 hold (``doc/model.rst``):
 
 .. image:: ripple.png
 
-The drawn core, 46.6 by 54.1 um (``doc/layout.rst``):
+The drawn core, 46.6 by 57.2 um (``doc/layout.rst``):
 
 .. image:: core_layout.png
 
@@ -387,9 +379,11 @@ Known limits
   schematic, ``doc/comparator_offset.rst``, run before the park switch was
   removed and not repeated), above the 1 mV that the plan gave it in the
   decision error budget (``doc/error_budget.rst``).
-- The trim step is 0.70, 0.98 and 1.38 mV referred at ss, tt and ff (model
+- The trim step is 0.69, 0.98 and 1.37 mV referred at ss, tt and ff (model
   bench), so a trim code found at one corner does not hold at another.
-- The core is 54.1 um high, above the 50 um that the pixel pitch gives it in
+- The core is 57.2 um high, above the 50 um that the pixel pitch gives it in
   the plan.
 - Crossed corners were run on the schematic only, and mismatch at typical
-  only.
+  only. At ff, 1.62 V, 0 C one saliency decision 3 mV from the threshold came
+  out wrong, and there and at fs, 1.98 V, 70 C one frame-bench decision each
+  fell outside its fine time steps (``doc/crossed_corners.rst``).

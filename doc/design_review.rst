@@ -252,9 +252,10 @@ Signed-off cell, before tiling
 
 With every row met, the signed-off cell was read again for what tiling it into
 an array needs: its circuits, its benches and their scripts, and its layout.
-The lines below are the findings on the benches and on the cost of CI. The
-findings on the circuits (D2 to D7) and on the drawn pixel (D14 to D18) are
-listed in ``signoff/pending`` until the work that answers them lands.
+The lines below are the findings on the benches and on the cost of CI, and S2,
+found later by the model bench in the difference circuit. The findings on the
+circuits (D2 to D7) and on the drawn pixel (D14 to D18) are listed in
+``signoff/pending`` until the work that answers them lands.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +340,9 @@ listed in ``signoff/pending`` until the work that answers them lands.
        so the frame, ripple, offset, trim, power and whole-cell model benches
        carry them. The hold, hold_loop and saliency benches had them already.
      - hold_phase_margin and every cell row.
+   * - S2
+     - GRAD_V followed the H gradient of its frame, 1.0 to 1.5 mV at 10:1: the
+       idle pair drew charge from the shared pair drains.
+     - moderate
+     - A drain switch on each input device, on its pair's AXIS phase.
+     - model_agreement, whole-cell frames 13 to 15.

@@ -36,26 +36,27 @@ Sources of the figures
    * - Mismatch split by device, all corners
      - ``make offset-split`` on the working tree of commit 6e000c0 (below)
      - schematic leaves with the core's estimated wire loads
-   * - Gradient offset sigma before trim, 2.90 (H) and 2.77 (V) mV
-     - offset bench, 30 seeds at tt, CI run of commit 5c0b3da ("bobgrad", Results)
+   * - Gradient offset sigma before trim, 3.41 (H) and 2.83 (V) mV
+     - offset bench, 30 seeds at tt, CI run of commit 3ca1281 ("bobgrad", Results);
+       two more draws of 30 by ``signoff sim --seed``
      - extracted core, schematic photoreceptors, bias and drivers
    * - Comparator offset sigma, 1.04 to 1.31 mV at G = 4.662
      - ``make comparator-offset``, 30 seeds at tt ("Comparator offset", Results), not run again
      - schematic, before the park switch was removed
    * - G, V_0, hold pedestal, window edges, PR difference and held gradient at 4:1
-     - model bench, CI run of commit 5c0b3da, each corner
+     - model bench, CI run of commit 3ca1281, each corner
      - extracted core, schematic photoreceptors, bias, drivers and saliency
    * - Hold pedestal at 70 C at the highest held level, for comparison
-     - hold bench, CI run of commit 5c0b3da ("bobgrad", Results)
+     - hold bench, CI run of commit 3ca1281 ("bobgrad", Results)
      - extracted core
    * - Held shift under 20 mV ripple, referred
-     - ripple bench, CI run of commit 5c0b3da ("bobgrad", Results)
+     - ripple bench, CI run of commit 3ca1281 ("bobgrad", Results)
      - extracted core
    * - Noise, photoreceptors at 100 pA
      - ``make noise`` on commit c9bf5f5 ("Noise estimate", Results), not run again
      - schematic, an estimate from ``.noise``
 
-The model bench gave G = 4.362, 4.325 and 4.217 at tt, ss and ff from its law
+The model bench gave G = 4.376, 4.345 and 4.233 at tt, ss and ff from its law
 fit, and every figure at GRAD below is divided by the G of its own corner.
 
 The comparator-offset run and the noise estimate were not run again after the
@@ -267,8 +268,8 @@ the PR difference:
      - 3.002
      - 2.997
      - 3.061
-   * - Held gradient, offset bench (30 seeds, extracted core)
-     - 2.90 (H), 2.77 (V)
+   * - Held gradient, offset bench (30 seeds, extracted core, commit 3ca1281)
+     - 3.41 (H), 2.83 (V); 3.17 (H), 3.33 (V) over 90
      - not run
      - not run
    * - Upper H comparator edge, estimate
@@ -280,8 +281,8 @@ the PR difference:
      - not run
      - not run
 
-The estimate of the held gradient lies 4 and 8 % above the two measured axes,
-inside the spread of a 30-seed sigma (about 13 %). Three findings stand out.
+The estimate of the held gradient lies within 10 % of both measured axes over
+90 samples, inside the spread of a 30-seed sigma (about 13 %). Three findings stand out.
 The receptor amplifier and feedback devices, not the PMOS load, set the
 receptor's share, because the long load reaches PR with a slope of only 0.1 to
 0.2. The lvt mirror contributes as much as the pair, because its 16 um2 of
@@ -298,12 +299,20 @@ Budget
 ------
 
 The split sets the shares, and the measured totals set the size. The three
-mismatch rows are the split's figures times 2.90 / 3.002 = 0.966, so that
-together they give the 2.90 mV of the worse axis in the offset bench. No
-mismatch run exists at ss and ff, so the same factor is used there. The
-comparator row is the worst edge of the comparator-offset run, 1.31 mV at
+mismatch rows are the split's figures times 3.41 / 3.002 = 1.136, so that
+together they give the 3.41 mV of the worse axis in the offset bench of the
+clean-clone CI run of commit 3ca1281. Two further draws of 30 samples of the
+same bench on that commit (``signoff sim signoff/bobgrad.toml offset --corner
+tt_1v80_27C --seed 1`` and ``--seed 2``) gave 2.90 / 3.23 and 3.18 / 3.86 mV
+(H / V), so over the 90 samples the sigma is 3.17 mV on H and 3.33 mV on V. The
+same two draws on commit a55457d, before the difference circuit's drain
+switches, gave 3.12 / 3.69 and 3.42 / 3.23 mV, 3.15 and 3.25 mV over its 90
+samples with the CI draw (2.90 / 2.77 mV), so the switches did not change the
+offset; adding devices reorders the mismatch draws, and each set of 30 is a new
+sample. No mismatch run exists at ss and ff, so the same factor is used there.
+The comparator row is the worst edge of the comparator-offset run, 1.31 mV at
 G = 4.662, that is 6.11 mV at GRAD, referred again through the model bench's
-G of 4.362. At ss and ff it is scaled by the split's ratio of that corner to
+G of 4.376. At ss and ff it is scaled by the split's ratio of that corner to
 tt, 1.056 and 1.114, taken at GRAD because the split refers each corner
 through its own G. The noise row is the total of the noise estimate with the
 photoreceptors at 100 pA. The systematic rows take the larger of the H and V
@@ -326,57 +335,57 @@ All figures are in mV referred to the PR difference. Random rows give sigma.
      - ss, 1.62 V, 0 C
      - ff, 1.98 V, 70 C
    * - Photoreceptor mismatch, two receptors
-     - 1.93
-     - 1.90
-     - 1.96
+     - 2.27
+     - 2.23
+     - 2.30
    * - Difference offset
-     - 1.77
-     - 1.76
-     - 1.80
+     - 2.08
+     - 2.07
+     - 2.12
    * - Sample-and-hold offset
-     - 1.25
-     - 1.29
-     - 1.29
+     - 1.47
+     - 1.52
+     - 1.52
    * - Comparator offset
      - 1.40
-     - 1.49
+     - 1.48
      - 1.61
    * - Noise (estimate from ``.noise``)
      - 0.75
      - 0.65
      - 0.92
    * - Random, root sum of squares
-     - 3.31
-     - 3.32
-     - 3.49
+     - 3.76
+     - 3.77
+     - 3.94
    * - Random, 3 sigma
-     - 9.92
-     - 9.96
-     - 10.47
-   * - V_0 of the integrator (0.68, 0.42, 2.09 mV at INT)
-     - 0.15
-     - 0.10
-     - 0.50
-   * - Hold pedestal (1.50, 0.15, 2.08 mV at GRAD)
+     - 11.29
+     - 11.31
+     - 11.82
+   * - V_0 of the integrator (0.54, 0.47, 1.92 mV at INT)
+     - 0.12
+     - 0.11
+     - 0.45
+   * - Hold pedestal (1.50, 0.13, 2.09 mV at GRAD)
      - 0.34
-     - 0.04
+     - 0.03
      - 0.49
-   * - Window edges, nominal devices (1.06, 1.44, 0.81 mV at GRAD)
-     - 0.24
+   * - Window edges, nominal devices (1.19, 1.44, 0.81 mV at GRAD)
+     - 0.27
      - 0.33
      - 0.19
    * - Supply ripple, 20 mV at 1 MHz
-     - 0.38
-     - 0.16
-     - 0.24
+     - 0.39
+     - 0.23
+     - 0.30
    * - Systematic, sum
-     - 1.11
-     - 0.63
-     - 1.42
+     - 1.13
+     - 0.70
+     - 1.44
    * - Total, 3 sigma plus systematic
-     - 11.03
-     - 10.59
-     - 11.89
+     - 12.42
+     - 12.01
+     - 13.26
    * - Smallest PR difference at 4:1 (200 pA, 1 nA, 5 nA)
      - 47.61
      - 43.16
@@ -386,50 +395,50 @@ All figures are in mV referred to the PR difference. Random rows give sigma.
      - 23.16
      - 32.61
    * - Set side, margin from the held 4:1 gradient through G
-     - 22.76
-     - 18.84
-     - 27.79
+     - 22.62
+     - 18.73
+     - 26.85
    * - Clear side, margin
      - 20.00
      - 20.00
      - 20.00
    * - Left on the set side (held gradient)
-     - 11.73
-     - 8.25
-     - 15.90
+     - 10.20
+     - 6.72
+     - 13.59
    * - Left on the clear side
-     - 8.97
-     - 9.41
-     - 8.11
+     - 7.58
+     - 7.99
+     - 6.74
 
 The held gradient follows a tanh, so a 4:1 pattern gives less at GRAD than G
 times its PR difference. We therefore also read the set side from the held 4:1
-gradient of the weaker axis divided by G (186.5, 168.0 and 201.5 mV at GRAD in
+gradient of the weaker axis divided by G (186.5, 168.3 and 198.3 mV at GRAD in
 the model bench's whole-cell run), which is the tighter of the two and is the
 one the table leaves over. Errors that enter at the photoreceptors see only
 0.69 to 0.77 of G at 4:1 (the slope of the tanh law with the model bench's
 kappa), so this reading is conservative for them. The clear side is the
 tightest at tt and ff, and the set side at ss, where the 4:1 signal is
-smallest. Every corner keeps at least 8.1 mV, about 40 % of the threshold.
+smallest. Every corner keeps at least 6.7 mV, about a third of the threshold.
 With the hold bench's pedestal at the highest held level in place of the model
-bench's, the clear side at ff would keep 7.5 mV.
+bench's, the clear side at ff would keep 6.1 mV.
 
 Against the planned budget in section "Decision error budget" of "bobgrad
-architecture" (9.3 mV random plus 3 mV) the random part is 0.6 to 1.2 mV
+architecture" (9.3 mV random plus 3 mV) the random part is 2.0 to 2.5 mV
 larger, from the sample-and-hold offset that it leaves out, from noise and
-from the comparator, while the photoreceptors and the difference circuit stay
-within their shares. The comparator's sigma of 1.40 to 1.61 mV is above the
+from the comparator, and from the measured mismatch, which the split's shares
+now scale to 3.41 mV. The comparator's sigma of 1.40 to 1.61 mV is above the
 1 mV that the planned budget allots to it, and the row comparator_offset stays
 open in ``signoff/pending``.
 
 Not covered
 -----------
 
-- Crossed corners. Before commit 96c3477 V_0 at GRAD reached about 9 mV
-  (2 mV referred) at fs and 70 C on the schematic. With the tail kept on it
-  stays within -3.5 to +0.7 mV at GRAD (0.6 mV referred) at the sixteen
-  crossings of the saliency bench (``doc/crossed_corners.rst``, not run again
-  after the bench repairs); the budget was not worked out at the crossings.
+- Crossed corners. At the sixteen crossings of the saliency bench V_0 stays
+  within -2.23 to +0.69 mV at GRAD (0.54 mV referred), but at ff, 1.62 V, 0 C a
+  comparator trips more than 2.2 mV referred beyond its nominal edge and one
+  decision 3 mV from the threshold came out wrong (``doc/crossed_corners.rst``,
+  commit 3ca1281, schematic); the budget was not worked out at the crossings.
 - Mismatch away from tt. The offset bench and the comparator-offset run are at
   tt only, and ss and ff use the tt scale factor on their own split.
 - The trim. The budget is before trim. The split reads the trim devices at

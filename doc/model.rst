@@ -89,7 +89,8 @@ leaves as schematics:
      - the whole cell with its photodiode and four neighbour photoreceptors, 12
        frames at 200 pA, 1 nA and 5 nA (geometric mean of each pair) with
        right/left 1, 1.25, 2 and 4 and up/down the inverse, spaced 51, 34 and
-       24 us at the three levels
+       24 us at the three levels, then 3 frames 40 us apart with V at 1:1 at
+       1 nA after H at 4:1, 10:1 and 1:10 (left/right 1/4, 1/10 and 10/1 nA)
      - GRAD - VMID on both axes, the transistor side of the agreement
 
 The decks run two at a time, each ngspice on one thread. The receptor deck
@@ -109,7 +110,7 @@ does not fit, and the agreement shows it.
 The bench then writes ``parameters.txt``, runs the sequencer RTL with the
 model in Icarus over the photocurrents of the whole-cell frames
 (``model/bench/agreement_tb.sv``), and prints ``agreement``, the worst over
-the 24 held gradients of::
+the 30 held gradients of::
 
     |model - transistors| / max(10 % of |transistors|, 1 mV)
 
@@ -177,7 +178,7 @@ the same working tree:
 The bench now takes 40 to 50 % of its former CPU time at each corner, and in a
 sign-off run the bench and its planted fault at the three corners together
 take about 13 CPU minutes (6.2 and 6.8), where they took about 47 (23 and 24).
-What remains is set by the 26 frames of the whole-cell and difference decks
+What remains is set by the 29 frames of the whole-cell and difference decks
 and by the 14 edge runs. Each control edge of a frame costs the solver about
 20 steps, and each edge run about 1300 steps at typical, most of them in its
 fine steps.
@@ -185,10 +186,10 @@ fine steps.
 Figures at the three corners
 ----------------------------
 
-From ``signoff sim`` of the model bench at each corner in the working tree of
-commit 8a47e2e with the changes above (extracted core, schematic leaves). Where
-a figure of the runs before the changes differs in its last digit, it follows
-in brackets. Voltages at GRAD unless the name says otherwise.
+From ``make model-records`` on commit 3ca1281 (extracted core, schematic
+leaves), the runs that wrote ``model/parameters/tt_1v80_27C.txt`` and the
+curves below; the model bench of the clean-clone CI run of that commit gave the
+same agreement. Voltages at GRAD unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -211,76 +212,67 @@ in brackets. Voltages at GRAD unless the name says otherwise.
      - 18 pA
    * - kappa
      - 0.634
-     - 0.635 (0.636)
-     - 0.592 (0.591)
+     - 0.636
+     - 0.592
    * - swing I_tail T_int / C_int
-     - 359 mV (360 mV)
-     - 324 mV
-     - 423 mV
+     - 361 mV
+     - 325 mV
+     - 424 mV
    * - V_0 at INT, H / V
-     - +0.61 / +0.68 mV (+0.62 / +0.68 mV)
-     - -0.42 / -0.36 mV (-0.44 / -0.38 mV)
-     - +2.02 / +2.09 mV (+1.98 / +2.06 mV)
+     - +0.53 / +0.54 mV
+     - -0.47 / -0.46 mV
+     - +1.92 / +1.90 mV
    * - largest residual of the law
-     - 2.4 mV
-     - 2.0 mV (2.1 mV)
-     - 5.4 mV
+     - 2.5 mV
+     - 2.1 mV
+     - 5.5 mV
    * - hold pedestal P, H / V
-     - -1.42 / -1.50 mV (-2.25 / -2.03 mV)
-     - -0.15 / -0.14 mV (-0.33 / -0.40 mV)
-     - -2.06 / -2.08 mV (-2.54 / -2.00 mV)
+     - -1.43 / -1.50 mV
+     - -0.13 / -0.12 mV
+     - -2.06 / -2.09 mV
    * - hold gain g
-     - 0.990 (0.981)
-     - 0.988 (0.978)
-     - 0.996 (0.987)
+     - 0.990
+     - 0.989
+     - 0.996
    * - small-signal gain G
-     - 4.36 (4.32)
-     - 4.32 (4.28)
-     - 4.22 (4.18)
+     - 4.38
+     - 4.35
+     - 4.23
    * - trim step, referred
      - 0.98 mV
-     - 0.70 mV
-     - 1.38 mV
+     - 0.69 mV
+     - 1.37 mV
    * - droop in hold
-     - 0.41 mV/ms (0.40 mV/ms)
-     - 0.55 mV/ms (0.56 mV/ms)
-     - 0.08 mV/ms (0.09 mV/ms)
+     - 0.41 mV/ms
+     - 0.55 mV/ms
+     - 0.09 mV/ms
    * - VDD to GRAD at 1 MHz, sampling, and its phase
-     - -30.5 dB, +31 deg
+     - -30.4 dB, +31 deg
      - -31.4 dB, +33 deg
-     - -29.6 dB, +27 deg
+     - -29.5 dB, +27 deg
    * - VDD to GRAD at 1 MHz, holding
-     - -37.4 dB (-37.1 dB)
-     - -37.8 dB (-37.7 dB)
-     - -36.8 dB (-36.6 dB)
+     - -37.3 dB
+     - -37.7 dB
+     - -36.7 dB
    * - window edges hh / hl / vh / vl
-     - -0.06 / +1.19 / -0.06 / +1.06 mV (-0.06 / +1.19 / -0.19 / +1.06 mV)
-     - -0.06 / +1.44 / -0.19 / +1.44 mV (-0.06 / +1.31 / -0.19 / +1.31 mV)
-     - -0.06 / +0.81 / -0.06 / +0.69 mV (-0.06 / +0.56 / -0.06 / +0.56 mV)
+     - -0.06 / +1.19 / -0.06 / +1.06 mV
+     - -0.06 / +1.44 / -0.19 / +1.44 mV
+     - -0.06 / +0.81 / -0.06 / +0.69 mV
    * - agreement (row model_agreement, limit 1)
-     - 0.29 (0.48)
-     - 0.26 (0.35)
-     - 0.52 (0.60)
+     - 0.28
+     - 0.26
+     - 0.50
 
-Most of the moves come from the damping. The pedestals moved by up to 0.8 mV
-(H at tt), where the readings had fallen on the low level of the ringing, and
-the zero-gradient frames of the whole-cell deck moved the same way, so the
-agreement improved at every corner. The readout loads that the difference deck
-now carries, as the whole-cell deck does, moved its held gradients by at most
-0.5 mV at 220 mV. Together with the damping they raised the hold gain by 0.01.
-The window edges moved by at most 0.25 mV (hl at ff). Without the damping VMID
-had sat about 0.5 mV from its source during tracking at typical, and the edges
-of both axes are now found with both gradients on the same side of VMID, where
-before the other axis stood far above the threshold. The holding transfer lost
-the 3 % that the ringing had added.
+GRAD - VMID at zero gradient, V after H at 4:1, 10:1 and 1:10 included, stays
+within 0.3 mV of the model at every corner.
 
 The worst points lie at 5 nA, where the receptors' slope is steeper than the
 single slope of the fit, so the model falls short of the cell at 2:1 and 4:1
-(at ff 219.0 mV from the model against 231.1 mV from the cell at 4:1, 5 %). At
-zero gradient the model and the cell stay within 0.3 mV of each other at every
-corner. The droop here is read over 100 us at the held levels of the
+(at ff 219.7 mV from the model against 231.1 mV from the cell at 4:1, 5 %), and
+at ff after H at 1:10, where the cell gives -300.5 mV against the model's
+-313.7 mV (4 %). The droop here is read over 100 us at the held levels of the
 last frame, so it is not the worst over the held range that the droop row
-takes. The trim step runs from 0.70 to 1.38 mV over the corners against the
+takes. The trim step runs from 0.69 to 1.37 mV over the corners against the
 1 mV of the plan.
 
 The first records of this bench gave window edges at ss that moved by several
@@ -319,24 +311,25 @@ without the sine and referred through G.
      - 0.19 mV
      - 0.18 mV
      - 0.22 mV
-   * - transistors, 20 mV peak (ripple row, CI run of 5c0b3da)
-     - 0.383 mV
-     - 0.165 mV
-     - 0.240 mV
+   * - transistors, 20 mV peak (ripple row, CI run of 3ca1281)
+     - 0.393 mV
+     - 0.230 mV
+     - 0.304 mV
    * - model, 100 mV peak
-     - 0.96 mV
+     - 0.97 mV
      - 0.89 mV
      - 1.11 mV
-   * - transistors, 100 mV peak (stretch row, CI run of 5c0b3da)
-     - 0.675 mV
-     - 0.565 mV
-     - 0.681 mV
+   * - transistors, 100 mV peak (stretch row, CI run of 3ca1281)
+     - 0.725 mV
+     - 0.578 mV
+     - 0.674 mV
 
-The model's figures are from the ``make model-records`` run of this change.
+The model's figures are from the ``make model-records`` run on commit 3ca1281.
 
 The model's transfer is linear and takes all of its supply feedthrough from
-the hold. With 100 mV it reads 42 to 63 % above the transistors. With 20 mV it
-reads about half the transistors' figure at tt and within 10 % at ss and ff,
+the hold. With 100 mV it reads 34 to 65 % above the transistors. With 20 mV it
+reads about half the transistors' figure at tt and 22 and 28 % below it at ss
+and ff,
 because the ripple bench now catches the start of the comparators' tracking at
 every phase, where at tt the kick on GRAD takes one sign or the other with the
 phase of the supply, about 1 mV at GRAD whatever the ripple's size; the model
@@ -364,25 +357,23 @@ corner:
    * - corner
      - agreement without the slip
      - agreement with the slip
-     - CPU s of the run with the slip
    * - tt_1v80_27C
-     - 0.29
-     - 10.9
-     - 109
+     - 0.28
+     - 10.6
    * - ss_1v62_0C
      - 0.26
-     - 8.32
-     - 157
+     - 8.15
    * - ff_1v98_70C
-     - 0.52
-     - 18.0
-     - 140
+     - 0.50
+     - 17.4
 
-The runs with the slip are ``signoff sim`` of the model bench at each corner on
-a copy of the working tree with the patch applied and the layout rebuilt. The
-worst points are the zero-gradient frames at 1 nA and 5 nA, which follow a
-frame at 4:1 and now read up to 18 mV from the model, and the frames at 2:1,
-where the cell runs above the bent law by up to 20 %.
+Both columns come from the clean-clone CI run of commit 3ca1281: the sign-off
+rows, and the fault check's run of model_agreement on a copy of the project
+with the patch applied and the layout rebuilt. That fault run took 168 s on two
+cores for the three corners. The worst points are the zero-gradient frames at
+1 nA and 5 nA, which follow a frame at 4:1 and read up to 17.8 mV from the model
+(H at ff), the frames at 2:1, where the cell runs above the bent law by up to
+20 %, and H at 10:1 in frames 13 to 15, where it runs up to 18 % below it.
 
 It replaces a slip in the bias leaf, one stack of the reference diode's three,
 which triples every current copied from NBIAS. That slip failed at ss alone

@@ -39,12 +39,10 @@ starts with every hold node at VSS and is not valid; the array discards it.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit cfdc13b:
+The figures below come from the clean-clone CI run of commit 3ca1281:
 `signoff run signoff/core.toml` and `signoff run signoff/bobgrad.toml` both
 ended SIGNOFF PASS, every row met and every planted fault caught, and make test
-took 735 s on 8 cores and 72.6 CPU minutes. The run of commit 5c0b3da before
-it gave the same figures but for the supply current, which the power bench
-took under the damped integration then (1.319 uA). In every bench that holds the core, the core is its netlist extracted from the
+took 843 s on 8 cores and 85.0 CPU minutes. In every bench that holds the core, the core is its netlist extracted from the
 Magic layout (capacitance only); the photoreceptor, bias, drivers and saliency
 leaves are their schematic netlists. `signoff` prints "met on the schematic"
 for these rows because some leaves are still schematics. The mismatch rows use
@@ -54,69 +52,69 @@ for these rows because some leaves are still schematics. The mismatch rows use
 |---|---|---|---|---|
 | wrong salient bits, 100 pA / 1 nA / 2.5 nA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | wrong decisions 3 mV either side of the threshold (project row) | 0 | 0 | 0 | 0 |
-| held shift under 20 mV ripple, referred | 1 mV | 0.383 mV | 0.165 mV | 0.240 mV |
-| held shift under 100 mV ripple (stretch) | 1 mV | 0.675 mV | 0.565 mV | 0.681 mV |
-| gradient offset sigma before trim, H / V | 4 mV | 2.90 / 2.77 mV | | |
-| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.38 / 0.30 mV | | |
+| held shift under 20 mV ripple, referred | 1 mV | 0.393 mV | 0.230 mV | 0.304 mV |
+| held shift under 100 mV ripple (stretch) | 1 mV | 0.725 mV | 0.578 mV | 0.674 mV |
+| gradient offset sigma before trim, H / V | 4 mV | 3.41 / 2.83 mV | | |
+| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.37 / 0.40 mV | | |
 | settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.2 us |
 | droop over 1 ms at 70 C, held from 0.7 to 1.6 V | 2 mV | 0.52 mV | 0.36 mV | 0.67 mV |
 | cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.251 uA | | |
 | photoreceptor phase margin, 100 pA / 10 nA | 45 deg | 89.6 / 60.9 deg | 89.8 / 62.1 deg | 89.2 / 60.0 deg |
 | sample-and-hold phase margin | 45 deg | 73.5 deg | 75.4 deg | 71.6 deg |
-| model agreement on GRAD - VMID (model bench) | 1 | 0.29 | 0.26 | 0.52 |
+| model agreement on GRAD - VMID (model bench) | 1 | 0.28 | 0.26 | 0.50 |
 | sequencer bench and reset test failures | 0 | 0 | | |
 | flow violations; worst setup / hold slack at slow and fast, 5 % derate | 0; 0 ns | 0; 9.27 / 0.113 ns | | |
 
-The ripple rows moved from 0.153 / 0.159 / 0.144 mV (20 mV) in the run of
-96c3477 because the bench now takes its eight phases exactly 45 degrees apart
-from the frame table, and the start of the comparators' tracking, where the
-ripple moves GRAD most, now falls on every phase (`doc/failures/benches.rst`).
-The droop rows hold a wider range than before (0.87 to 1.34 V at ff then).
+The offset rows are one draw of 30 samples; over 90, with two more draws by
+`signoff sim --seed`, the sigma before trim is 3.17 / 3.33 mV (H / V), and one
+draw reached 3.86 mV on V (`doc/error_budget.rst`).
 
 The planted faults of the same run: the photoreceptor amplifier ten times too
 wide (receptor phase margin 30.6 degrees at ff and 10 nA), the integration one
 cycle short in the sequencer (96 failed checks), and one side of C_int typed a
-tenth of its size in the core's layout script (model agreement 8.3 to 18.0,
+tenth of its size in the core's layout script (model agreement 8.1 to 17.4,
 every corner). The drawn core alone (`signoff/core.toml`): no DRC violation in
 Magic's full rules or the kit's KLayout deck (antenna and density rules not
-run), LVS match of 84 devices and 34 ports, 2520 um2 (46.6 by 54.1 um),
-611.7 fF of extracted wiring, droop 0.52 / 0.36 / 0.67 mV (tt / ss / ff,
+run), LVS match of 89 devices and 34 ports, 2667 um2 (46.6 by 57.2 um),
+632.2 fF of extracted wiring, droop 0.52 / 0.36 / 0.67 mV (tt / ss / ff,
 limit 2 mV), and the planted layout fault caught by LVS.
 
 Other figures of the same run (extracted core):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain G at 1 nA, from a 1.12:1 step (frame bench) | 4.44 | 4.36 | 4.28 |
-| GRAD at 4:1, bright right / bright left, 1 nA | 1.296 / 0.903 V | 1.277 / 0.923 V | 1.325 / 0.884 V |
-| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -0.92 mV (-0.21) | -0.62 mV (-0.14) | -0.24 mV (-0.06) |
-| smallest margin of the decisions 3 mV from the threshold, referred | 2.07 mV | 2.05 mV | 2.13 mV |
+| gain G at 1 nA, from a 1.12:1 step (frame bench) | 4.39 | 4.32 | 4.23 |
+| GRAD at 4:1, bright right / bright left, 1 nA | 1.296 / 0.903 V | 1.277 / 0.923 V | 1.325 / 0.885 V |
+| zero-gradient offset V_0 at GRAD, 1 nA (referred) | -0.94 mV (-0.21) | -0.62 mV (-0.14) | -0.26 mV (-0.06) |
+| smallest margin of the decisions 3 mV from the threshold, referred | 2.03 mV | 2.03 mV | 2.27 mV |
 | PD at 1 nA | 0.45 V | 0.49 V | 0.39 V |
-| hold pedestal at GRAD at the highest level (hold bench, 70 C) | 2.01 mV | 2.03 mV | 4.62 mV |
-| VDD to GRAD at 1 MHz, sampling / holding | -30.5 / -37.4 dB | -31.4 / -37.8 dB | -29.6 / -36.8 dB |
-| comparator delay from STROBE to SAL, saliency bench | 108 ns | 164 ns | 82 ns |
+| hold pedestal at GRAD at the highest level (hold bench, 70 C) | 2.07 mV | 2.12 mV | 4.63 mV |
+| VDD to GRAD at 1 MHz, sampling / holding | -30.4 / -37.3 dB | -31.4 / -37.7 dB | -29.5 / -36.7 dB |
+| comparator delay from STROBE to SAL, saliency bench | 109 ns | 163 ns | 82 ns |
 
 The model (`doc/model.rst`) takes its figures from block runs on the extracted
 core at each corner and is held to the whole cell with its photoreceptors at
 200 pA, 1 nA and 5 nA; the datasheet (`doc/datasheet.rst`) gathers the cell's
 pins, timing, results and curves, and the decision error budget
-(`doc/error_budget.rst`) leaves at least 8.1 mV of the 20 mV threshold at every
-locked corner (7.5 mV with the pedestal taken at the top of the hold bench's
+(`doc/error_budget.rst`) leaves at least 6.7 mV of the 20 mV threshold at every
+locked corner (6.1 mV with the pedestal taken at the top of the hold bench's
 range). The sequencer bench (`doc/sequencer.rst`) and the flow
 (`doc/flow.rst`) have their own records.
 
 Longer runs outside CI are recorded in `doc/`: each block's shortest bench at
-sixteen crossings of the ranges (`doc/crossed_corners.rst`; after the tail
-change the saliency and frame benches at all sixteen, every decision right and
-V_0 within 0.61 mV referred), the frame bench
+sixteen crossings of the ranges (`doc/crossed_corners.rst`; after the drain
+switches the saliency and frame benches at all sixteen: one wrong saliency
+decision at ff, 1.62 V, 0 C, and there and at fs, 1.98 V, 70 C one frame-bench
+decision each outside its fine steps, listed in `signoff/pending` as
+crossed_decisions), the frame bench
 over 30 mismatch seeds (`doc/sweeps.rst`, no wrong bit), the comparator offset
 over 30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above
 the 1 mV that the planned budget gives it), the noise estimate from `.noise`
 (`doc/noise.rst`, 0.50 to 0.74 mV sigma referred at 1 nA and 0.92 mV at ff and
 100 pA), and the offset split by device (`doc/error_budget.rst`). The frame
 mismatch and comparator offset sweeps ran before the park switch and the tail
-gate switch left the difference circuit and before the bias leaf's PBIAS
-capacitor grew, and were not run again.
+gate switch left the difference circuit, before the bias leaf's PBIAS
+capacitor grew and before the drain switches, and were not run again.
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 
 ## Tools
