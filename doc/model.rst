@@ -99,8 +99,11 @@ gain that sets the threshold of the edge deck, so these three run one after
 another while the whole-cell deck and the ripple deck run beside them. Every
 failure check of a deck stops the bench: an ngspice error or failed measure, a
 log cut short of the records that the deck announces, an edge run whose FIRE
-came outside its fine steps or that left a comparator undecided, and a frame
-count that does not match the patterns.
+came outside its fine steps or that left a comparator undecided, a frame
+count that does not match the patterns, and a whole-cell frame whose measured PR
+differences stand more than 20 % or 2 mV from what the receptor fit gives for
+its pattern (``model_fit::check_patterns``), since the deck and
+``model_fit::cell_patterns`` each write the photocurrents.
 
 The fits weight each point by the inverse of its allowance in the agreement,
 so that the law meets 1 mV near zero as well as 10 % at the ends. A kappa at

@@ -526,8 +526,6 @@ v1 $xvm [padb casa] h
 # beyond the ends of the pair's drain tracks. MIRROR rises to the mirror at xmr, clear of
 # the sign and bit-4 lines that run to the H inverter.
 set ymt [expr {[dtop casa] + 0.425}]; set yot [expr {$ymt + 0.5}]; set xmr [expr {$px + 0.8}]
-v1 [col casa 1] $yC
-v1 [col casb 1] $yC
 stub [col casb 1] $yC $yot
 stub $xmir $SC $ymt
 stub $xout $SD $yot

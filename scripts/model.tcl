@@ -322,10 +322,11 @@ file mkdir [file dirname $built]
 write_text $built.part $text
 file rename -force $built.part $built
 
-# the model under the sequencer over the same photocurrents
+# the model under the sequencer over the same photocurrents, which the deck's
+# measured PR differences must match
 set patterns [model_fit::cell_patterns]
-if {[llength $patterns] != [llength $measured]} {
-    fail "[llength $measured] transistor frames for [llength $patterns] patterns"
+if {[catch {model_fit::check_patterns $patterns $measured $receptor} message]} {
+    fail "model_cell: $message"
 }
 if {[catch {model_fit::run_model $root $run_folder [file join $run_folder parameters.txt] $patterns} modelled]} {
     fail $modelled

@@ -291,6 +291,36 @@ proc model_fit::cell_patterns {} {
     return $patterns
 }
 
+# The whole-cell deck and cell_patterns each write the photocurrents of every
+# frame, so the PR differences that the deck measured {index dh dv ...} are held
+# to the ones that the receptor law {pr_slope_v dark_a} gives for the patterns:
+# within 20 % or 2 mV, whichever is larger, with the sign of the pattern.
+proc model_fit::check_patterns {patterns measured receptor} {
+    foreach name {pr_slope_v dark_a} {
+        if {![dict exists $receptor $name]} {
+            error "receptor fit without $name"
+        }
+    }
+    if {[llength $patterns] != [llength $measured]} {
+        error "[llength $measured] measured frames for [llength $patterns] patterns"
+    }
+    set slope [dict get $receptor pr_slope_v]
+    set dark [dict get $receptor dark_a]
+    foreach pattern $patterns record $measured {
+        lassign $pattern index left right up down
+        if {![dict exists $record index] || [dict get $record index] != $index} {
+            error "measured frame [expr {[dict exists $record index] ? [dict get $record index] : {without index}}] where pattern $index stands"
+        }
+        foreach {name high low} [list dh $right $left dv $up $down] {
+            set expected [expr {$slope * log(($high + $dark) / ($low + $dark))}]
+            set value [dict get $record $name]
+            if {abs($value - $expected) > max(0.2 * abs($expected), 2e-3)} {
+                error "frame $index: $name $value V where its pattern gives $expected V"
+            }
+        }
+    }
+}
+
 # small-signal gain from the PR difference to the held gradient, from the figures
 # of a parameters file: the integrator's slope at zero times the hold's gain
 proc model_fit::gain {parameters integration} {

@@ -158,6 +158,56 @@ test patterns-one-axis "frames 13 to 15 hold V at 1:1 at 1 nA after H at 4:1, 10
     }
 } -result {{13 4 1e-09 1e-09} {14 10 1e-09 1e-09} {15 0.1 1e-09 1e-09}}
 
+# measured PR differences against the patterns
+proc pattern_records {scale_h scale_v} {
+    set receptor [dict create pr_slope_v 0.04 dark_a 0.0]
+    set records {}
+    foreach pattern [model_fit::cell_patterns] {
+        lassign $pattern index left right up down
+        lappend records [dict create index $index grad_h 0.0 grad_v 0.0 \
+            dh [expr {$scale_h * 0.04 * log($right / $left)}] dv [expr {$scale_v * 0.04 * log($up / $down)}]]
+    }
+    return $records
+}
+
+test check-patterns-known "PR differences that follow the patterns pass" -body {
+    model_fit::check_patterns [model_fit::cell_patterns] [pattern_records 1.0 1.1] \
+        [dict create pr_slope_v 0.04 dark_a 0.0]
+} -result {}
+
+test check-patterns-factor "PR differences at twice the law fail" -body {
+    model_fit::check_patterns [model_fit::cell_patterns] [pattern_records 2.0 1.0] \
+        [dict create pr_slope_v 0.04 dark_a 0.0]
+} -returnCodes error -match glob -result {frame 2: dh *}
+
+test check-patterns-sign "a swapped sign on V fails" -body {
+    model_fit::check_patterns [model_fit::cell_patterns] [pattern_records 1.0 -1.0] \
+        [dict create pr_slope_v 0.04 dark_a 0.0]
+} -returnCodes error -match glob -result {frame 2: dv *}
+
+test check-patterns-one-axis "H at 1:10 read as 10:1 in frame 15 fails" -body {
+    set records [pattern_records 1.0 1.0]
+    set last [lindex $records end]
+    dict set last dh [expr {-[dict get $last dh]}]
+    lset records end $last
+    model_fit::check_patterns [model_fit::cell_patterns] $records [dict create pr_slope_v 0.04 dark_a 0.0]
+} -returnCodes error -match glob -result {frame 15: dh *}
+
+test check-patterns-short "a frame missing fails" -body {
+    model_fit::check_patterns [model_fit::cell_patterns] [lrange [pattern_records 1.0 1.0] 0 end-1] \
+        [dict create pr_slope_v 0.04 dark_a 0.0]
+} -returnCodes error -result {15 measured frames for 16 patterns}
+
+test check-patterns-order "frames out of order fail" -body {
+    set records [pattern_records 1.0 1.0]
+    set records [lreplace $records 1 2 [lindex $records 2] [lindex $records 1]]
+    model_fit::check_patterns [model_fit::cell_patterns] $records [dict create pr_slope_v 0.04 dark_a 0.0]
+} -returnCodes error -result {measured frame 2 where pattern 1 stands}
+
+test check-patterns-receptor "a receptor fit without its slope fails" -body {
+    model_fit::check_patterns [model_fit::cell_patterns] [pattern_records 1.0 1.0] [dict create dark_a 0.0]
+} -returnCodes error -result {receptor fit without pr_slope_v}
+
 test patterns-ratio "frame 4 is 4:1 right over left at 200 pA and up under down" -body {
     lassign [lindex [model_fit::cell_patterns] 4] index left right up down
     list [near [expr {$right / $left}] 4 1e-9] [near [expr {$down / $up}] 4 1e-9] \

@@ -155,3 +155,13 @@ repair of V_0) raised the 100 mV row at ff to 1.10 mV in the sign-off run of
 that commit. The PBIAS capacitor grew again, to 28 by 28 um (1585 fF), and the
 ripple bench on the extracted core gave 0.909 mV at ff and 0.803 mV at ss. The
 margin at ff is 9 %.
+
+MIRROR riser across the H inverter's lines
+------------------------------------------
+
+When the drain switches moved MCASA to the middle of the cascode row, its drain
+column (MIRROR) first rose on metal 2 straight to the mirror's gate bar at
+x = 19.5 um. There it crossed the metal 2 lines of SIGN_B_H and TRIM_H4 that run
+from the left spines to the H sign inverter, and LVS found MIRROR, TRIM_H4 and
+both sign nets as one. MIRROR now goes up to its metal 1 track over the cascodes
+and rises to the mirror 0.8 um to the right, clear of those lines.
