@@ -16,7 +16,7 @@ xcell vdd 0 pd pr pr_left pr_right pr_up pr_down iref vmid vth
 + trim_h4 trim_h3 trim_h2 trim_h1 trim_h0 trim_v4 trim_v3 trim_v2 trim_v1 trim_v0
 + grad_h grad_v sal bobgrad_cell
 xpd 0 pd sky130_fd_pr__photodiode area=100 perim=40
-xload pr vdd_nb 0 receptor_load
+xload pr axis_t_nb axis_b_nb vmid vdd_nb 0 receptor_load
 
 * the array's readout on the held gradients and the salient bit
 creadout_h grad_h 0 100f
@@ -37,7 +37,11 @@ xpd_left 0 pd_left sky130_fd_pr__photodiode area=100 perim=40
 xpd_right 0 pd_right sky130_fd_pr__photodiode area=100 perim=40
 xpd_up 0 pd_up sky130_fd_pr__photodiode area=100 perim=40
 xpd_down 0 pd_down sky130_fd_pr__photodiode area=100 perim=40
-xload_left pr_left vdd_nb 0 neighbour_load
-xload_right pr_right vdd_nb 0 neighbour_load
-xload_up pr_up vdd_nb 0 neighbour_load
-xload_down pr_down vdd_nb 0 neighbour_load
+xload_left pr_left axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
+xload_right pr_right axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
+xload_up pr_up axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
+xload_down pr_down axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
+
+* the other cells' AXIS phases, as their own drivers give them
+baxis_t_nb axis_t_nb 0 v=v(axis)
+baxis_b_nb axis_b_nb 0 v=v(vdd_nb)-v(axis)

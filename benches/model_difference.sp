@@ -51,7 +51,7 @@ xcell vdd 0 pd pr pr_left pr_right pr_up pr_down iref vmid vth
 + grad_h grad_v sal bobgrad_cell
 xpd 0 pd sky130_fd_pr__photodiode area=100 perim=40
 ipd pd 0 pwl(0 0 5u {iph})
-xload pr vdd_nb 0 receptor_load
+xload pr axis_t_nb axis_b_nb vmid vdd_nb 0 receptor_load
 
 * the array's readout on the held gradients and the salient bit, as in the
 * whole-cell deck
@@ -94,10 +94,14 @@ rright right_source pr_right 100k
 rleft left_source pr_left 100k
 rup up_source pr_up 100k
 rdown down_source pr_down 100k
-xload_left pr_left vdd_nb 0 neighbour_load
-xload_right pr_right vdd_nb 0 neighbour_load
-xload_up pr_up vdd_nb 0 neighbour_load
-xload_down pr_down vdd_nb 0 neighbour_load
+xload_left pr_left axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
+xload_right pr_right axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
+xload_up pr_up axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
+xload_down pr_down axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
+
+* the other cells' AXIS phases, as their own drivers give them
+baxis_t_nb axis_t_nb 0 v=v(axis)
+baxis_b_nb axis_b_nb 0 v=v(vdd_nb)-v(axis)
 
 * With the damping that the sign-off configuration gives every run (xmu), steps
 * of up to 1 us move no reading by more than 0.2 mV against 200 ns.

@@ -8,7 +8,8 @@ xbias iref nbias pbias pbias_pr vdd vss bias
 x1 pd pr pbias_pr vdd vss photoreceptor
 xdiode vss pd sky130_fd_pr__photodiode area=100 perim=40
 iph pd vss 1n
-xload pr vdd vss receptor_load
+vvmid vmid 0 1.1
+xload pr vss vdd vmid vdd vss receptor_load
 
 .control
 echo "expect receptor 13"

@@ -23,7 +23,7 @@ xdrivers axis integrate reset sample_h sample_v low low
 xreceptor pd pr pbias_pr vdd 0 photoreceptor
 xdiode 0 pd sky130_fd_pr__photodiode area=100 perim=40
 iph pd 0 1n
-xload pr vdd 0 receptor_load
+xload pr 0 vdd vmid vdd 0 receptor_load
 
 * pair inputs from quiet sources at that level, H pair driven differentially
 vright pr_right 0 dc 0.9 ac 0.5

@@ -11,7 +11,8 @@ xbias iref nbias pbias pbias_pr vdd 0 bias
 xreceptor pd pr pbias_pr vdd 0 photoreceptor
 xdiode 0 pd sky130_fd_pr__photodiode area=100 perim=40
 iph pd 0 dc 1n ac 1
-xload pr vdd 0 receptor_load
+vvmid vmid 0 1.1
+xload pr 0 vdd vmid vdd 0 receptor_load
 cw_pd pd 0 2f
 cw_pr pr 0 4f
 

@@ -104,25 +104,29 @@ xbias_right iref_right nbias_right pbias_right pbias_pr_right vdd_nb 0 bias
 xright pd_right receptor_right pbias_pr_right vdd_nb 0 photoreceptor
 xpd_right 0 pd_right sky130_fd_pr__photodiode area=100 perim=40
 ipd_right pd_right 0 {iph}
-xload_right pr_right vdd_nb 0 neighbour_load
+xload_right pr_right axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
 iiref_left vdd_nb iref_left 100n
 xbias_left iref_left nbias_left pbias_left pbias_pr_left vdd_nb 0 bias
 xleft pd_left receptor_left pbias_pr_left vdd_nb 0 photoreceptor
 xpd_left 0 pd_left sky130_fd_pr__photodiode area=100 perim=40
 ipd_left pd_left 0 {iph}
-xload_left pr_left vdd_nb 0 neighbour_load
+xload_left pr_left axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
 iiref_up vdd_nb iref_up 100n
 xbias_up iref_up nbias_up pbias_up pbias_pr_up vdd_nb 0 bias
 xup pd_up receptor_up pbias_pr_up vdd_nb 0 photoreceptor
 xpd_up 0 pd_up sky130_fd_pr__photodiode area=100 perim=40
 ipd_up pd_up 0 {iph}
-xload_up pr_up vdd_nb 0 neighbour_load
+xload_up pr_up axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
 iiref_down vdd_nb iref_down 100n
 xbias_down iref_down nbias_down pbias_down pbias_pr_down vdd_nb 0 bias
 xdown pd_down receptor_down pbias_pr_down vdd_nb 0 photoreceptor
 xpd_down 0 pd_down sky130_fd_pr__photodiode area=100 perim=40
 ipd_down pd_down 0 {iph}
-xload_down pr_down vdd_nb 0 neighbour_load
+xload_down pr_down axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
+
+* the other cells' AXIS phases, as their own drivers give them
+baxis_t_nb axis_t_nb 0 v=v(axis)
+baxis_b_nb axis_b_nb 0 v=v(vdd_nb)-v(axis)
 
 * each pattern as half its difference in series with each neighbour's output,
 * applied at its own shutter edge, after the strobe of the frame before

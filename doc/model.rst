@@ -64,8 +64,8 @@ leaves as schematics:
      - what it runs
      - figures
    * - ``model_receptor``
-     - one photoreceptor with its bias, photodiode and four pair loads, 13
-       operating points from 100 pA to 10 nA
+     - one photoreceptor with its bias, photodiode and the array load of four
+       pairs, 13 operating points from 100 pA to 10 nA
      - PR_1n, S, I_dark (least squares over a grid of I_dark)
    * - ``model_difference``
      - the cell with the array's readout loads and PR_LEFT to PR_DOWN from
@@ -92,6 +92,19 @@ leaves as schematics:
        24 us at the three levels, then 3 frames 40 us apart with V at 1:1 at
        1 nA after H at 4:1, 10:1 and 1:10 (left/right 1/4, 1/10 and 10/1 nA)
      - GRAD - VMID on both axes, the transistor side of the agreement
+   * - ``model_idle``
+     - the same cell and neighbours, five frames each from the DC state with
+       AXIS low, as after a long idle: both axes 4:1 and V alone 4:1 at
+       100 pA, V alone 4:1 at 2.5 nA, both axes 1.12:1 at 1 nA, and V 1:1 with
+       H 10:1 at 1 nA
+     - GRAD - VMID on both axes, the transistor side of ``agreement_idle``
+
+Every receptor output in these decks carries the array's load
+(``benches/loads.inc``). Each of the four cells that read a receptor has its
+input pair on it, and each pair is drawn as the difference circuit has it:
+its tail, its drain switches on its own AXIS phase, its cascodes, and its other
+input on a slow copy of the line. A pair that switches in at an axis edge
+therefore kicks the line as it would in the array.
 
 The decks run two at a time, each ngspice on one thread. The receptor deck
 gives the PR level of the difference deck, and the difference deck gives the
@@ -100,10 +113,11 @@ another while the whole-cell deck and the ripple deck run beside them. Every
 failure check of a deck stops the bench: an ngspice error or failed measure, a
 log cut short of the records that the deck announces, an edge run whose FIRE
 came outside its fine steps or that left a comparator undecided, a frame
-count that does not match the patterns, and a whole-cell frame whose measured PR
-differences stand more than 20 % or 2 mV from what the receptor fit gives for
-its pattern (``model_fit::check_patterns``), since the deck and
-``model_fit::cell_patterns`` each write the photocurrents.
+count that does not match the patterns, and a whole-cell or idle frame whose
+measured PR differences stand more than 20 % or 2 mV from what the receptor fit
+gives for its pattern (``model_fit::check_patterns``), since the photocurrents
+are written both in each deck and in ``model_fit::cell_patterns`` or
+``model_fit::idle_patterns``. The idle deck reads its PR differences 1 us before the frame.
 
 The fits weight each point by the inverse of its allowance in the agreement,
 so that the law meets 1 mV near zero as well as 10 % at the ends. A kappa at
@@ -118,6 +132,8 @@ the 30 held gradients of::
     |model - transistors| / max(10 % of |transistors|, 1 mV)
 
 with GRAD - VMID on both sides, so that VMID never sits inside the allowance.
+It prints ``agreement_idle`` the same way over the 10 held gradients of the
+idle deck, which the project's row ``model_agreement_idle`` holds to 1.
 
 Time steps and run time
 -----------------------

@@ -286,11 +286,20 @@ proc analyse_model_cell {log} {
     measure::check_count $log frame [llength $::measured]
 }
 
+# the whole cell in its array, each frame from the idle state
+proc parameters_model_idle {} {}
+
+proc analyse_model_idle {log} {
+    set ::idle_measured [model_fit::records $log frame {grad_h grad_v dh dv}]
+    measure::check_count $log frame [llength $::idle_measured]
+}
+
 # The chain receptor, difference, edges sets the time, so it goes first in each
 # free slot; the whole cell and the ripple run beside it.
 set bench::waiting {
     {model_receptor {benches/loads.inc} {}}
-    {model_cell {spice/bobgrad_cell.spice benches/loads.inc benches/array.inc} {}}
+    {model_cell {spice/bobgrad_cell.spice benches/loads.inc benches/array.inc benches/model_train.inc} {}}
+    {model_idle {spice/bobgrad_cell.spice benches/loads.inc benches/array.inc benches/model_train.inc} {}}
     {model_difference {spice/bobgrad_cell.spice benches/loads.inc} {model_receptor}}
     {model_ripple {} {}}
     {model_edges {} {model_difference}}
@@ -322,31 +331,38 @@ file mkdir [file dirname $built]
 write_text $built.part $text
 file rename -force $built.part $built
 
-# the model under the sequencer over the same photocurrents, which the deck's
-# measured PR differences must match
-set patterns [model_fit::cell_patterns]
-if {[catch {model_fit::check_patterns $patterns $measured $receptor} message]} {
-    fail "model_cell: $message"
-}
-if {[catch {model_fit::run_model $root $run_folder [file join $run_folder parameters.txt] $patterns} modelled]} {
-    fail $modelled
+# The model under the sequencer over the same photocurrents as a deck, which the
+# deck's measured PR differences must match; its GRAD - VMID pairs (model, cell)
+# over the frames that do not only settle the cell.
+proc compare {deck patterns measured folder} {
+    if {[catch {model_fit::check_patterns $patterns $measured $::receptor} message]} {
+        fail "$deck: $message"
+    }
+    file mkdir $folder
+    if {[catch {model_fit::run_model $::root $folder [file join $::run_folder parameters.txt] $patterns} modelled]} {
+        fail $modelled
+    }
+    set pairs {}
+    puts "$deck"
+    puts [format "%-6s %-9s %-7s %-7s %10s %10s %10s %10s" frame level h_ratio v_ratio model_h cell_h model_v cell_v]
+    foreach pattern $patterns model $modelled cell $measured {
+        lassign $pattern index left right up down settle
+        if {$settle} {
+            continue
+        }
+        foreach axis {h v} {
+            lappend pairs [list [dict get $model grad_$axis] [dict get $cell grad_$axis]]
+        }
+        puts [format "%-6d %-9.3g %-7.3g %-7.3g %10.4f %10.4f %10.4f %10.4f" $index \
+                  [expr {pow($left * $right * $up * $down, 0.25)}] [expr {$right / $left}] [expr {$up / $down}] \
+                  [dict get $model grad_h] [dict get $cell grad_h] [dict get $model grad_v] [dict get $cell grad_v]]
+    }
+    return $pairs
 }
 
-# agreement on GRAD - VMID, frame 0 only settles the cell
-set pairs {}
-puts [format "%-6s %-9s %-7s %10s %10s %10s %10s" frame level ratio model_h cell_h model_v cell_v]
-foreach pattern $patterns model $modelled cell $measured {
-    lassign $pattern index left right up down settle
-    if {$settle} {
-        continue
-    }
-    foreach axis {h v} {
-        lappend pairs [list [dict get $model grad_$axis] [dict get $cell grad_$axis]]
-    }
-    puts [format "%-6d %-9.3g %-7.3g %10.4f %10.4f %10.4f %10.4f" $index [expr {sqrt($left * $right)}] \
-              [expr {$right / $left}] [dict get $model grad_h] [dict get $cell grad_h] \
-              [dict get $model grad_v] [dict get $cell grad_v]]
-}
+set pairs [compare model_cell [model_fit::cell_patterns] $measured $run_folder]
+set idle_pairs [compare model_idle [model_fit::idle_patterns] $idle_measured [file join $run_folder model_idle model]]
+
 foreach {name value} [list \
     receptor_pr_1na_v [dict get $receptor pr_at_1na_v] \
     receptor_slope_mv [expr {1e3 * [dict get $receptor pr_slope_v]}] \
@@ -372,3 +388,4 @@ foreach {name value} [list \
     puts "$name = $value"
 }
 puts "agreement = [model_fit::agreement $pairs]"
+puts "agreement_idle = [model_fit::agreement $idle_pairs]"

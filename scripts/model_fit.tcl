@@ -291,6 +291,23 @@ proc model_fit::cell_patterns {} {
     return $patterns
 }
 
+# frames of the idle deck, each from the DC state, as {index left right up down settle}
+proc model_fit::idle_patterns {} {
+    set patterns {}
+    set index 0
+    foreach {left right up down} {
+        100e-12 400e-12 100e-12 400e-12
+        200e-12 200e-12 400e-12 100e-12
+        5e-9 5e-9 2.5e-9 10e-9
+        1e-9 1.12e-9 1.12e-9 1e-9
+        10e-9 1e-9 1e-9 1e-9
+    } {
+        lappend patterns [list $index $left $right $up $down 0]
+        incr index
+    }
+    return $patterns
+}
+
 # The whole-cell deck and cell_patterns each write the photocurrents of every
 # frame, so the PR differences that the deck measured {index dh dv ...} are held
 # to the ones that the receptor law {pr_slope_v dark_a} gives for the patterns:

@@ -158,11 +158,21 @@ test patterns-one-axis "frames 13 to 15 hold V at 1:1 at 1 nA after H at 4:1, 10
     }
 } -result {{13 4 1e-09 1e-09} {14 10 1e-09 1e-09} {15 0.1 1e-09 1e-09}}
 
+test idle-patterns "five idle frames as the deck's comment table, none only settling" -body {
+    lmap pattern [model_fit::idle_patterns] {
+        lassign $pattern index left right up down settle
+        list $index [format %.3g [expr {$right / $left}]] [format %.3g [expr {$up / $down}]] \
+            [format %.3g [expr {min($left, $right, $up, $down)}]] $settle
+    }
+} -result {{0 4 0.25 1e-10 0} {1 1 4 1e-10 0} {2 1 0.25 2.5e-09 0} {3 1.12 1.12 1e-09 0} {4 0.1 1 1e-09 0}}
+
 # measured PR differences against the patterns
-proc pattern_records {scale_h scale_v} {
-    set receptor [dict create pr_slope_v 0.04 dark_a 0.0]
+proc pattern_records {scale_h scale_v {patterns {}}} {
+    if {$patterns eq {}} {
+        set patterns [model_fit::cell_patterns]
+    }
     set records {}
-    foreach pattern [model_fit::cell_patterns] {
+    foreach pattern $patterns {
         lassign $pattern index left right up down
         lappend records [dict create index $index grad_h 0.0 grad_v 0.0 \
             dh [expr {$scale_h * 0.04 * log($right / $left)}] dv [expr {$scale_v * 0.04 * log($up / $down)}]]
@@ -192,6 +202,13 @@ test check-patterns-one-axis "H at 1:10 read as 10:1 in frame 15 fails" -body {
     lset records end $last
     model_fit::check_patterns [model_fit::cell_patterns] $records [dict create pr_slope_v 0.04 dark_a 0.0]
 } -returnCodes error -match glob -result {frame 15: dh *}
+
+test check-patterns-idle "the idle frames pass with their own differences and fail with V swapped" -body {
+    set receptor [dict create pr_slope_v 0.04 dark_a 0.0]
+    set patterns [model_fit::idle_patterns]
+    list [model_fit::check_patterns $patterns [pattern_records 1.0 1.0 $patterns] $receptor] \
+        [catch {model_fit::check_patterns $patterns [pattern_records 1.0 -1.0 $patterns] $receptor} message] $message
+} -match glob -result {{} 1 {frame 0: dv *}}
 
 test check-patterns-short "a frame missing fails" -body {
     model_fit::check_patterns [model_fit::cell_patterns] [lrange [pattern_records 1.0 1.0] 0 end-1] \
