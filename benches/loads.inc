@@ -1,20 +1,17 @@
 * bench loads that stand for the rest of the array
 
-* One input pair of a neighbour's difference circuit as the leaf has it. A 100 nA
-* tail is steered to this pair while ON is high and to the neighbour's other pair
-* (drawn as one device) while OFF is high, and the pair's drains reach its
-* cascodes through switches on ON. LINE is the receptor output under load and
-* OTHER the pair's other input.
+* One input pair of a neighbour's difference circuit as the leaf has it: its own
+* 100 nA tail, drain switches to its cascodes while ON is high, and dump switches
+* to VDD while OFF is high. LINE is the receptor output under load and OTHER the
+* pair's other input.
 .subckt pair_load LINE OTHER ON OFF VMID VDD VSS
-itail steer VSS 100n
-xsteer source ON steer VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsteer_idle source_idle OFF steer VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidle drain_idle OTHER source_idle VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xswitch_idle cascode_line OFF drain_idle VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+itail source VSS 100n
 xline drain_line LINE source VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xother drain_other OTHER source VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xswitch_line cascode_line ON drain_line VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch_other cascode_other ON drain_other VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdump_line VDD OFF drain_line VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdump_other VDD OFF drain_other VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode_line VDD VMID cascode_line VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcascode_other VDD VMID cascode_other VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends pair_load

@@ -7,6 +7,9 @@
 * charge that the devices moved only under the plain trapezoidal rule. The
 * damping that the configuration gives every run (xmu 0.45) put about 70 pC
 * into one frame at typical that no device moved, so this bench takes xmu 0.5.
+* The plain rule in turn rang from step to step for 0.9 us after the strobe, once
+* the array's switching loads changed the steps, and put about 56 pC into the
+* frame; steps of at most 20 ns keep it out.
 .option xmu=0.5
 
 .include $ROOT/benches/fixture_table.inc
@@ -52,7 +55,7 @@ idown pd_down 0 {iph}
 * it is counted with the VDD current. The frame period is the 1 ms of 1 kHz frames.
 .control
 save i(vdd) @iiref[current] v(strobe)
-tran 20n $&idle_end 0 200n
+tran 20n $&idle_end 0 20n
 meas tran frame_charge integ i(vdd) from=$&window_start to=$&window_end
 meas tran idle_current avg i(vdd) from=$&idle_start to=$&idle_end
 meas tran reference_current avg @iiref[current] from=$&idle_start to=$&idle_end

@@ -346,3 +346,10 @@ circuits (D2 to D7) and on the drawn pixel (D14 to D18) are listed in
      - moderate
      - A drain switch on each input device, on its pair's AXIS phase.
      - model_agreement, whole-cell frames 13 to 15.
+   * - S3
+     - After a long idle the idle V pair's floating nodes kicked every PR line at
+       the axis edge, and GRAD_V fell 37 % short at 100 pA.
+     - serious
+     - Each pair has its own tail, and dump switches take the idle pair's current
+       to VDD.
+     - model_agreement_idle, in the array's switching load.

@@ -205,10 +205,10 @@ fine steps.
 Figures at the three corners
 ----------------------------
 
-From ``make model-records`` on commit 3ca1281 (extracted core, schematic
-leaves), the runs that wrote ``model/parameters/tt_1v80_27C.txt`` and the
-curves below; the model bench of the clean-clone CI run of that commit gave the
-same agreement. Voltages at GRAD unless the name says otherwise.
+From ``make model-records`` on the commit that gave each pair its own tail
+(extracted core, schematic leaves), the runs that wrote
+``model/parameters/tt_1v80_27C.txt`` and the curves below. Voltages at GRAD
+unless the name says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -230,32 +230,32 @@ same agreement. Voltages at GRAD unless the name says otherwise.
      - 12 pA
      - 18 pA
    * - kappa
-     - 0.634
+     - 0.633
      - 0.636
-     - 0.592
+     - 0.593
    * - swing I_tail T_int / C_int
      - 361 mV
      - 325 mV
      - 424 mV
    * - V_0 at INT, H / V
-     - +0.53 / +0.54 mV
-     - -0.47 / -0.46 mV
-     - +1.92 / +1.90 mV
+     - +0.49 / +0.46 mV
+     - -0.47 / -0.48 mV
+     - +1.87 / +1.78 mV
    * - largest residual of the law
-     - 2.5 mV
-     - 2.1 mV
+     - 2.6 mV
+     - 2.2 mV
      - 5.5 mV
    * - hold pedestal P, H / V
-     - -1.43 / -1.50 mV
-     - -0.13 / -0.12 mV
-     - -2.06 / -2.09 mV
+     - -1.42 / -1.49 mV
+     - -0.15 / -0.12 mV
+     - -2.06 / -2.08 mV
    * - hold gain g
      - 0.990
      - 0.989
      - 0.996
    * - small-signal gain G
      - 4.38
-     - 4.35
+     - 4.34
      - 4.23
    * - trim step, referred
      - 0.98 mV
@@ -264,31 +264,40 @@ same agreement. Voltages at GRAD unless the name says otherwise.
    * - droop in hold
      - 0.41 mV/ms
      - 0.55 mV/ms
-     - 0.09 mV/ms
+     - 0.08 mV/ms
    * - VDD to GRAD at 1 MHz, sampling, and its phase
-     - -30.4 dB, +31 deg
+     - -30.5 dB, +31 deg
      - -31.4 dB, +33 deg
      - -29.5 dB, +27 deg
    * - VDD to GRAD at 1 MHz, holding
-     - -37.3 dB
+     - -37.4 dB
      - -37.7 dB
      - -36.7 dB
    * - window edges hh / hl / vh / vl
-     - -0.06 / +1.19 / -0.06 / +1.06 mV
+     - -0.06 / +1.06 / -0.06 / +1.06 mV
      - -0.06 / +1.44 / -0.19 / +1.44 mV
      - -0.06 / +0.81 / -0.06 / +0.69 mV
    * - agreement (row model_agreement, limit 1)
-     - 0.28
+     - 0.30
      - 0.26
-     - 0.50
+     - 0.49
+   * - agreement after a long idle (row model_agreement_idle, limit 1)
+     - 0.45
+     - 0.46
+     - 0.88
 
 GRAD - VMID at zero gradient, V after H at 4:1, 10:1 and 1:10 included, stays
-within 0.3 mV of the model at every corner.
+within 0.4 mV of the model at every corner. In the idle deck the worst point is
+GRAD_H at 1:1 and 200 pA at ff, 0.7 mV against the model's -0.2 mV (0.88 of its
+1 mV allowance), where the whole-cell deck's frames read 0.0 mV. In analysis runs
+of that frame on the extracted core, GRAD_H read 0.68 mV from the DC state,
+0.33 mV 20 us after a frame and 0.49 mV 1 ms after one, and GRAD_V moved by
+0.14 mV over the same idle times.
 
 The worst points lie at 5 nA, where the receptors' slope is steeper than the
 single slope of the fit, so the model falls short of the cell at 2:1 and 4:1
-(at ff 219.7 mV from the model against 231.1 mV from the cell at 4:1, 5 %), and
-at ff after H at 1:10, where the cell gives -300.5 mV against the model's
+(at ff 219.6 mV from the model against 231.0 mV from the cell at 4:1, 5 %), and
+at ff after H at 1:10, where the cell gives -300.3 mV against the model's
 -313.7 mV (4 %). The droop here is read over 100 us at the held levels of the
 last frame, so it is not the worst over the held range that the droop row
 takes. The trim step runs from 0.69 to 1.37 mV over the corners against the

@@ -6,47 +6,50 @@ foreach cell {core difference sample_hold} { file delete -force $cell.mag }
 
 # device sizes as in the schematics: kind, total W, L, fingers
 array set size {
-    difference.XMTAIL     {nfet_01v8 1 4 1}
-    difference.XMSTEERH   {nfet_01v8 1 0.15 1}
-    difference.XMSTEERV   {nfet_01v8 1 0.15 1}
-    difference.XMRIGHT    {nfet_01v8 8 2 2}
-    difference.XMLEFT     {nfet_01v8 8 2 2}
-    difference.XMUP       {nfet_01v8 8 2 2}
-    difference.XMDOWN     {nfet_01v8 8 2 2}
-    difference.XMLOAD     {pfet_01v8_lvt 1 16 1}
-    difference.XMOUT      {pfet_01v8_lvt 1 16 1}
-    difference.XMRESET    {pfet_01v8_lvt 2 0.35 1}
-    difference.XMRESETX   {pfet_01v8_lvt 1 0.35 1}
-    difference.XMTREF1    {pfet_01v8 1 4 1}
-    difference.XMTREF2    {pfet_01v8 1 4 1}
-    difference.XMTREF3    {pfet_01v8 1 4 1}
-    difference.XMTREF4    {pfet_01v8 1 4 1}
-    difference.XMTDIODE   {nfet_01v8 15 2 4}
-    difference.XMCASA     {nfet_01v8_lvt 8 0.5 2}
-    difference.XMCASB     {nfet_01v8_lvt 8 0.5 2}
-    difference.XMCONNECT  {pfet_01v8_lvt 0.42 0.35 1}
-    difference.XMBREAK    {nfet_01v8 4 2 1}
-    difference.XMSWRIGHT  {nfet_01v8 1 0.15 1}
-    difference.XMSWLEFT   {nfet_01v8 1 0.15 1}
-    difference.XMSWUP     {nfet_01v8 1 0.15 1}
-    difference.XMSWDOWN   {nfet_01v8 1 0.15 1}
-    sample_hold.XMTAIL    {nfet_01v8 1 4 1}
-    sample_hold.XMINP     {nfet_01v8 4 2 2}
-    sample_hold.XMINN     {nfet_01v8 4 2 2}
-    sample_hold.XMLOADA   {pfet_01v8_lvt 1 4 1}
-    sample_hold.XMLOADB   {pfet_01v8_lvt 1 4 1}
-    sample_hold.XMCOPYA   {pfet_01v8_lvt 1 4 1}
-    sample_hold.XMCOPYB   {pfet_01v8_lvt 1 4 1}
-    sample_hold.XMSINKD   {nfet_01v8 2 4 2}
-    sample_hold.XMSINK    {nfet_01v8 2 4 2}
-    sample_hold.XMOUTN    {nfet_01v8_lvt 0.42 0.15 1}
-    sample_hold.XMINNERN  {nfet_01v8_lvt 0.42 0.15 1}
-    sample_hold.XMCLAMPN  {pfet_01v8 0.42 0.15 1}
-    sample_hold.XMOUTP    {pfet_01v8 0.42 0.35 1}
-    sample_hold.XMINNERP  {pfet_01v8 0.42 0.35 1}
-    sample_hold.XMCLAMPP  {nfet_01v8 0.42 0.15 1}
-    sample_hold.XMFOLLOW  {pfet_01v8_lvt 2 0.5 1}
-    sample_hold.XMSOURCE  {pfet_01v8 2 4 2}
+    difference.XMTAILH      {nfet_01v8 1 4 1}
+    difference.XMTAILV      {nfet_01v8 1 4 1}
+    difference.XMRIGHT      {nfet_01v8 8 2 2}
+    difference.XMLEFT       {nfet_01v8 8 2 2}
+    difference.XMUP         {nfet_01v8 8 2 2}
+    difference.XMDOWN       {nfet_01v8 8 2 2}
+    difference.XMLOAD       {pfet_01v8_lvt 1 16 1}
+    difference.XMOUT        {pfet_01v8_lvt 1 16 1}
+    difference.XMRESET      {pfet_01v8_lvt 2 0.35 1}
+    difference.XMRESETX     {pfet_01v8_lvt 1 0.35 1}
+    difference.XMTREF1      {pfet_01v8 1 4 1}
+    difference.XMTREF2      {pfet_01v8 1 4 1}
+    difference.XMTREF3      {pfet_01v8 1 4 1}
+    difference.XMTREF4      {pfet_01v8 1 4 1}
+    difference.XMTDIODE     {nfet_01v8 15 2 4}
+    difference.XMCASA       {nfet_01v8_lvt 8 0.5 2}
+    difference.XMCASB       {nfet_01v8_lvt 8 0.5 2}
+    difference.XMCONNECT    {pfet_01v8_lvt 0.42 0.35 1}
+    difference.XMBREAK      {nfet_01v8 4 2 1}
+    difference.XMSWRIGHT    {nfet_01v8 1 0.15 1}
+    difference.XMSWLEFT     {nfet_01v8 1 0.15 1}
+    difference.XMSWUP       {nfet_01v8 1 0.15 1}
+    difference.XMSWDOWN     {nfet_01v8 1 0.15 1}
+    difference.XMDUMPRIGHT  {nfet_01v8 1 0.15 1}
+    difference.XMDUMPLEFT   {nfet_01v8 1 0.15 1}
+    difference.XMDUMPUP     {nfet_01v8 1 0.15 1}
+    difference.XMDUMPDOWN   {nfet_01v8 1 0.15 1}
+    sample_hold.XMTAIL      {nfet_01v8 1 4 1}
+    sample_hold.XMINP       {nfet_01v8 4 2 2}
+    sample_hold.XMINN       {nfet_01v8 4 2 2}
+    sample_hold.XMLOADA     {pfet_01v8_lvt 1 4 1}
+    sample_hold.XMLOADB     {pfet_01v8_lvt 1 4 1}
+    sample_hold.XMCOPYA     {pfet_01v8_lvt 1 4 1}
+    sample_hold.XMCOPYB     {pfet_01v8_lvt 1 4 1}
+    sample_hold.XMSINKD     {nfet_01v8 2 4 2}
+    sample_hold.XMSINK      {nfet_01v8 2 4 2}
+    sample_hold.XMOUTN      {nfet_01v8_lvt 0.42 0.15 1}
+    sample_hold.XMINNERN    {nfet_01v8_lvt 0.42 0.15 1}
+    sample_hold.XMCLAMPN    {pfet_01v8 0.42 0.15 1}
+    sample_hold.XMOUTP      {pfet_01v8 0.42 0.35 1}
+    sample_hold.XMINNERP    {pfet_01v8 0.42 0.35 1}
+    sample_hold.XMCLAMPP    {nfet_01v8 0.42 0.15 1}
+    sample_hold.XMFOLLOW    {pfet_01v8_lvt 2 0.5 1}
+    sample_hold.XMSOURCE    {pfet_01v8 2 4 2}
 }
 foreach axis {H V} {
     foreach {bit w nf} {0 0.5 1 1 1.0 2 2 2.0 4 3 4.0 8} {
@@ -389,35 +392,36 @@ v1 $xtg [padb bitv] h
 v1 $xtgr [padb bitv] h
 path metal2 [list $xtg [padb bitv] $xtg [padt bith]]
 
-# branch row: integrate, axis and sign switches of each branch, steering pair and tail
+# branch row: integrate, axis and sign switches of each branch, both tails in the middle
 set G1 9.2; set G2 9.7; set G3 10.2; set G4 10.7; set G5 11.2
 set yT 12.3; set yv 13.0
 set SA 13.6; set SB 14.1; set SE 14.6; set SD 15.1; set SC 15.6
 foreach {name device x} {tinth XMTINTH 10.0 taxh XMTAXH 11.0 tposh XMTPOSH 12.0 tnegh XMTNEGH 13.0 invnh XMINVNH 14.0
-        steerh XMSTEERH 18.0 steerv XMSTEERV 19.0
         invnv XMINVNV 26.0 tnegv XMTNEGV 27.0 tposv XMTPOSV 28.0 taxv XMTAXV 29.0 tintv XMTINTV 30.0} {
     strip $name $x $yT [in difference $device] topc 0 botc 1
 }
-strip tail 23.0 $yT [in difference XMTAIL] topc 0 botc 1
+strip tail 19.5 $yT [in difference XMTAILH XMTAILV] topc 0 botc 1
 
-# gates down to the levels under the row
-foreach {name lvl} [list tinth $G1 tintv $G1 taxh $G2 steerh $G2 steerv $G2 taxv $G2 \
-        tnegh $G3 invnh $G3 invnv $G3 tnegv $G3 tail $G4 tposv $G4 tposh $G5] {
+# gates down to the levels under the row, the tails from a bar
+foreach {name lvl} [list tinth $G1 tintv $G1 taxh $G2 taxv $G2 \
+        tnegh $G3 invnh $G3 invnv $G3 tnegv $G3 tposv $G4 tposh $G5] {
     stub [gx $name 0] [expr {[padb $name] - 0.1}] $lvl
 }
+bar tail [padb tail]
+stub [col tail 1] [expr {[padb tail] - 0.1}] $G4
 path metal1 [list -0.2 $G1 [gx tintv 0] $G1]
-path metal1 [list -0.2 $G2 [gx steerh 0] $G2]
-path metal1 [list [gx steerv 0] $G2 41.0 $G2]
+path metal1 [list -0.2 $G2 [gx taxh 0] $G2]
+path metal1 [list [gx taxv 0] $G2 41.0 $G2]
 path metal1 [list -0.2 $G3 [gx invnh 0] $G3]
 path metal1 [list [gx invnv 0] $G3 41.0 $G3]
-path metal1 [list -0.2 $G4 [gx tail 0] $G4]
+path metal1 [list -0.2 $G4 [col tail 1] $G4]
 
 # bridges between neighbouring columns, then stubs up to the tracks above the row
-foreach {a b} {tinth taxh tposh tnegh steerh steerv tnegv tposv taxv tintv} {
+foreach {a b} {tinth taxh tposh tnegh tnegv tposv taxv tintv} {
     path metal1 [list [col $a 1] $yT [col $b 0] $yT] 0.23
 }
 foreach {name k lvl} [list tinth 0 $SB taxh 1 $SE tposh 0 $SC tnegh 0 $SE tnegh 1 $SD invnh 0 $SA \
-        steerh 0 $SA steerh 1 $SB tail 0 $SB steerv 1 $SA invnv 1 $SE tnegv 0 $SD tposv 0 $SB tposv 1 $SC \
+        tail 0 $SA tail 2 $SA invnv 1 $SE tnegv 0 $SD tposv 0 $SB tposv 1 $SC \
         taxv 0 $SB tintv 1 $SA] {
     ext $name $k $yv
     stub [col $name $k] $yv $lvl
@@ -429,11 +433,10 @@ set pc3 [expr {$px - 1.5 * 2.29}]; set pc5 [expr {$px + 1.5 * 2.29}]
 set xsbh 1.9; set xt4h 1.4; set xsbv 39.4; set xt4v 38.9
 set xrsh 16.95; set xrsb 9.2; set xrsv 25.46; set xmir 8.7; set xout 30.4
 path metal1 [list $xsbh $SA [col invnh 0] $SA]
-path metal1 [list $pc3 $SA [col steerh 0] $SA]
-path metal1 [list [col steerv 1] $SA $pc5 $SA]
+path metal1 [list [col tail 0] $SA $pc3 $SA]
+path metal1 [list $pc5 $SA [col tail 2] $SA]
 path metal1 [list [col tintv 1] $SA $xsv $SA]
 path metal1 [list [col tinth 0] $SB $xrsh $SB]
-path metal1 [list [col steerh 1] $SB [col tail 0] $SB]
 path metal1 [list [col tposv 0] $SB [col taxv 0] $SB]
 path metal1 [list [col taxh 1] $SE [col tnegh 0] $SE]
 path metal1 [list $xrsv $SE $xsbv $SE]
@@ -457,14 +460,23 @@ strip diode_l 3.33 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
 strip diode_r 35.67 $py [in difference XMTDIODE XMTDIODE] topc 1 botc 0
 
 # drain switches in a row over the pair, each with its pair-side column over the
-# pair drain that it serves. Their gates take the AXIS lines at the top, so that an
-# AXIS edge runs 2 um from the PR_RIGHT and PR_UP gate line and not beside it.
+# pair drain that it serves, V mirroring H. Their gates take the AXIS lines at the top,
+# so that an AXIS edge runs 2 um from the PR_RIGHT and PR_UP gate line and not beside it.
 set ysw [expr {$py + 4.1}]
 strip swleft [expr {[col pair 2] + 0.22}] $ysw [in difference XMSWLEFT] topc 1 botc 0
 strip swright [expr {[col pair 4] - 0.22}] $ysw [in difference XMSWRIGHT] topc 1 botc 0
 strip swup [expr {[col pair 5] + 0.22}] $ysw [in difference XMSWUP] topc 1 botc 0
-strip swdown [expr {[col pair 7] + 0.22}] $ysw [in difference XMSWDOWN] topc 1 botc 0
-set yB [expr {$ysw + 1.3}]; set yA [expr {$ysw + 1.95}]
+strip swdown [expr {[col pair 7] - 0.22}] $ysw [in difference XMSWDOWN] topc 1 botc 0
+set yB [expr {$ysw + 1.6}]; set yA [expr {$ysw + 1.95}]
+set yat [expr {$ysw + 1.2}]; set yab [expr {$ysw + 2.0}]
+
+# dump switches in the same row: RIGHT and UP over the outer drain columns, LEFT and
+# DOWN beside their drain switches. Their gate contacts get no mcon, because the
+# other AXIS line's bar runs over them.
+strip dumpright [expr {[col pair 0] + 0.22}] $ysw [in difference XMDUMPRIGHT] topc 1 botc 0 viagate 0
+strip dumpleft [expr {[col swleft 0] - 0.83}] $ysw [in difference XMDUMPLEFT] topc 1 botc 0 viagate 0
+strip dumpup [expr {[col pair 9] - 0.22}] $ysw [in difference XMDUMPUP] topc 1 botc 0 viagate 0
+strip dumpdown [expr {[col swdown 1] + 0.83}] $ysw [in difference XMDUMPDOWN] topc 1 botc 0 viagate 0
 
 # cascodes side by side over the switches, a dummy on each side. CASA stands between
 # the DRAIN_A columns of its switches, CASB beyond them over the DRAIN_B line.
@@ -492,10 +504,17 @@ foreach k {2 7} { v1 [col pair $k] $ydb }
 foreach k {1 3 6 8} { v1 [col pair $k] $ysrc }
 path metal2 [list $pc3 $ysrc $pc3 $SA]; v1 $pc3 $SA
 path metal2 [list $pc5 $ysrc $pc5 $SA]; v1 $pc5 $SA
-foreach {k y sw c} [list 2 $ydb swleft 0 4 $yda swright 1 5 $yda swup 0 7 $ydb swdown 0] {
+foreach {k y sw c} [list 2 $ydb swleft 0 4 $yda swright 1 5 $yda swup 0 7 $ydb swdown 1] {
     path metal2 [list [col pair $k] $y [col pair $k] $ysw]
     v1 [col $sw $c] $ysw
 }
+
+# dump sources: RIGHT and UP straight up from their columns, LEFT and DOWN across
+set yup [expr {$py + 1.7}]
+stub [col pair 0] $yup $ysw
+stub [col pair 9] $yup $ysw
+path metal1 [list [col dumpleft 1] $ysw [col swleft 0] $ysw]
+path metal1 [list [col swdown 1] $ysw [col dumpdown 0] $ysw]
 
 # switch gates: AXIS_B from a spine on the left, AXIS_T from one on the right
 set xab 2.4; set xat 37.4
@@ -504,9 +523,13 @@ bar swup [padt swup] [expr {[gx swup 0] - 0.115}] $xat
 stub $xab $G2 [padt swleft]
 stub $xat $G2 [padt swup]
 
-# DRAIN_B on metal 1 over the AXIS lines, DRAIN_A on metal 2 above it
-foreach sw {swleft swdown} { stub [col $sw 1] $ysw $yB }
-path metal1 [list [col swleft 1] $yB [col swdown 1] $yB] 0.23
+# DRAIN_B on metal 1 between the dump gate lines, DRAIN_A on metal 2 above it. The
+# DRAIN_B vias lie flat to keep clear of the gate lines.
+foreach {sw c} {swleft 1 swdown 0} {
+    path metal2 [list [col $sw $c] $ysw [col $sw $c] $yB]
+    v1 [col $sw $c] $ysw; v1 [col $sw $c] $yB h
+}
+path metal1 [list [col swleft 1] $yB [col swdown 0] $yB] 0.23
 foreach {sw c} {swright 0 swup 1} {
     v1 [col $sw $c] $ysw
     path metal2 [list [col $sw $c] $ysw [col $sw $c] $yA]
@@ -514,7 +537,17 @@ foreach {sw c} {swright 0 swup 1} {
 path metal2 [list [col swright 0] $yA [col swup 1] $yA]
 foreach k {0 2} {
     v1 [col casa $k] $yC; path metal2 [list [col casa $k] $yC [col casa $k] $yA]
-    v1 [col casb $k] $yC; path metal2 [list [col casb $k] $yC [col casb $k] $yB]; v1 [col casb $k] $yB
+    v1 [col casb $k] $yC; path metal2 [list [col casb $k] $yC [col casb $k] $yB]; v1 [col casb $k] $yB h
+}
+
+# dump gates: AXIS_T under DRAIN_B from the right, AXIS_B over it from the left and
+# down beyond its end, each reached from the gate contacts on li
+set xj [expr {[col swdown 0] + 0.5}]; set yabr [expr {$yab - 0.25}]
+path metal1 [list $xat [padt swup] $xat $yat [gx dumpright 0] $yat]
+path metal1 [list $xab [padt swleft] $xab $yab $xj $yab $xj $yabr [gx dumpup 0] $yabr]
+foreach {d y} [list dumpright $yat dumpleft $yat dumpdown $yabr dumpup $yabr] {
+    path locali [list [gx $d 0] [padt $d] [gx $d 0] $y] 0.17
+    lc [gx $d 0] $y
 }
 
 # cascode gates on VMID, a bar under both that runs out to the right
@@ -582,6 +615,14 @@ strip reset 37.805 $yPA [in difference XMRESET] topc 1 botc 0
 set yN2 [expr {[padt reset] + 0.45}]
 ring n 0.4 $yN1 39.0 $yN2
 foreach {name k y} [list tref 4 $yN1 invph 1 $yN1 invpv 0 $yN1 mirror 1 $yN2] { li_to $name $k $y }
+
+# dump drains joined in the switch row and taken up to the ring
+foreach {a b} {dumpright dumpleft dumpdown dumpup} {
+    path metal1 [list [col $a 1] $ysw [col $b 0] $ysw]
+    set xd [expr {([col $a 1] + [col $b 0]) / 2.0}]
+    path metal2 [list $xd $ysw $xd $yN1]
+    v1 $xd $ysw h; v1 $xd $yN1 h; lc $xd $yN1
+}
 
 # reference chain: trim gate from the left riser, PBIAS bar out to the left
 path metal1 [list $xtg $yPB [col tref 0] $yPB] 0.23

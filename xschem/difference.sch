@@ -30,7 +30,7 @@ C {ipin.sym} -200 -540 0 0 {name=p23 lab=NBIAS}
 C {ipin.sym} -200 -510 0 0 {name=p24 lab=PBIAS}
 C {iopin.sym} -200 -480 0 0 {name=p25 lab=VDD}
 C {iopin.sym} -200 -450 0 0 {name=p26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1200 0 0 {name=MTAIL
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1200 0 0 {name=MTAILH
 W=1
 L=4
 nf=1
@@ -44,14 +44,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -1230 0 0 {name=l1 lab=STEER}
+C {lab_pin.sym} 220 -1230 0 0 {name=l1 lab=SOURCE_H}
 C {lab_pin.sym} 180 -1200 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 220 -1170 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -1200 0 0 {name=l4 lab=VSS}
-T {one bias unit: 100 nA tail, on between integrations too so that the mirror never floats} 140 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=MSTEERH
+T {one bias unit: the H pair's 100 nA tail, always on, so that its source never floats} 140 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -1200 0 0 {name=MTAILV
 W=1
-L=0.15
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,30 +63,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -1230 0 0 {name=l9 lab=SOURCE_H}
-C {lab_pin.sym} 980 -1200 0 0 {name=l10 lab=AXIS_B}
-C {lab_pin.sym} 1020 -1170 0 0 {name=l11 lab=STEER}
+C {lab_pin.sym} 1020 -1230 0 0 {name=l9 lab=SOURCE_V}
+C {lab_pin.sym} 980 -1200 0 0 {name=l10 lab=NBIAS}
+C {lab_pin.sym} 1020 -1170 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 -1200 0 0 {name=l12 lab=VSS}
-T {steers tail to the H pair} 940 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1200 0 0 {name=MSTEERV
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 -1230 0 0 {name=l13 lab=SOURCE_V}
-C {lab_pin.sym} 1380 -1200 0 0 {name=l14 lab=AXIS_T}
-C {lab_pin.sym} 1420 -1170 0 0 {name=l15 lab=STEER}
-C {lab_pin.sym} 1420 -1200 0 0 {name=l16 lab=VSS}
-T {steers tail to the V pair} 1340 -1155 0 0 0.2 0.2 {}
+T {matches MTAILH} 940 -1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -1200 0 0 {name=MRIGHT
 W=8
 L=2
@@ -1022,3 +1003,79 @@ C {lab_pin.sym} 1780 700 0 0 {name=l930 lab=VSS}
 C {lab_pin.sym} 1820 730 0 0 {name=l931 lab=DA_U}
 C {lab_pin.sym} 1820 700 0 0 {name=l932 lab=VSS}
 T {held off: a finger of the pair strip between the H and V drains} 1740 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MDUMPRIGHT
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 970 0 0 {name=l933 lab=VDD}
+C {lab_pin.sym} 180 1000 0 0 {name=l934 lab=AXIS_T}
+C {lab_pin.sym} 220 1030 0 0 {name=l935 lab=DA_R}
+C {lab_pin.sym} 220 1000 0 0 {name=l936 lab=VSS}
+T {dump switch: the idle pair's current goes to VDD, so the pair keeps its operating point and its inputs take no charge at an axis edge} 140 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MDUMPLEFT
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 970 0 0 {name=l937 lab=VDD}
+C {lab_pin.sym} 580 1000 0 0 {name=l938 lab=AXIS_T}
+C {lab_pin.sym} 620 1030 0 0 {name=l939 lab=DB_L}
+C {lab_pin.sym} 620 1000 0 0 {name=l940 lab=VSS}
+T {matches MDUMPRIGHT} 540 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MDUMPUP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 970 0 0 {name=l941 lab=VDD}
+C {lab_pin.sym} 980 1000 0 0 {name=l942 lab=AXIS_B}
+C {lab_pin.sym} 1020 1030 0 0 {name=l943 lab=DA_U}
+C {lab_pin.sym} 1020 1000 0 0 {name=l944 lab=VSS}
+T {matches MDUMPRIGHT} 940 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MDUMPDOWN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 970 0 0 {name=l945 lab=VDD}
+C {lab_pin.sym} 1380 1000 0 0 {name=l946 lab=AXIS_B}
+C {lab_pin.sym} 1420 1030 0 0 {name=l947 lab=DB_D}
+C {lab_pin.sym} 1420 1000 0 0 {name=l948 lab=VSS}
+T {matches MDUMPRIGHT} 1340 1045 0 0 0.2 0.2 {}

@@ -201,3 +201,18 @@ plain trapezoidal rule; under the damped rule the source current swings from
 step to step around each edge and its integral no longer adds up. The power
 bench sets ``xmu=0.5`` in its own deck, which the configuration's line before
 it gives way to, and reads 1.251 uA again (CI run of commit cfdc13b).
+
+The plain rule rang in the power bench under the switching loads
+----------------------------------------------------------------
+
+Once the array's loads switched with AXIS, the sign-off run of the own-tail
+circuit gave a supply current of 1.413 uA, where the same circuit with the old
+static loads gave 1.357 uA. The idle current was the same in both, 1.246 uA,
+and one frame's charge had grown from 48 to 104 pC. Nearly all of the extra
+charge fell within 0.9 us after the strobe, where i(vdd) jumped between about
+-110 and -30 uA on every time step: a node rang under the plain trapezoidal
+rule, because the loads had changed the step sizes there. With steps of at most
+50 ns the frame still carried 102 pC; with at most 20 ns, or with xmu at 0.49,
+it carried 42 or 41 pC (runs of the bench's own deck at typical, extracted core).
+The bench now steps by at most 20 ns, which costs it about 24 CPU seconds, and
+reads 1.350 uA.

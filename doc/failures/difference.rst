@@ -191,3 +191,45 @@ uniform frame read -0.84 mV against the block runs' -0.2 mV (model_agreement 0.7
 at ff). The gate lines now run over the top of the switches, 2 um from the PR
 lines: GRAD_V of a uniform frame read -0.16 mV, and after H at 10:1, 1:10 and 4:1
 it stayed within 0.22 mV of it (the same analysis deck on the extracted core).
+
+
+GRAD_V after a long idle
+------------------------
+
+Seen: in the array, a frame that starts after a long idle read GRAD_V far short
+of the model at 100 pA. The benches had loaded each receptor output with four
+static gates whose tails were on all the time, so no neighbour pair switched in
+at an axis edge, and every whole-cell frame followed another within 60 us. With
+the array's switching load in ``benches/loads.inc`` and the model bench's idle
+deck (five frames, each from the DC state with AXIS low), agreement_idle was
+6.03 at tt, 7.01 at ss and 2.26 at ff (``signoff sim`` of the model bench on
+commit 070e9cf, extracted core). At typical, V alone at 4:1 at 100 pA gave
+GRAD_V 117.3 mV where the model gives 186.3 mV, and at 2.5 nA it gave 245.5 mV
+against 197.5 mV. GRAD_H agreed within 0.3 mV.
+
+Cause: the tail was steered to one pair, and the drain switches opened the idle
+pair's drains, so the V pair's source and drains floated while AXIS was low.
+They leak from about 0.4 V towards their DC level near VSS within tens of
+milliseconds at the hot corners and a few seconds at typical. At the axis edge
+the tail and the cascodes charge them again through the input devices, which
+start strongly inverted, and the channel charge lands on the gates. Every PR
+line carries two V inputs, so in an analysis run at typical (the idle deck's
+frame 1 alone, schematic core) PR_UP rose by up to 268 mV and PR_DOWN by up to
+248 mV within 0.1 us of the edge, and the dim line recovered more slowly than
+the bright one. PR_UP - PR_DOWN averaged 26.5 mV over the V integration where
+it stood at 48.4 mV before the frame. With the old static load only the cell's own pair
+kicked, and the same frame gave 41.6 mV.
+
+Fix: each pair has its own 100 nA tail (XMTAILH, XMTAILV), on all the time, and
+dump switches (XMDUMPRIGHT, XMDUMPLEFT on AXIS_T, XMDUMPUP, XMDUMPDOWN on AXIS_B,
+nfet_01v8 W 1 L 0.15) take the idle pair's drain current to VDD. The idle pair
+keeps its operating point, so an axis edge moves only its drains, by a few
+hundred millivolts through the overlap capacitance. In the same analysis run the
+lines moved by at most 5 mV at the edge and were within 0.3 mV of their level
+0.3 us later, and PR_UP - PR_DOWN averaged 48.3 mV over the V integration. GRAD_V of frames started from the DC
+state, 20 us after a frame and 1 ms after a frame stayed within 0.03 mV of each
+other at tt, ff, ss at 70 C and sf at 0 C (V at 4:1 at 100 pA and both axes at
+1.12:1 at 1 nA, schematic core). The steering pair is gone. The second tail
+costs 100 nA of supply current. A small keep-alive current on the idle source
+was considered and not run, since it would still change the pair's channel
+charge at each edge.
