@@ -23,9 +23,10 @@ VDD from 295 fF to 1.6 pF, which changes how PBIAS follows the supply, and
 commit 79483af removed the mirror's park switch from the difference circuit,
 which changes G and V_0. The tables under Results are from before these; the
 saliency and frame benches were run again afterwards (After the PBIAS capacitor
-and the park switch, below), after commit 96c3477 kept the tail on, and after
+and the park switch, below), after commit 96c3477 kept the tail on, after
 commit 3ca1281 gave the input devices drain switches (After the drain switches,
-below).
+below), and after commit b30ffc9 gave each pair its own tail (After the own
+tails, below).
 
 Results
 -------
@@ -826,6 +827,167 @@ that had enlarged every V gradient, and what is left is the comparator's own
 trip at that crossing, which the open comparator offset item
 (``signoff/pending``, comparator_offset) covers; the row is listed there too
 (crossed_decisions).
+
+
+After the own tails
+-------------------
+
+Commit b30ffc9 gave each input pair of the difference circuit its own tail and
+dump switches (``doc/failures/difference.rst``), and every receptor output in
+the benches now carries the array's switching load. ``make crossed-corners
+BENCHES="saliency frame" JOBS=8`` ran again on that commit, on the schematic
+netlists with the core's estimated wire loads (V_0 at GRAD in mV, the decision
+margin referred, in mV). It printed "cases: 64, failed or incomplete: 0".
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - saliency: wrong decisions
+     - decision margin
+     - G
+     - V_0, H
+     - V_0, V
+     - frame: wrong bits, 100 pA / 1 nA / 2.5 nA
+     - frame: V_0 at 1 nA
+   * - ff_1v62_0C
+     - 0
+     - 1.81
+     - 5.23
+     - -1.50
+     - -1.81
+     - 0 / 0 / 0
+     - -1.79
+   * - ff_1v62_70C
+     - 0
+     - 2.50
+     - 4.12
+     - -1.68
+     - -1.97
+     - 0 / 1 / 0
+     - -1.99
+   * - ff_1v98_0C
+     - 0
+     - 2.04
+     - 5.24
+     - -0.69
+     - -1.03
+     - 0 / 0 / 0
+     - -0.98
+   * - ff_1v98_70C_rchigh
+     - 0
+     - 2.40
+     - 3.67
+     - -0.80
+     - -1.06
+     - 0 / 0 / 0
+     - -1.03
+   * - fs_1v62_0C
+     - 0
+     - 2.14
+     - 5.26
+     - -1.29
+     - -1.59
+     - 0 / 0 / 0
+     - -1.62
+   * - fs_1v62_70C
+     - 0
+     - 2.14
+     - 4.19
+     - -0.61
+     - -0.82
+     - 0 / 0 / 0
+     - -0.95
+   * - fs_1v98_70C
+     - 0
+     - 1.90
+     - 4.17
+     - +0.77
+     - +0.51
+     - 0 / 0 / 1
+     - +0.49
+   * - sf_1v62_0C
+     - 0
+     - 1.81
+     - 5.22
+     - -1.16
+     - -1.50
+     - 0 / 0 / 0
+     - -1.48
+   * - sf_1v62_70C
+     - 0
+     - 1.80
+     - 4.11
+     - -1.92
+     - -2.23
+     - 0 / 0 / 0
+     - -2.24
+   * - sf_1v98_70C
+     - 0
+     - 2.03
+     - 4.12
+     - -1.00
+     - -1.34
+     - 0 / 0 / 1
+     - -1.32
+   * - ss_1v62_0C_rclow
+     - 0
+     - 1.84
+     - 5.94
+     - -0.89
+     - -1.30
+     - 0 / 0 / 0
+     - -1.31
+   * - ss_1v62_70C
+     - 0
+     - 1.86
+     - 4.15
+     - -1.59
+     - -1.92
+     - 0 / 0 / 0
+     - -1.91
+   * - ss_1v98_0C
+     - 0
+     - 1.92
+     - 5.28
+     - +0.12
+     - -0.26
+     - 0 / 0 / 0
+     - -0.23
+   * - ss_1v98_70C
+     - 0
+     - 2.07
+     - 4.16
+     - -0.85
+     - -1.22
+     - 0 / 0 / 0
+     - -1.15
+   * - tt_1v62_27C
+     - 0
+     - 1.83
+     - 4.77
+     - -1.48
+     - -1.79
+     - 0 / 0 / 0
+     - -1.79
+   * - tt_1v98_27C
+     - 0
+     - 2.02
+     - 4.79
+     - -0.69
+     - -1.04
+     - 0 / 0 / 0
+     - -1.00
+
+The saliency bench now decides every case right at all sixteen crossings,
+including ff, 1.62 V, 0 C, where it missed one frame on commit 3ca1281. Its
+smallest margin is 1.80 mV referred, at sf, 1.62 V, 70 C. The frame bench
+counts one error in each of three cases, at ff, 1.62 V, 70 C (1 nA), sf, 1.98 V,
+70 C and fs, 1.98 V, 70 C (2.5 nA), and in each of them every bit is right:
+one frame's decision fell outside the fine time steps over the strobe, which
+the post counts as an error. That is the same kind of count as on commit
+3ca1281 at ff, 1.62 V, 0 C and fs, 1.98 V, 70 C, and the row crossed_decisions
+in ``signoff/pending`` stays open for it.
 
 What failed on the way
 ----------------------

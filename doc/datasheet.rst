@@ -11,7 +11,7 @@ frame need not leave the die. A frame sequencer in the array periphery drives
 the control lines of every pixel from a 1 MHz clock.
 
 Unless a line says otherwise, the figures come from the clean-clone CI run of
-commit 3ca1281, in which ``signoff run`` ended SIGNOFF PASS on
+commit b30ffc9, in which ``signoff run`` ended SIGNOFF PASS on
 ``signoff/bobgrad.toml`` and on ``signoff/core.toml``. In every bench that
 holds them, the difference circuit and both sample-and-holds are their netlist
 extracted from the layout, and the photoreceptor, bias, drivers and saliency
@@ -259,25 +259,25 @@ schematic leaves around it, as described above.
      - extracted, saliency bench
    * - held shift under a 20 mV, 1 MHz supply sine, referred
      - 1 mV
-     - 0.393 mV
-     - 0.230 mV
-     - 0.304 mV
+     - 0.397 mV
+     - 0.235 mV
+     - 0.322 mV
      - extracted, ripple bench
    * - the same with 100 mV (stretch)
      - 1 mV
-     - 0.725 mV
-     - 0.578 mV
-     - 0.674 mV
+     - 0.724 mV
+     - 0.590 mV
+     - 0.682 mV
      - extracted, ripple bench
    * - gradient offset sigma before trim, H / V
      - 4 mV
-     - 3.41 / 2.83 mV
+     - 2.94 / 3.78 mV
      -
      -
      - extracted, offset bench, 30 seeds
    * - gradient offset sigma after trim, H / V (stretch)
      - 1 mV
-     - 0.37 / 0.40 mV
+     - 0.34 / 0.41 mV
      -
      -
      - extracted, trim bench, 30 seeds
@@ -291,11 +291,11 @@ schematic leaves around it, as described above.
      - 2 mV
      - 0.52 mV
      - 0.36 mV
-     - 0.67 mV
+     - 0.66 mV
      - extracted, hold bench
    * - supply current with IREF, 1 nA, 1 kHz frames
      - 2.2 uA
-     - 1.251 uA
+     - 1.350 uA
      -
      -
      - extracted, power bench
@@ -313,9 +313,15 @@ schematic leaves around it, as described above.
      - extracted, hold_loop bench
    * - model agreement on GRAD - VMID
      - 1
-     - 0.28
+     - 0.30
      - 0.26
-     - 0.50
+     - 0.49
+     - model against extracted, model bench
+   * - the same over frames after a long idle, in the array's switching load
+     - 1 (own row)
+     - 0.45
+     - 0.46
+     - 0.88
      - model against extracted, model bench
    * - sequencer bench and reset test failures
      - 0
@@ -331,15 +337,15 @@ schematic leaves around it, as described above.
      - OpenROAD flow on sky130hd (``doc/flow.rst``)
 
 The offset rows are one draw of 30 samples; over 90, with two more draws by
-``signoff sim --seed``, the sigma before trim is 3.17 / 3.33 mV (H / V), and one
-draw reached 3.86 mV on V (``doc/error_budget.rst``).
+``signoff sim --seed``, the sigma before trim is 3.10 / 3.74 mV (H / V), and one
+draw reached 3.98 mV on V, 0.02 mV under the limit (``doc/error_budget.rst``).
 
 Other figures: the zero-gradient offset V_0 at GRAD is -0.94 / -0.62 /
 -0.26 mV (tt / ss / ff, frame bench, extracted), the hold pedestal at GRAD at
-70 C, read at the highest held level (1.51, 1.45 and 1.57 V), is 2.07 / 2.12 /
-4.63 mV (hold bench, extracted), the decisions 3 mV either side of the
-threshold keep at least 2.03 / 2.03 / 2.27 mV referred (saliency bench,
-extracted), and the comparators decide 109 / 163 / 82 ns after STROBE
+70 C, read at the highest held level (1.51, 1.45 and 1.57 V), is 2.10 / 1.80 /
+4.77 mV (hold bench, extracted), the decisions 3 mV either side of the
+threshold keep at least 1.96 / 1.98 / 2.13 mV referred (saliency bench,
+extracted), and the comparators decide 108 / 163 / 82 ns after STROBE
 (saliency bench, extracted). The noise of the decision is 0.50 to 0.74 mV
 sigma referred at 1 nA and 0.92 mV at ff and 100 pA (``doc/noise.rst``, an
 estimate from ``.noise`` on the schematic at commit c9bf5f5, not run again
@@ -361,8 +367,8 @@ points of the whole cell and of the difference circuit with its holds
 
 The held shift under a 1 MHz supply sine against its phase at the start of
 the frame, from the model over 36 phases (``make model-records``). With 20 mV
-the model reads about half of the ripple bench's figure at tt and 22 and 28 %
-below it at ss and ff, and with 100 mV it reads 34 to 65 % above the bench. The
+the model reads about half of the ripple bench's figure at tt and 25 and 31 %
+below it at ss and ff, and with 100 mV it reads 33 to 62 % above the bench. The
 model's transfer is linear and takes all of its supply feedthrough from the
 hold (``doc/model.rst``):
 
@@ -384,6 +390,5 @@ Known limits
 - The core is 57.2 um high, above the 50 um that the pixel pitch gives it in
   the plan.
 - Crossed corners were run on the schematic only, and mismatch at typical
-  only. At ff, 1.62 V, 0 C one saliency decision 3 mV from the threshold came
-  out wrong, and there and at fs, 1.98 V, 70 C one frame-bench decision each
-  fell outside its fine time steps (``doc/crossed_corners.rst``).
+  only. At three crossings one frame-bench decision each fell outside its fine
+  time steps, with every bit right (``doc/crossed_corners.rst``).

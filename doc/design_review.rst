@@ -347,9 +347,8 @@ circuits (D2 to D7) and on the drawn pixel (D14 to D18) are listed in
      - A drain switch on each input device, on its pair's AXIS phase.
      - model_agreement, whole-cell frames 13 to 15.
    * - S3
-     - After a long idle the idle V pair's floating nodes kicked every PR line at
-       the axis edge, and GRAD_V fell 37 % short at 100 pA.
+     - After a long idle the floating nodes of the idle V pair kicked the PR
+       lines at the axis edge, and GRAD_V fell 37 % short.
      - serious
-     - Each pair has its own tail, and dump switches take the idle pair's current
-       to VDD.
-     - model_agreement_idle, in the array's switching load.
+     - Each pair has its own tail, and the idle pair dumps its current to VDD.
+     - model_agreement_idle

@@ -36,21 +36,21 @@ Sources of the figures
    * - Mismatch split by device, all corners
      - ``make offset-split`` on the working tree of commit 6e000c0 (below)
      - schematic leaves with the core's estimated wire loads
-   * - Gradient offset sigma before trim, 3.41 (H) and 2.83 (V) mV
-     - offset bench, 30 seeds at tt, CI run of commit 3ca1281 ("bobgrad", Results);
+   * - Gradient offset sigma before trim, 2.94 (H) and 3.78 (V) mV
+     - offset bench, 30 seeds at tt, CI run of commit b30ffc9 ("bobgrad", Results);
        two more draws of 30 by ``signoff sim --seed``
      - extracted core, schematic photoreceptors, bias and drivers
    * - Comparator offset sigma, 1.04 to 1.31 mV at G = 4.662
      - ``make comparator-offset``, 30 seeds at tt ("Comparator offset", Results), not run again
      - schematic, before the park switch was removed
    * - G, V_0, hold pedestal, window edges, PR difference and held gradient at 4:1
-     - model bench, CI run of commit 3ca1281, each corner
+     - model bench, CI run of commit b30ffc9, each corner
      - extracted core, schematic photoreceptors, bias, drivers and saliency
    * - Hold pedestal at 70 C at the highest held level, for comparison
-     - hold bench, CI run of commit 3ca1281 ("bobgrad", Results)
+     - hold bench, CI run of commit b30ffc9 ("bobgrad", Results)
      - extracted core
    * - Held shift under 20 mV ripple, referred
-     - ripple bench, CI run of commit 3ca1281 ("bobgrad", Results)
+     - ripple bench, CI run of commit b30ffc9 ("bobgrad", Results)
      - extracted core
    * - Noise, photoreceptors at 100 pA
      - ``make noise`` on commit c9bf5f5 ("Noise estimate", Results), not run again
@@ -268,8 +268,8 @@ the PR difference:
      - 3.002
      - 2.997
      - 3.061
-   * - Held gradient, offset bench (30 seeds, extracted core, commit 3ca1281)
-     - 3.41 (H), 2.83 (V); 3.17 (H), 3.33 (V) over 90
+   * - Held gradient, offset bench (30 seeds, extracted core, commit b30ffc9)
+     - 2.94 (H), 3.78 (V); 3.10 (H), 3.74 (V) over 90
      - not run
      - not run
    * - Upper H comparator edge, estimate
@@ -281,8 +281,8 @@ the PR difference:
      - not run
      - not run
 
-The estimate of the held gradient lies within 10 % of both measured axes over
-90 samples, inside the spread of a 30-seed sigma (about 13 %). Three findings stand out.
+The estimate of the held gradient lies within 4 % of the H axis and 20 % under
+the V axis over 90 samples; the spread of a 30-seed sigma is about 13 %. Three findings stand out.
 The receptor amplifier and feedback devices, not the PMOS load, set the
 receptor's share, because the long load reaches PR with a slope of only 0.1 to
 0.2. The lvt mirror contributes as much as the pair, because its 16 um2 of
@@ -299,17 +299,19 @@ Budget
 ------
 
 The split sets the shares, and the measured totals set the size. The three
-mismatch rows are the split's figures times 3.41 / 3.002 = 1.136, so that
-together they give the 3.41 mV of the worse axis in the offset bench of the
-clean-clone CI run of commit 3ca1281. Two further draws of 30 samples of the
+mismatch rows are the split's figures times 3.78 / 3.002 = 1.259, so that
+together they give the 3.78 mV of the worse axis in the offset bench of the
+clean-clone CI run of commit b30ffc9. Two further draws of 30 samples of the
 same bench on that commit (``signoff sim signoff/bobgrad.toml offset --corner
-tt_1v80_27C --seed 1`` and ``--seed 2``) gave 2.90 / 3.23 and 3.18 / 3.86 mV
-(H / V), so over the 90 samples the sigma is 3.17 mV on H and 3.33 mV on V. The
-same two draws on commit a55457d, before the difference circuit's drain
-switches, gave 3.12 / 3.69 and 3.42 / 3.23 mV, 3.15 and 3.25 mV over its 90
-samples with the CI draw (2.90 / 2.77 mV), so the switches did not change the
-offset; adding devices reorders the mismatch draws, and each set of 30 is a new
-sample. No mismatch run exists at ss and ff, so the same factor is used there.
+tt_1v80_27C --seed 1`` and ``--seed 2``) gave 2.77 / 3.44 and 3.54 / 3.98 mV
+(H / V), so over the 90 samples the sigma is 3.10 mV on H and 3.74 mV on V, and
+one draw came within 0.02 mV of the 4 mV limit. The same draws on commit
+3ca1281, before each pair had its own tail, gave 3.17 and 3.33 mV over its 90
+samples, and on commit a55457d, before the drain switches, 3.15 and 3.25 mV.
+Adding devices reorders the mismatch draws, so each set of 30 is a new sample,
+and the standard error of a sigma over 90 samples is about 7.5 %. The rise on V
+is about 1.1 standard errors of the difference. The split has not been run on
+the new circuit. No mismatch run exists at ss and ff, so the same factor is used there.
 The comparator row is the worst edge of the comparator-offset run, 1.31 mV at
 G = 4.662, that is 6.11 mV at GRAD, referred again through the model bench's
 G of 4.376. At ss and ff it is scaled by the split's ratio of that corner to
@@ -320,8 +322,8 @@ axes from the model bench. The window edges are the largest of the four trip
 offsets with nominal devices.
 
 The pedestal row takes the model bench alone. The hold bench now reads its
-pedestal at the highest held level, 1.45 to 1.57 V, where it grows to 2.01,
-2.03 and 4.62 mV at GRAD, while the model bench fits P over held gradients
+pedestal at the highest held level, 1.45 to 1.57 V, where it grows to 2.10,
+1.80 and 4.77 mV at GRAD, while the model bench fits P over held gradients
 within about 0.23 V of VMID, the range of the threshold and the 4:1 signals.
 
 All figures are in mV referred to the PR difference. Random rows give sigma.
@@ -335,17 +337,17 @@ All figures are in mV referred to the PR difference. Random rows give sigma.
      - ss, 1.62 V, 0 C
      - ff, 1.98 V, 70 C
    * - Photoreceptor mismatch, two receptors
-     - 2.27
-     - 2.23
-     - 2.30
+     - 2.51
+     - 2.48
+     - 2.55
    * - Difference offset
-     - 2.08
-     - 2.07
-     - 2.12
+     - 2.30
+     - 2.30
+     - 2.34
    * - Sample-and-hold offset
-     - 1.47
-     - 1.52
-     - 1.52
+     - 1.64
+     - 1.68
+     - 1.68
    * - Comparator offset
      - 1.40
      - 1.48
@@ -355,37 +357,37 @@ All figures are in mV referred to the PR difference. Random rows give sigma.
      - 0.65
      - 0.92
    * - Random, root sum of squares
-     - 3.76
-     - 3.77
-     - 3.94
+     - 4.10
+     - 4.11
+     - 4.28
    * - Random, 3 sigma
-     - 11.29
-     - 11.31
-     - 11.82
-   * - V_0 of the integrator (0.54, 0.47, 1.92 mV at INT)
-     - 0.12
+     - 12.30
+     - 12.32
+     - 12.83
+   * - V_0 of the integrator (0.49, 0.48, 1.87 mV at INT)
      - 0.11
-     - 0.45
-   * - Hold pedestal (1.50, 0.13, 2.09 mV at GRAD)
+     - 0.11
+     - 0.44
+   * - Hold pedestal (1.49, 0.15, 2.08 mV at GRAD)
      - 0.34
      - 0.03
      - 0.49
-   * - Window edges, nominal devices (1.19, 1.44, 0.81 mV at GRAD)
-     - 0.27
+   * - Window edges, nominal devices (1.06, 1.44, 0.81 mV at GRAD)
+     - 0.24
      - 0.33
      - 0.19
    * - Supply ripple, 20 mV at 1 MHz
-     - 0.39
-     - 0.23
-     - 0.30
+     - 0.40
+     - 0.24
+     - 0.32
    * - Systematic, sum
-     - 1.13
-     - 0.70
-     - 1.44
+     - 1.09
+     - 0.71
+     - 1.45
    * - Total, 3 sigma plus systematic
-     - 12.42
-     - 12.01
-     - 13.26
+     - 13.39
+     - 13.03
+     - 14.28
    * - Smallest PR difference at 4:1 (200 pA, 1 nA, 5 nA)
      - 47.61
      - 43.16
@@ -395,39 +397,39 @@ All figures are in mV referred to the PR difference. Random rows give sigma.
      - 23.16
      - 32.61
    * - Set side, margin from the held 4:1 gradient through G
-     - 22.62
-     - 18.73
-     - 26.85
+     - 22.60
+     - 18.74
+     - 27.25
    * - Clear side, margin
      - 20.00
      - 20.00
      - 20.00
    * - Left on the set side (held gradient)
-     - 10.20
-     - 6.72
-     - 13.59
+     - 9.21
+     - 5.71
+     - 12.97
    * - Left on the clear side
-     - 7.58
-     - 7.99
-     - 6.74
+     - 6.61
+     - 6.97
+     - 5.72
 
 The held gradient follows a tanh, so a 4:1 pattern gives less at GRAD than G
 times its PR difference. We therefore also read the set side from the held 4:1
-gradient of the weaker axis divided by G (186.5, 168.3 and 198.3 mV at GRAD in
+gradient of the weaker axis divided by G (186.4, 168.3 and 200.0 mV at GRAD in
 the model bench's whole-cell run), which is the tighter of the two and is the
 one the table leaves over. Errors that enter at the photoreceptors see only
 0.69 to 0.77 of G at 4:1 (the slope of the tanh law with the model bench's
 kappa), so this reading is conservative for them. The clear side is the
 tightest at tt and ff, and the set side at ss, where the 4:1 signal is
-smallest. Every corner keeps at least 6.7 mV, about a third of the threshold.
-With the hold bench's pedestal at the highest held level in place of the model
-bench's, the clear side at ff would keep 6.1 mV.
+smallest. Every corner keeps at least 5.7 mV, more than a quarter of the
+threshold. With the hold bench's pedestal at the highest held level in place of
+the model bench's, the clear side at ff would keep 5.1 mV.
 
 Against the planned budget in section "Decision error budget" of "bobgrad
-architecture" (9.3 mV random plus 3 mV) the random part is 2.0 to 2.5 mV
+architecture" (9.3 mV random plus 3 mV) the random part is 3.0 to 3.5 mV
 larger, from the sample-and-hold offset that it leaves out, from noise and
 from the comparator, and from the measured mismatch, which the split's shares
-now scale to 3.41 mV. The comparator's sigma of 1.40 to 1.61 mV is above the
+now scale to 3.78 mV. The comparator's sigma of 1.40 to 1.61 mV is above the
 1 mV that the planned budget allots to it, and the row comparator_offset stays
 open in ``signoff/pending``.
 
@@ -435,10 +437,11 @@ Not covered
 -----------
 
 - Crossed corners. At the sixteen crossings of the saliency bench V_0 stays
-  within -2.23 to +0.69 mV at GRAD (0.54 mV referred), but at ff, 1.62 V, 0 C a
-  comparator trips more than 2.2 mV referred beyond its nominal edge and one
-  decision 3 mV from the threshold came out wrong (``doc/crossed_corners.rst``,
-  commit 3ca1281, schematic); the budget was not worked out at the crossings.
+  within -2.23 to +0.77 mV at GRAD (0.54 mV referred) and every decision 3 mV
+  from the threshold comes out right with at least 1.80 mV referred
+  (``doc/crossed_corners.rst``, commit b30ffc9, schematic). On commit 3ca1281 a
+  comparator at ff, 1.62 V, 0 C tripped more than 2.2 mV referred beyond its
+  nominal edge. The budget was not worked out at the crossings.
 - Mismatch away from tt. The offset bench and the comparator-offset run are at
   tt only, and ss and ff use the tt scale factor on their own split.
 - The trim. The budget is before trim. The split reads the trim devices at

@@ -109,7 +109,7 @@ therefore kicks the line as it would in the array.
 The decks run two at a time, each ngspice on one thread. The receptor deck
 gives the PR level of the difference deck, and the difference deck gives the
 gain that sets the threshold of the edge deck, so these three run one after
-another while the whole-cell deck and the ripple deck run beside them. Every
+another while the whole-cell, idle and ripple decks run beside them. Every
 failure check of a deck stops the bench: an ngspice error or failed measure, a
 log cut short of the records that the deck announces, an edge run whose FIRE
 came outside its fine steps or that left a comparator undecided, a frame
@@ -205,8 +205,8 @@ fine steps.
 Figures at the three corners
 ----------------------------
 
-From ``make model-records`` on the commit that gave each pair its own tail
-(extracted core, schematic leaves), the runs that wrote
+From ``make model-records`` on commit b30ffc9 (extracted core, schematic
+leaves), the runs that wrote
 ``model/parameters/tt_1v80_27C.txt`` and the curves below. Voltages at GRAD
 unless the name says otherwise.
 
@@ -339,24 +339,24 @@ without the sine and referred through G.
      - 0.19 mV
      - 0.18 mV
      - 0.22 mV
-   * - transistors, 20 mV peak (ripple row, CI run of 3ca1281)
-     - 0.393 mV
-     - 0.230 mV
-     - 0.304 mV
+   * - transistors, 20 mV peak (ripple row, CI run of b30ffc9)
+     - 0.397 mV
+     - 0.235 mV
+     - 0.322 mV
    * - model, 100 mV peak
-     - 0.97 mV
+     - 0.96 mV
      - 0.89 mV
      - 1.11 mV
-   * - transistors, 100 mV peak (stretch row, CI run of 3ca1281)
-     - 0.725 mV
-     - 0.578 mV
-     - 0.674 mV
+   * - transistors, 100 mV peak (stretch row, CI run of b30ffc9)
+     - 0.724 mV
+     - 0.590 mV
+     - 0.682 mV
 
-The model's figures are from the ``make model-records`` run on commit 3ca1281.
+The model's figures are from the ``make model-records`` run on commit b30ffc9.
 
 The model's transfer is linear and takes all of its supply feedthrough from
-the hold. With 100 mV it reads 34 to 65 % above the transistors. With 20 mV it
-reads about half the transistors' figure at tt and 22 and 28 % below it at ss
+the hold. With 100 mV it reads 33 to 62 % above the transistors. With 20 mV it
+reads about half the transistors' figure at tt and 25 and 31 % below it at ss
 and ff,
 because the ripple bench now catches the start of the comparators' tracking at
 every phase, where at tt the kick on GRAD takes one sign or the other with the
@@ -386,22 +386,23 @@ corner:
      - agreement without the slip
      - agreement with the slip
    * - tt_1v80_27C
-     - 0.28
-     - 10.6
+     - 0.30
+     - 10.5
    * - ss_1v62_0C
      - 0.26
-     - 8.15
+     - 8.12
    * - ff_1v98_70C
-     - 0.50
-     - 17.4
+     - 0.49
+     - 17.1
 
-Both columns come from the clean-clone CI run of commit 3ca1281: the sign-off
+Both columns come from the clean-clone CI run of commit b30ffc9: the sign-off
 rows, and the fault check's run of model_agreement on a copy of the project
-with the patch applied and the layout rebuilt. That fault run took 168 s on two
-cores for the three corners. The worst points are the zero-gradient frames at
-1 nA and 5 nA, which follow a frame at 4:1 and read up to 17.8 mV from the model
-(H at ff), the frames at 2:1, where the cell runs above the bent law by up to
-20 %, and H at 10:1 in frames 13 to 15, where it runs up to 18 % below it.
+with the patch applied and the layout rebuilt. In the fault run of commit
+3ca1281 (168 s on two cores for the three corners) the worst points were the
+zero-gradient frames at 1 nA and 5 nA, which followed a frame at 4:1 and read up
+to 17.8 mV from the model (H at ff), the frames at 2:1, where the cell ran above
+the bent law by up to 20 %, and H at 10:1 in frames 13 to 15, where it ran up to
+18 % below it.
 
 It replaces a slip in the bias leaf, one stack of the reference diode's three,
 which triples every current copied from NBIAS. That slip failed at ss alone

@@ -188,8 +188,8 @@ signoff/bobgrad.toml sequencer --corner tt_1v80_27C`` (the corner only names
 the run, since the benches do not depend on it), with provisional figures in
 ``model/parameters/tt_1v80_27C.txt``. That file now holds the model's figures
 at typical that ``make model-records`` writes from the model bench on the
-extracted core (commit 3ca1281). With them G is 4.38, so VTH, VMID plus 20 mV
-times G, is 1.1875 V, and ``tclsh scripts/sequencer.tcl`` on that commit gave
+extracted core (commit b30ffc9). With them G is 4.38, so VTH, VMID plus 20 mV
+times G, is 1.1875 V, and the sequencer bench of that commit's sign-off run gave
 the same checks and no failure. The SAL checks come from the real-number model, not from transistors.
 
 .. list-table::

@@ -39,10 +39,10 @@ starts with every hold node at VSS and is not valid; the array discards it.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 3ca1281:
+The figures below come from the clean-clone CI run of commit b30ffc9:
 `signoff run signoff/core.toml` and `signoff run signoff/bobgrad.toml` both
 ended SIGNOFF PASS, every row met and every planted fault caught, and make test
-took 843 s on 8 cores and 85.0 CPU minutes. In every bench that holds the core, the core is its netlist extracted from the
+took 680 s on 8 cores and 69.0 CPU minutes. In every bench that holds the core, the core is its netlist extracted from the
 Magic layout (capacitance only); the photoreceptor, bias, drivers and saliency
 leaves are their schematic netlists. `signoff` prints "met on the schematic"
 for these rows because some leaves are still schematics. The mismatch rows use
@@ -52,31 +52,32 @@ for these rows because some leaves are still schematics. The mismatch rows use
 |---|---|---|---|---|
 | wrong salient bits, 100 pA / 1 nA / 2.5 nA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | wrong decisions 3 mV either side of the threshold (project row) | 0 | 0 | 0 | 0 |
-| held shift under 20 mV ripple, referred | 1 mV | 0.393 mV | 0.230 mV | 0.304 mV |
-| held shift under 100 mV ripple (stretch) | 1 mV | 0.725 mV | 0.578 mV | 0.674 mV |
-| gradient offset sigma before trim, H / V | 4 mV | 3.41 / 2.83 mV | | |
-| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.37 / 0.40 mV | | |
+| held shift under 20 mV ripple, referred | 1 mV | 0.397 mV | 0.235 mV | 0.322 mV |
+| held shift under 100 mV ripple (stretch) | 1 mV | 0.724 mV | 0.590 mV | 0.682 mV |
+| gradient offset sigma before trim, H / V | 4 mV | 2.94 / 3.78 mV | | |
+| gradient offset sigma after trim, H / V (stretch) | 1 mV | 0.34 / 0.41 mV | | |
 | settling after a fall to 100 pA | 500 us | 22.4 us | 23.1 us | 21.2 us |
-| droop over 1 ms at 70 C, held from 0.7 to 1.6 V | 2 mV | 0.52 mV | 0.36 mV | 0.67 mV |
-| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.251 uA | | |
+| droop over 1 ms at 70 C, held from 0.7 to 1.6 V | 2 mV | 0.52 mV | 0.36 mV | 0.66 mV |
+| cell supply current with its reference, 1 nA, 1 kHz frames | 2.2 uA | 1.350 uA | | |
 | photoreceptor phase margin, 100 pA / 10 nA | 45 deg | 89.6 / 60.9 deg | 89.8 / 62.1 deg | 89.2 / 60.0 deg |
 | sample-and-hold phase margin | 45 deg | 73.5 deg | 75.4 deg | 71.6 deg |
-| model agreement on GRAD - VMID (model bench) | 1 | 0.28 | 0.26 | 0.50 |
+| model agreement on GRAD - VMID (model bench) | 1 | 0.30 | 0.26 | 0.49 |
+| the same after a long idle, in the array's switching load (project row) | 1 | 0.45 | 0.46 | 0.88 |
 | sequencer bench and reset test failures | 0 | 0 | | |
 | flow violations; worst setup / hold slack at slow and fast, 5 % derate | 0; 0 ns | 0; 9.27 / 0.113 ns | | |
 
 The offset rows are one draw of 30 samples; over 90, with two more draws by
-`signoff sim --seed`, the sigma before trim is 3.17 / 3.33 mV (H / V), and one
-draw reached 3.86 mV on V (`doc/error_budget.rst`).
+`signoff sim --seed`, the sigma before trim is 3.10 / 3.74 mV (H / V), and one
+draw reached 3.98 mV on V, 0.02 mV under the limit (`doc/error_budget.rst`).
 
 The planted faults of the same run: the photoreceptor amplifier ten times too
 wide (receptor phase margin 30.6 degrees at ff and 10 nA), the integration one
 cycle short in the sequencer (96 failed checks), and one side of C_int typed a
-tenth of its size in the core's layout script (model agreement 8.1 to 17.4,
+tenth of its size in the core's layout script (model agreement 8.1 to 17.1,
 every corner). The drawn core alone (`signoff/core.toml`): no DRC violation in
 Magic's full rules or the kit's KLayout deck (antenna and density rules not
-run), LVS match of 89 devices and 34 ports, 2667 um2 (46.6 by 57.2 um),
-632.2 fF of extracted wiring, droop 0.52 / 0.36 / 0.67 mV (tt / ss / ff,
+run), LVS match of 92 devices and 34 ports, 2667 um2 (46.6 by 57.2 um),
+640.4 fF of extracted wiring, droop 0.52 / 0.36 / 0.66 mV (tt / ss / ff,
 limit 2 mV), and the planted layout fault caught by LVS.
 
 Other figures of the same run (extracted core):
@@ -86,26 +87,26 @@ Other figures of the same run (extracted core):
 | gain G at 1 nA, from a 1.12:1 step (frame bench) | 4.39 | 4.32 | 4.23 |
 | GRAD at 4:1, bright right / bright left, 1 nA | 1.296 / 0.903 V | 1.277 / 0.923 V | 1.325 / 0.885 V |
 | zero-gradient offset V_0 at GRAD, 1 nA (referred) | -0.94 mV (-0.21) | -0.62 mV (-0.14) | -0.26 mV (-0.06) |
-| smallest margin of the decisions 3 mV from the threshold, referred | 2.03 mV | 2.03 mV | 2.27 mV |
+| smallest margin of the decisions 3 mV from the threshold, referred | 1.96 mV | 1.98 mV | 2.13 mV |
 | PD at 1 nA | 0.45 V | 0.49 V | 0.39 V |
-| hold pedestal at GRAD at the highest level (hold bench, 70 C) | 2.07 mV | 2.12 mV | 4.63 mV |
-| VDD to GRAD at 1 MHz, sampling / holding | -30.4 / -37.3 dB | -31.4 / -37.7 dB | -29.5 / -36.7 dB |
-| comparator delay from STROBE to SAL, saliency bench | 109 ns | 163 ns | 82 ns |
+| hold pedestal at GRAD at the highest level (hold bench, 70 C) | 2.10 mV | 1.80 mV | 4.77 mV |
+| VDD to GRAD at 1 MHz, sampling / holding | -30.5 / -37.4 dB | -31.4 / -37.7 dB | -29.5 / -36.7 dB |
+| comparator delay from STROBE to SAL, saliency bench | 108 ns | 163 ns | 82 ns |
 
 The model (`doc/model.rst`) takes its figures from block runs on the extracted
 core at each corner and is held to the whole cell with its photoreceptors at
-200 pA, 1 nA and 5 nA; the datasheet (`doc/datasheet.rst`) gathers the cell's
+200 pA, 1 nA and 5 nA and to frames after a long idle; the datasheet (`doc/datasheet.rst`) gathers the cell's
 pins, timing, results and curves, and the decision error budget
-(`doc/error_budget.rst`) leaves at least 6.7 mV of the 20 mV threshold at every
-locked corner (6.1 mV with the pedestal taken at the top of the hold bench's
+(`doc/error_budget.rst`) leaves at least 5.7 mV of the 20 mV threshold at every
+locked corner (5.1 mV with the pedestal taken at the top of the hold bench's
 range). The sequencer bench (`doc/sequencer.rst`) and the flow
 (`doc/flow.rst`) have their own records.
 
 Longer runs outside CI are recorded in `doc/`: each block's shortest bench at
-sixteen crossings of the ranges (`doc/crossed_corners.rst`; after the drain
-switches the saliency and frame benches at all sixteen: one wrong saliency
-decision at ff, 1.62 V, 0 C, and there and at fs, 1.98 V, 70 C one frame-bench
-decision each outside its fine steps, listed in `signoff/pending` as
+sixteen crossings of the ranges (`doc/crossed_corners.rst`; after the own
+tails the saliency and frame benches at all sixteen: every saliency decision
+right, and at three crossings one frame-bench decision each outside its fine
+steps with every bit right, listed in `signoff/pending` as
 crossed_decisions), the frame bench
 over 30 mismatch seeds (`doc/sweeps.rst`, no wrong bit), the comparator offset
 over 30 seeds (`doc/comparator_offset.rst`, 1.04 to 1.31 mV referred, above
@@ -114,7 +115,8 @@ the 1 mV that the planned budget gives it), the noise estimate from `.noise`
 100 pA), and the offset split by device (`doc/error_budget.rst`). The frame
 mismatch and comparator offset sweeps ran before the park switch and the tail
 gate switch left the difference circuit, before the bias leaf's PBIAS
-capacitor grew and before the drain switches, and were not run again.
+capacitor grew and before the drain switches and the own tails, and were not
+run again.
 Items not built or not met are listed in `signoff/pending`, which CI prints.
 
 ## Tools
