@@ -42,6 +42,5 @@ xload_right pr_right axis_b_nb axis_t_nb vmid vdd_nb 0 neighbour_load
 xload_up pr_up axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
 xload_down pr_down axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
 
-* the other cells' AXIS phases, as their own drivers give them
-baxis_t_nb axis_t_nb 0 v=v(axis)
-baxis_b_nb axis_b_nb 0 v=v(vdd_nb)-v(axis)
+* the other cells' AXIS phases
+xaxis_nb axis axis_t_nb axis_b_nb vdd_nb neighbour_axis

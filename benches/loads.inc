@@ -16,6 +16,12 @@ xcascode_line VDD VMID cascode_line VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf
 xcascode_other VDD VMID cascode_other VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends pair_load
 
+* the other cells' AXIS phases, as their own drivers give them
+.subckt neighbour_axis AXIS AXIS_T AXIS_B VDD
+baxis_t AXIS_T 0 v=v(AXIS)
+baxis_b AXIS_B 0 v=v(VDD)-v(AXIS)
+.ends neighbour_axis
+
 * The other input of every neighbour pair on a line is a slow copy of that line.
 * It stands at the line's level, as a receptor next to it would in a smooth
 * scene, and it does not follow the line within a frame (100 us).

@@ -49,25 +49,6 @@ xtrain_bright axis_2 integrate_2 reset_2 sample_h_2 sample_v_2 axis_3 integrate_
 xtrain_one_axis axis_3 integrate_3 reset_3 sample_h_3 sample_v_3 axis_s integrate_s reset_s sample_h_s sample_v_s
 + model_train first={s13} period={td} count=3 level={vdd}
 vclear clear_s 0 pwl(0 0 5u {vdd} 20u {vdd} 20.002u 0)
-vstrobe strobe_s 0 0
-raxis axis_s axis 10k
-rintegrate integrate_s integrate 10k
-rreset reset_s reset 10k
-rsample_h sample_h_s sample_h 10k
-rsample_v sample_v_s sample_v 10k
-rstrobe strobe_s strobe 10k
-rclear clear_s clear 10k
-
-vtrim_h4 trim_h4 0 0
-vtrim_h3 trim_h3 0 0
-vtrim_h2 trim_h2 0 0
-vtrim_h1 trim_h1 0 0
-vtrim_h0 trim_h0 0 0
-vtrim_v4 trim_v4 0 0
-vtrim_v3 trim_v3 0 0
-vtrim_v2 trim_v2 0 0
-vtrim_v1 trim_v1 0 0
-vtrim_v0 trim_v0 0 0
 
 * photocurrents, each the level times a factor that steps at c_k = s_(k-1) + 16 us
 * A pwl in a B source goes on along its last segment, so each ends with a flat one.

@@ -24,25 +24,6 @@ rvth vth_source vth 1k
 xtrain 0 0 0 0 0 axis_s integrate_s reset_s sample_h_s sample_v_s model_train
 + first={first} period=1 count=1 level={vdd}
 vclear clear_s 0 0
-vstrobe strobe_s 0 0
-raxis axis_s axis 10k
-rintegrate integrate_s integrate 10k
-rreset reset_s reset 10k
-rsample_h sample_h_s sample_h 10k
-rsample_v sample_v_s sample_v 10k
-rstrobe strobe_s strobe 10k
-rclear clear_s clear 10k
-
-vtrim_h4 trim_h4 0 0
-vtrim_h3 trim_h3 0 0
-vtrim_h2 trim_h2 0 0
-vtrim_h1 trim_h1 0 0
-vtrim_h0 trim_h0 0 0
-vtrim_v4 trim_v4 0 0
-vtrim_v3 trim_v3 0 0
-vtrim_v2 trim_v2 0 0
-vtrim_v1 trim_v1 0 0
-vtrim_v0 trim_v0 0 0
 
 * photocurrents, set for each frame below
 ipd pd 0 1n
@@ -53,30 +34,10 @@ idown pd_down 0 1n
 
 .control
 save v(grad_h) v(grad_v) v(vmid) v(pr_left) v(pr_right) v(pr_up) v(pr_down)
-let lefts = vector(5)
-let rights = vector(5)
-let ups = vector(5)
-let downs = vector(5)
-let lefts[0] = 100p
-let rights[0] = 400p
-let ups[0] = 100p
-let downs[0] = 400p
-let lefts[1] = 200p
-let rights[1] = 200p
-let ups[1] = 400p
-let downs[1] = 100p
-let lefts[2] = 5n
-let rights[2] = 5n
-let ups[2] = 2.5n
-let downs[2] = 10n
-let lefts[3] = 1n
-let rights[3] = 1.12n
-let ups[3] = 1.12n
-let downs[3] = 1n
-let lefts[4] = 10n
-let rights[4] = 1n
-let ups[4] = 1n
-let downs[4] = 1n
+compose lefts values 100p 200p 5n 1n 10n
+compose rights values 400p 200p 5n 1.12n 1n
+compose ups values 100p 400p 2.5n 1.12n 1n
+compose downs values 400p 100p 10n 1n 1n
 let before = first - 1u
 let read_at = first + 15.5u
 let stop = first + 16u

@@ -7,9 +7,9 @@
 * charge that the devices moved only under the plain trapezoidal rule. The
 * damping that the configuration gives every run (xmu 0.45) put about 70 pC
 * into one frame at typical that no device moved, so this bench takes xmu 0.5.
-* The plain rule in turn rang from step to step for 0.9 us after the strobe, once
-* the array's switching loads changed the steps, and put about 56 pC into the
-* frame; steps of at most 20 ns keep it out.
+* Under the array's switching loads the plain rule rings from step to step for
+* about 0.9 us after the strobe and adds about 56 pC to the frame, so the steps
+* are held to 20 ns.
 .option xmu=0.5
 
 .include $ROOT/benches/fixture_table.inc

@@ -124,9 +124,8 @@ xpd_down 0 pd_down sky130_fd_pr__photodiode area=100 perim=40
 ipd_down pd_down 0 {iph}
 xload_down pr_down axis_t_nb axis_b_nb vmid vdd_nb 0 neighbour_load
 
-* the other cells' AXIS phases, as their own drivers give them
-baxis_t_nb axis_t_nb 0 v=v(axis)
-baxis_b_nb axis_b_nb 0 v=v(vdd_nb)-v(axis)
+* the other cells' AXIS phases
+xaxis_nb axis axis_t_nb axis_b_nb vdd_nb neighbour_axis
 
 * each pattern as half its difference in series with each neighbour's output,
 * applied at its own shutter edge, after the strobe of the frame before

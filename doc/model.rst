@@ -290,7 +290,8 @@ GRAD - VMID at zero gradient, V after H at 4:1, 10:1 and 1:10 included, stays
 within 0.4 mV of the model at every corner. In the idle deck the worst point is
 GRAD_H at 1:1 and 200 pA at ff, 0.7 mV against the model's -0.2 mV (0.88 of its
 1 mV allowance), where the whole-cell deck's frames read 0.0 mV. In analysis runs
-of that frame on the extracted core, GRAD_H read 0.68 mV from the DC state,
+of that frame on commit b30ffc9 (extracted core, a copy of the idle deck that
+repeats it 20 us and 1 ms after the first), GRAD_H read 0.68 mV from the DC state,
 0.33 mV 20 us after a frame and 0.49 mV 1 ms after one, and GRAD_V moved by
 0.14 mV over the same idle times.
 

@@ -295,7 +295,7 @@ proc analyse_model_idle {log} {
 }
 
 # The chain receptor, difference, edges sets the time, so it goes first in each
-# free slot; the whole cell and the ripple run beside it.
+# free slot; the whole-cell, idle and ripple decks run beside it.
 set bench::waiting {
     {model_receptor {benches/loads.inc} {}}
     {model_cell {spice/bobgrad_cell.spice benches/loads.inc benches/array.inc benches/model_train.inc} {}}

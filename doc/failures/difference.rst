@@ -213,8 +213,8 @@ They leak from about 0.4 V towards their DC level near VSS within tens of
 milliseconds at the hot corners and a few seconds at typical. At the axis edge
 the tail and the cascodes charge them again through the input devices, which
 start strongly inverted, and the channel charge lands on the gates. Every PR
-line carries two V inputs, so in an analysis run at typical (the idle deck's
-frame 1 alone, schematic core) PR_UP rose by up to 268 mV and PR_DOWN by up to
+line carries two V inputs, so in an analysis run at typical on commit 070e9cf
+(the idle deck's frame 1 alone, schematic core) PR_UP rose by up to 268 mV and PR_DOWN by up to
 248 mV within 0.1 us of the edge, and the dim line recovered more slowly than
 the bright one. PR_UP - PR_DOWN averaged 26.5 mV over the V integration where
 it stood at 48.4 mV before the frame. With the old static load only the cell's own pair
@@ -224,12 +224,14 @@ Fix: each pair has its own 100 nA tail (XMTAILH, XMTAILV), on all the time, and
 dump switches (XMDUMPRIGHT, XMDUMPLEFT on AXIS_T, XMDUMPUP, XMDUMPDOWN on AXIS_B,
 nfet_01v8 W 1 L 0.15) take the idle pair's drain current to VDD. The idle pair
 keeps its operating point, so an axis edge moves only its drains, by a few
-hundred millivolts through the overlap capacitance. In the same analysis run the
-lines moved by at most 5 mV at the edge and were within 0.3 mV of their level
-0.3 us later, and PR_UP - PR_DOWN averaged 48.3 mV over the V integration. GRAD_V of frames started from the DC
-state, 20 us after a frame and 1 ms after a frame stayed within 0.03 mV of each
-other at tt, ff, ss at 70 C and sf at 0 C (V at 4:1 at 100 pA and both axes at
-1.12:1 at 1 nA, schematic core). The steering pair is gone. The second tail
+hundred millivolts through the overlap capacitance. In the same analysis run on
+commit b30ffc9 the lines moved by at most 5 mV at the edge and were within
+0.3 mV of their level 0.3 us later, and PR_UP - PR_DOWN averaged 48.3 mV over
+the V integration. GRAD_V of frames started from the DC state, 20 us after a
+frame and 1 ms after a frame stayed within 0.07 mV of each other (analysis runs
+on commit b30ffc9, schematic core: V alone at 4:1 at 100 pA at tt, ff, ss at
+70 C and sf at 0 C, both axes at 4:1 at 100 pA at ss at 70 C and sf at 0 C, and
+both axes at 1.12:1 at 1 nA at tt). The steering pair is gone. The second tail
 costs 100 nA of supply current. A small keep-alive current on the idle source
 was considered and not run, since it would still change the pair's channel
 charge at each edge.

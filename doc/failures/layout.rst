@@ -165,3 +165,17 @@ x = 19.5 um. There it crossed the metal 2 lines of SIGN_B_H and TRIM_H4 that run
 from the left spines to the H sign inverter, and LVS found MIRROR, TRIM_H4 and
 both sign nets as one. MIRROR now goes up to its metal 1 track over the cascodes
 and rises to the mirror 0.8 um to the right, clear of those lines.
+
+Dump gate line on local interconnect beside PR_RIGHT
+----------------------------------------------------
+
+The first drawing of the dump switches took AXIS_T to the H dump gates on local
+interconnect for 11.5 um along the switch row. Magic's extraction of that core
+gave it 0.081 fF to PR_RIGHT, which an AXIS edge would put on the H inputs as
+the earlier gate lines beside the PR gate line did. The dump gates are now
+reached from two metal 1 lines above the row, with only short local
+interconnect stubs down to their contacts. Against the core before the dump
+switches, the difference of AXIS coupling between the two PR lines of each
+pair went from -0.035 to -0.015 fF on H and from +0.020 to +0.006 fF on V
+(Magic extractions of both layouts outside the sign-off, made while drawing
+commit b30ffc9).
